@@ -1,0 +1,34 @@
+# cuatracksram
+PYTHON ?= python3
+CONFIG := signoff/cuatracksram.toml
+
+.PHONY: all generated test pattern sim signoff clean
+
+all: generated test
+
+# Regenerate the macro's top levels and the whole-macro benches
+generated:
+	$(PYTHON) scripts/make_top.py
+	$(PYTHON) scripts/make_benches.py
+	$(PYTHON) tests/cases/measure/make_cases.py
+
+# Run the unit tests of the measurements
+test:
+	$(PYTHON) -m unittest discover -s tests -v
+
+# Run the pattern at the typical corner, the main job
+pattern:
+	signoff sim $(CONFIG) pattern --corner tt
+
+# Run any bench at one corner: make sim BENCH=read CORNER=slow
+BENCH ?= read
+CORNER ?= tt
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Run the whole sign-off
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

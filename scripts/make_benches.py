@@ -1,0 +1,331 @@
+#!/usr/bin/env python3
+"""Write the whole-macro testbenches and their access tables."""
+import argparse
+import csv
+import pathlib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+WORDS, BITS = 16, 16
+CONDITIONS = ("+row", "-row", "+sub", "-sub")
+TIMINGS = ("clk", "wl", "det")
+# The substrate is stepped through the same 20 ohm as a row ground. Through 200 ohm
+# its node stalled ngspice, and the stiffer source only brings the step on faster.
+ROW_OHMS, SUBSTRATE_OHMS, INPUT_OHMS = 20, 20, 100
+STEP_VOLTS, EDGE = 0.1, 50e-12
+OUTPUT_NODES = ("qi", "qb")
+RAMP, SETTLE = 5e-9, 5e-9
+START = RAMP + SETTLE
+
+
+def checkerboard(word, inverse=False):
+    value = sum(1 << bit for bit in range(BITS) if (word + bit) % 2)
+    return value ^ 0xFFFF if inverse else value
+
+
+class Access:
+    def __init__(self, kind, word=0, data=0, condition=None, timing="wl", ksel=0, case=""):
+        self.kind, self.word, self.data = kind, word, data
+        self.condition, self.timing, self.ksel, self.case = condition, timing, ksel, case
+
+
+def pattern():
+    """Write the checkerboard and its inverse, reading each under both polarities of one kind."""
+    first = [(word % 4) for word in range(WORDS)]
+    reads = [(0, 2, 1, 3)[word % 4] for word in range(WORDS)]
+    accesses = [Access("W", w, checkerboard(w), first[w]) for w in range(WORDS)]
+    accesses += [Access("R", w, checkerboard(w), reads[w]) for w in range(WORDS)]
+    accesses += [Access("R", w, checkerboard(w), reads[w] ^ 1) for w in range(WORDS)]
+    accesses += [Access("W", w, checkerboard(w, True), first[w] ^ 1) for w in range(WORDS)]
+    accesses += [Access("R", w, checkerboard(w, True), reads[w] ^ 2) for w in range(WORDS)]
+    accesses += [Access("R", w, checkerboard(w, True), reads[w] ^ 3) for w in range(WORDS)]
+    return accesses
+
+
+def read_sequence():
+    """Near and far rows, a repeated read, every step case at three timings, then k = 2 and k = 8."""
+    near, far = 0, WORDS - 1
+    accesses = [Access("W", near, checkerboard(near)), Access("W", far, checkerboard(far)),
+                Access("R", far, checkerboard(far), case="far"),
+                Access("N"),
+                Access("R", near, checkerboard(near), case="near"),
+                Access("R", near, checkerboard(near), case="repeat")]
+    word = far
+    for timing in TIMINGS:
+        for condition in range(4):
+            accesses.append(Access("R", word, checkerboard(word), condition, timing,
+                                   case=f"{CONDITIONS[condition][0]}{CONDITIONS[condition][1:]}_{timing}"))
+            word = near if word == far else far
+    accesses.append(Access("R", word, checkerboard(word), ksel=1, case="k2"))
+    word = near if word == far else far
+    accesses.append(Access("R", word, checkerboard(word), ksel=2, case="k8"))
+    return accesses
+
+
+def track_sequence():
+    word = 5
+    return [Access("W", word, checkerboard(word)),
+            Access("R", word, checkerboard(word), case="nostep"),
+            Access("R", word, checkerboard(word), 0, "wl", case="+row_wl"),
+            Access("R", word, checkerboard(word), 1, "wl", case="-row_wl")]
+
+
+def energy_sequence():
+    word = 7
+    return [Access("W", word, checkerboard(word)), Access("R", word, checkerboard(word)),
+            Access("W", word, checkerboard(word, True), case="write"),
+            Access("R", word, checkerboard(word, True), case="read")]
+
+
+def cycle_sequence():
+    """Back-to-back reads and writes of two rows at the minimum cycle."""
+    one, two = 3, 12
+    return [Access("W", one, checkerboard(one)), Access("W", two, checkerboard(two)),
+            Access("R", one, checkerboard(one)), Access("R", two, checkerboard(two)),
+            Access("W", one, checkerboard(one, True)), Access("R", one, checkerboard(one, True)),
+            Access("W", two, checkerboard(two, True)), Access("R", two, checkerboard(two, True)),
+            Access("R", one, checkerboard(one, True)), Access("W", one, checkerboard(one)),
+            Access("R", one, checkerboard(one)), Access("R", two, checkerboard(two, True))]
+
+
+def ksel_sequence():
+    """Write and read both data values at every KSEL setting."""
+    word, accesses = 9, []
+    for ksel, name in ((0, "k4"), (1, "k2"), (2, "k8"), (3, "k8b")):
+        for inverse in (False, True):
+            data = checkerboard(word, inverse)
+            accesses += [Access("W", word, data, ksel=ksel),
+                         Access("R", word, data, ksel=ksel, case=f"{name}_{'inverse' if inverse else 'checkerboard'}")]
+    return accesses
+
+
+class Deck:
+    """PWL stimulus for a list of accesses, one clock period each."""
+
+    def __init__(self, title, accesses, period, steps=True, reltol="1e-4"):
+        self.title, self.accesses, self.period, self.steps, self.reltol = title, accesses, period, steps, reltol
+        self.start = START
+
+    def clock_time(self, index):
+        return self.start + index * self.period
+
+    def end(self):
+        return self.clock_time(len(self.accesses)) + 0.25 * self.period
+
+    @staticmethod
+    def pwl(points):
+        text, last = [], None
+        for time, value in points:
+            if last is not None and time <= last:
+                time = last + 1e-12
+            text.append(f"{time * 1e9:.4f}n {value}")
+            last = time
+        return "pwl(" + " ".join(text) + ")"
+
+    def logic(self, value_of, level="{vdd}"):
+        """PWL of a digital input that changes a quarter period after each rising clock edge."""
+        points, state = [(0, level if value_of(self.accesses[0]) else 0)], value_of(self.accesses[0])
+        for index in range(1, len(self.accesses)):
+            new = value_of(self.accesses[index])
+            if new != state:
+                time = self.clock_time(index - 1) + 0.25 * self.period
+                points += [(time, level if state else 0), (time + EDGE, level if new else 0)]
+                state = new
+        return self.pwl(points)
+
+    def clock(self):
+        points = [(0, 0)]
+        for index in range(len(self.accesses)):
+            rise = self.clock_time(index) - EDGE / 2
+            points += [(rise, 0), (rise + EDGE, "{vdd}"),
+                       (rise + self.period / 2, "{vdd}"), (rise + self.period / 2 + EDGE, 0)]
+        return self.pwl(points)
+
+    def step(self, chosen):
+        """PWL of one step source; chosen(access) gives +1, -1 or 0."""
+        points = [(0, 0)]
+        for index, access in enumerate(self.accesses):
+            sign = chosen(access)
+            if not sign:
+                continue
+            offset = {"clk": "0", "wl": "t_wl", "det": "t_det"}[access.timing]
+            clock = self.clock_time(index)
+            value = f"{{{sign}*step_on*{STEP_VOLTS}}}"
+            back = clock + 0.7 * self.period
+            points.append((f"{{{clock:.6e}+{offset}-{EDGE:.3e}}}", 0))
+            points.append((f"{{{clock:.6e}+{offset}+{EDGE:.3e}}}", value))
+            points += [(back, value), (back + 2 * EDGE, 0)]
+        return "pwl(" + " ".join(f"{t if isinstance(t, str) else f'{t * 1e9:.4f}n'} {v}" for t, v in points) + ")"
+
+    def text(self, save, extra_control=(), initial=None, output=None):
+        ports = ["CLK", "EN", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(BITS)] \
+            + [f"Q{i}" for i in range(BITS)] + ["KSEL0", "KSEL1", "VDD", "0", "VSUB"] + [f"VSSR{i}" for i in range(WORDS)]
+        lines = [self.title,
+                 "* Generated by scripts/make_benches.py; edit the generator, not this file.",
+                 "",
+                 ".include ../spice/cuatracksram.spice",
+                 ".param vdd=1.2",
+                 ".param step_on=0 t_wl=0.6e-9 t_det=1.5e-9",
+                 f".option reltol={self.reltol}",
+                 "",
+                 "* Supply ramp",
+                 f"Vvdd VDD 0 pwl(0 0 {RAMP * 1e9:.3f}n {{vdd}})",
+                 "",
+                 "* Substrate through its source impedance",
+                 f"Vsubstrate SUBSTRATE 0 {self.step(lambda a: (0, 0, 1, -1)[a.condition] if self.steps and a.condition is not None else 0)}",
+                 f"Rsubstrate SUBSTRATE VSUB {SUBSTRATE_OHMS}",
+                 "",
+                 "* Row grounds through their source impedance"]
+        for row in range(WORDS):
+            lines += [f"Vrow{row} ROW{row} 0 {self.step(lambda a, r=row: (1, -1, 0, 0)[a.condition] if self.steps and a.condition is not None and a.word == r else 0)}",
+                      f"Rrow{row} ROW{row} VSSR{row} {ROW_OHMS}"]
+        lines += ["", "* Clock and inputs through a driver's impedance",
+                  f"Vclk CLKIN 0 {self.clock()}", f"Rclk CLKIN CLK {INPUT_OHMS}"]
+        inputs = [("EN", lambda a: a.kind in "RW"), ("WE", lambda a: a.kind == "W")]
+        inputs += [(f"A{i}", lambda a, i=i: (a.word >> i) & 1) for i in range(4)]
+        inputs += [(f"D{i}", lambda a, i=i: a.kind == "W" and (a.data >> i) & 1) for i in range(BITS)]
+        inputs += [(f"KSEL{i}", lambda a, i=i: (a.ksel >> i) & 1) for i in range(2)]
+        for name, value_of in inputs:
+            lines += [f"V{name.lower()} {name}IN 0 {self.logic(value_of)}", f"R{name.lower()} {name}IN {name} {INPUT_OHMS}"]
+        lines += ["", "* Macro and pin loads", "Xdut " + " ".join(ports) + " sram16x16"]
+        lines += [f"Cq{i} Q{i} 0 10f" for i in range(BITS)]
+        if initial is not None:
+            lines += ["", "* Power-up state of the cells, a small imbalance that the supply ramp amplifies"]
+            for row in range(WORDS):
+                for bit in range(BITS):
+                    high, low = ("q", "qb") if (initial[row] >> bit) & 1 else ("qb", "q")
+                    lines.append(f".ic v(xdut.xarray.xb{row}_{bit}.{high})=0.3 v(xdut.xarray.xb{row}_{bit}.{low})=0")
+        if output is not None:
+            lines += ["", "* Output latches holding the word read before this run"]
+            for bit in range(BITS):
+                high, low = OUTPUT_NODES if (output >> bit) & 1 else OUTPUT_NODES[::-1]
+                lines.append(f".ic v(xdut.xdatapath.xq{bit}.{high})=0.3 v(xdut.xdatapath.xq{bit}.{low})=0")
+        lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(save)]
+        lines += list(extra_control)
+        lines += [".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def table(self, output=None):
+        """One row an access: its clock edge, sample time, and the word expected at Q."""
+        rows, expected = [], output
+        for index, access in enumerate(self.accesses):
+            if access.kind == "R":
+                expected = access.data
+            rows.append({"cycle": index, "kind": access.kind, "word": access.word,
+                         "clock_ns": f"{self.clock_time(index) * 1e9:.4f}",
+                         "sample_ns": f"{(self.clock_time(index) + 0.9 * self.period) * 1e9:.4f}",
+                         "expected": "-" if expected is None else f"{expected:04x}",
+                         "condition": "" if access.condition is None else CONDITIONS[access.condition],
+                         "timing": access.timing if access.condition is not None else "",
+                         "ksel": access.ksel, "case": access.case})
+        return rows
+
+
+def calibrate(deck, word):
+    """Find the wordline and detector times of the first access, then switch the steps on."""
+    return [f"tran 0.1n {deck.clock_time(1) * 1e9:.3f}n uic",
+            "let half = v(vdd)[length(v(vdd)) - 1] / 2",
+            f"meas tran calibration_clock when v(clk)=$&half rise=1 from={deck.clock_time(0) * 1e9 - 1:.3f}n",
+            f"meas tran calibration_wl when v(xdut.wl{word})=$&half rise=1 from={deck.clock_time(0) * 1e9 - 1:.3f}n",
+            f"meas tran calibration_det when v(xdut.det)=$&half rise=1 from={deck.clock_time(0) * 1e9 - 1:.3f}n",
+            "let wordline_delay = calibration_wl - calibration_clock",
+            "let detector_delay = calibration_det - calibration_clock",
+            "alterparam t_wl = $&wordline_delay",
+            "alterparam t_det = $&detector_delay",
+            "alterparam step_on = 1",
+            "reset"]
+
+
+def standby(initial, length=400e-9, window=100e-9):
+    """The product level with its clock stopped, from a supply ramp."""
+    ports = ["CLK", "EN", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(BITS)] \
+        + [f"Q{i}" for i in range(BITS)] + ["KSEL0", "KSEL1", "VDD", "0", "VSUB"]
+    lines = ["cuatracksram standby current after a supply ramp",
+             "* Generated by scripts/make_benches.py; edit the generator, not this file.",
+             "",
+             ".include ../spice/cuatracksram.spice",
+             ".param vdd=1.32",
+             ".option method=gear reltol=1e-4",
+             "",
+             "* Supply ramp",
+             f"Vvdd VDD 0 pwl(0 0 {RAMP * 1e9:.3f}n {{vdd}})",
+             "",
+             "* Substrate tied to ground through its tap resistance",
+             f"Rsubstrate VSUB 0 {SUBSTRATE_OHMS}",
+             "",
+             "* Inputs held low by their drivers"]
+    for name in ["CLK", "EN", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(BITS)] + ["KSEL0", "KSEL1"]:
+        lines.append(f"R{name.lower()} {name} 0 {INPUT_OHMS}")
+    lines += ["", "* Macro and pin loads", "Xdut " + " ".join(ports) + " cuatracksram"]
+    lines += [f"Cq{i} Q{i} 0 10f" for i in range(BITS)]
+    lines += ["", "* Power-up state of the cells and output latches, so that none starts balanced"]
+    lines += [f".ic v(xdut.xcore.xarray.xb{row}_{bit}.{'q' if (initial[row] >> bit) & 1 else 'qb'})=0.3"
+              for row in range(WORDS) for bit in range(BITS)]
+    lines += [f".ic v(xdut.xcore.xdatapath.xq{bit}.{OUTPUT_NODES[bit % 2]})=0.3" for bit in range(BITS)]
+    save = ["v(vdd)", "i(vvdd)"]
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(save),
+              f"tran 1n {length * 1e9:.0f}n uic", "wrdata standby.txt " + " ".join(save), ".endc", ".end", ""]
+    (ROOT / "bench" / "standby.spice").write_text("\n".join(lines))
+    print(f"wrote bench/standby.spice, averaged over the last {window * 1e9:.0f} ns")
+
+
+def calibration(deck):
+    return [f"v(xdut.wl{deck.accesses[0].word})", "v(xdut.det)"]
+
+
+def write(name, deck, save, control, initial=None, output=None):
+    if initial is None:
+        initial = [checkerboard(word, True) for word in range(WORDS)]
+    (ROOT / "bench" / f"{name}.spice").write_text(deck.text(save, control, initial, output))
+    rows = deck.table(output)
+    with open(ROOT / "bench" / f"{name}.csv", "w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+    print(f"wrote bench/{name}.spice and bench/{name}.csv ({len(deck.accesses)} accesses)")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--period", type=float, default=6.0, help="clock period in ns")
+    parser.add_argument("--minimum", type=float, default=6.0, help="minimum clock period in ns, for the cycle bench")
+    parser.add_argument("--reltol", default="5e-4", help="ngspice reltol of the whole-macro benches")
+    args = parser.parse_args()
+    period, minimum, reltol = args.period * 1e-9, args.minimum * 1e-9, args.reltol
+    quantities = ["v(vdd)", "v(clk)"] + [f"v(q{i})" for i in range(BITS)]
+    sense = ["v(xdut.sae)"] + [f"v(xdut.bl{i})" for i in range(BITS)] + [f"v(xdut.blb{i})" for i in range(BITS)]
+
+    # Split the pattern in two halves that run side by side, the second starting from the first's data
+    accesses, half = pattern(), len(pattern()) // 2
+    halves = (("pattern_a", accesses[:half], [checkerboard(word, True) for word in range(WORDS)], None),
+              ("pattern_b", accesses[half:], [checkerboard(word) for word in range(WORDS)], accesses[half - 1].data))
+    for name, part, initial, output in halves:
+        deck = Deck(f"cuatracksram pattern under row-ground and substrate steps, {name[-1]} half", part, period, reltol=reltol)
+        write(name, deck, quantities + calibration(deck),
+              calibrate(deck, deck.accesses[0].word) + [f"tran 0.1n {deck.end() * 1e9:.3f}n uic",
+                                                        f"wrdata {name}.txt " + " ".join(quantities)], initial, output)
+
+    deck = Deck("cuatracksram read sequence under row-ground and substrate steps", read_sequence(), period, reltol=reltol)
+    write("read", deck, quantities + sense + calibration(deck),
+          calibrate(deck, deck.accesses[0].word) + [f"tran 0.1n {deck.end() * 1e9:.3f}n uic", "wrdata read.txt " + " ".join(quantities + sense)])
+
+    deck = Deck("cuatracksram tracking ratio under row-ground steps", track_sequence(), period, reltol=reltol)
+    write("track", deck, quantities + sense + calibration(deck),
+          calibrate(deck, deck.accesses[0].word) + [f"tran 0.1n {deck.end() * 1e9:.3f}n uic", "wrdata track.txt " + " ".join(quantities + sense)])
+
+    standby([checkerboard(word) for word in range(WORDS)])
+
+    deck = Deck("cuatracksram read and write energy", energy_sequence(), period, steps=False, reltol=reltol)
+    write("energy", deck, quantities + ["i(vvdd)"],
+          [f"tran 0.1n {deck.end() * 1e9:.3f}n uic", "wrdata energy.txt " + " ".join(quantities + ["i(vvdd)"])])
+
+    deck = Deck("cuatracksram back-to-back accesses at the minimum cycle", cycle_sequence(), minimum, steps=False, reltol=reltol)
+    write("cycle", deck, quantities,
+          [f"tran 0.1n {deck.end() * 1e9:.3f}n uic", "wrdata cycle.txt " + " ".join(quantities)])
+
+    deck = Deck("cuatracksram writes and reads at every KSEL setting", ksel_sequence(), period, steps=False, reltol=reltol)
+    write("ksel", deck, quantities + sense,
+          [f"tran 0.1n {deck.end() * 1e9:.3f}n uic", "wrdata ksel.txt " + " ".join(quantities + sense)])
+
+
+if __name__ == "__main__":
+    main()

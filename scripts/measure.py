@@ -1,0 +1,269 @@
+#!/usr/bin/env python3
+"""Figures of the whole-macro testbenches, from the waveforms that each deck writes."""
+import argparse
+import csv
+import math
+import os
+import pathlib
+import sys
+
+import numpy
+
+BITS = 16
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waves(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as stream:
+        header = stream.readline().split()
+        try:
+            data = numpy.loadtxt(stream, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if not header or header[0].lower() != "time":
+        raise MeasureError(f"{path}: the first column is not time")
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns under {len(header)} names")
+    if not numpy.all(numpy.isfinite(data)) or numpy.any(numpy.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: a value is not finite, or time runs backwards")
+    waves = {}
+    for index, name in enumerate(header):
+        key = name.lower()
+        for prefix in ("v(", "i("):
+            if key.startswith(prefix) and key.endswith(")"):
+                key = key[len(prefix):-1] if prefix == "v(" else key
+        waves[key.replace("xdut.", "")] = data[:, index]
+    return waves
+
+
+def read_accesses(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    with open(path, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    needed = {"cycle", "kind", "word", "clock_ns", "sample_ns", "expected", "condition", "timing", "ksel", "case"}
+    if not rows or not needed <= set(rows[0]):
+        raise MeasureError(f"{path}: not an access table")
+    for row in rows:
+        row["clock"] = float(row["clock_ns"]) * 1e-9
+        row["sample"] = float(row["sample_ns"]) * 1e-9
+    return rows
+
+
+def wave(waves, name):
+    if name not in waves:
+        raise MeasureError(f"the waveforms have no {name}")
+    return waves[name]
+
+
+def supply(waves):
+    """The settled supply, from the last tenth of the run."""
+    volts = wave(waves, "vdd")
+    return float(numpy.median(volts[-max(1, len(volts) // 10):]))
+
+
+def value_at(waves, name, time):
+    times = waves["time"]
+    if not times[0] <= time <= times[-1]:
+        raise MeasureError(f"{time * 1e9:.3f} ns lies outside the run")
+    return float(numpy.interp(time, times, wave(waves, name)))
+
+
+def crossing(waves, name, level, start, stop, rising):
+    """First time in [start, stop] at which the named wave crosses level in the given direction, or None."""
+    times, values = waves["time"], wave(waves, name)
+    inside = numpy.nonzero((times >= start) & (times <= stop))[0]
+    if len(inside) < 2:
+        return None
+    first, last = max(inside[0] - 1, 0), inside[-1]
+    above = values[first:last + 1] > level
+    for step in numpy.nonzero(above[1:] != above[:-1])[0]:
+        index = first + step
+        if above[step + 1] == rising and times[index + 1] >= start:
+            fraction = (level - values[index]) / (values[index + 1] - values[index])
+            return float(times[index] + fraction * (times[index + 1] - times[index]))
+    return None
+
+
+def q_errors(waves, accesses):
+    """Bits of Q that are wrong or between the rails at each access's sample time."""
+    vdd, errors, lines = supply(waves), 0, []
+    for access in accesses:
+        if access["expected"] == "-":
+            continue
+        word, wrong = int(access["expected"], 16), []
+        for bit in range(BITS):
+            level = value_at(waves, f"q{bit}", access["sample"]) / vdd
+            if not (level > 0.7 if (word >> bit) & 1 else level < 0.3):
+                wrong.append(bit)
+        errors += len(wrong)
+        if wrong:
+            lines.append(f"cycle {access['cycle']} ({access['kind']} word {access['word']}): Q bits {wrong} differ from {word:04x}")
+    return errors, lines
+
+
+def next_clock(accesses, index):
+    return accesses[index + 1]["clock"] if index + 1 < len(accesses) else accesses[index]["sample"]
+
+
+def read_figures(waves, accesses):
+    """Split at sense enable, access time and errors of every read."""
+    vdd, results, previous = supply(waves), [], None
+    for index, access in enumerate(accesses):
+        if access["kind"] != "R":
+            continue
+        word, end = int(access["expected"], 16), next_clock(accesses, index)
+        clock = crossing(waves, "clk", vdd / 2, access["clock"] - 0.5e-9, end, True)
+        sense = crossing(waves, "sae", vdd / 2, access["clock"], end, True)
+        if clock is None or sense is None:
+            raise MeasureError(f"cycle {access['cycle']}: no {'clock' if clock is None else 'sense enable'} edge")
+        split = min(((value_at(waves, f"bl{bit}", sense) - value_at(waves, f"blb{bit}", sense))
+                     * (1 if (word >> bit) & 1 else -1)) for bit in range(BITS))
+        access_time = None
+        toggled = [bit for bit in range(BITS) if previous is not None and ((word ^ previous) >> bit) & 1]
+        if toggled:
+            times = [crossing(waves, f"q{bit}", vdd / 2, clock, end, bool((word >> bit) & 1)) for bit in toggled]
+            access_time = math.inf if None in times else max(times) - clock
+        results.append({"access": access, "split": split * 1e3, "access_time": access_time})
+        previous = word
+    if not results:
+        raise MeasureError("the access table has no read")
+    return results
+
+
+def baseline(results, word):
+    for result in results:
+        access = result["access"]
+        if access["word"] == word and not access["condition"] and access["ksel"] == "0":
+            return result["split"]
+    raise MeasureError(f"no read of word {word} without a step at k = 4")
+
+
+def print_figure(name, value):
+    print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = nan")
+
+
+def report_read(waves, accesses):
+    results = read_figures(waves, accesses)
+    for result in results:
+        access = result["access"]
+        text = f"cycle {access['cycle']} word {access['word']} {access['case'] or 'read'}: split {result['split']:.1f} mV"
+        if result["access_time"] is not None:
+            text += f", access {result['access_time'] * 1e9:.3f} ns"
+        print(text)
+    errors, lines = q_errors(waves, accesses)
+    print("\n".join(lines))
+    four = [result for result in results if result["access"]["ksel"] == "0"]
+    stepped = [result for result in four if result["access"]["condition"]]
+    print_figure("errors", errors)
+    print_figure("split_mv", min(result["split"] for result in four))
+    times = [result["access_time"] for result in four if result["access_time"] is not None]
+    if times:
+        print_figure("access_ns", max(times) * 1e9)
+    for result in results:
+        if result["access"]["case"]:
+            print_figure(f"split_{result['access']['case'].replace('+', 'plus').replace('-', 'minus')}_mv", result["split"])
+    if stepped:
+        ratio = min(result["split"] / baseline(results, result["access"]["word"]) for result in stepped)
+        print_figure("tracking_pct", 100 * ratio)
+
+
+def report_ksel(waves, accesses):
+    results = read_figures(waves, accesses)
+    errors, lines = q_errors(waves, accesses)
+    print("\n".join(lines))
+    print_figure("errors", errors)
+    splits = {}
+    for result in results:
+        name = result["access"]["case"].split("_")[0]
+        splits[name] = min(splits.get(name, math.inf), result["split"])
+        print(f"{result['access']['case']}: split {result['split']:.1f} mV")
+    if set(splits) != {"k2", "k4", "k8", "k8b"}:
+        raise MeasureError(f"the reads cover {sorted(splits)}, not k2, k4, k8 and k8b")
+    for name, value in splits.items():
+        print_figure(f"split_{name}_mv", value)
+    print_figure("split_fall_mv", min(splits["k2"] - splits["k4"], splits["k4"] - splits["k8"], splits["k4"] - splits["k8b"]))
+    print_figure("k8_difference_mv", abs(splits["k8"] - splits["k8b"]))
+
+
+def cycle_energy(waves, accesses, case):
+    """Energy drawn from VDD over the clock period of the access with this case."""
+    for index, access in enumerate(accesses):
+        if access["case"] == case:
+            start, stop = access["clock"] - 0.1e-9, next_clock(accesses, index) - 0.1e-9
+            break
+    else:
+        raise MeasureError(f"no access is marked {case}")
+    times = waves["time"]
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"the {case} period lies outside the run")
+    grid = numpy.union1d(times[(times > start) & (times < stop)], [start, stop])
+    power = -numpy.interp(grid, times, wave(waves, "vdd")) * numpy.interp(grid, times, wave(waves, "i(vvdd)"))
+    return float(numpy.trapezoid(power, grid))
+
+
+def report_energy(waves, accesses):
+    write, read = cycle_energy(waves, accesses, "write"), cycle_energy(waves, accesses, "read")
+    errors, lines = q_errors(waves, accesses)
+    print("\n".join(lines))
+    print_figure("errors", errors)
+    print_figure("write_pj", write * 1e12)
+    print_figure("read_pj", read * 1e12)
+    print_figure("energy_pj", (write + read) / 2 * 1e12)
+
+
+def report_standby(waves, window):
+    times = waves["time"]
+    start = times[-1] - window
+    if start <= times[0]:
+        raise MeasureError("the run is shorter than the averaging window")
+    grid = numpy.union1d(times[times > start], [start])
+    current = -numpy.interp(grid, times, wave(waves, "i(vvdd)"))
+    print_figure("idd_ua", float(numpy.trapezoid(current, grid)) / window * 1e6)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["pattern", "read", "ksel", "energy", "standby"])
+    parser.add_argument("waves", help="wrdata file, relative to $SIGNOFF_DIR when that is set")
+    parser.add_argument("accesses", nargs="?", help="access table written with the deck")
+    parser.add_argument("--window-ns", type=float, default=10.0, help="standby averaging window")
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        print(f"reading {folder / args.waves}")
+        waves = read_waves(folder / args.waves)
+        if args.kind == "standby":
+            report_standby(waves, args.window_ns * 1e-9)
+            return 0
+        if not args.accesses:
+            raise MeasureError(f"{args.kind} needs the access table")
+        accesses = read_accesses(args.accesses)
+        if args.kind == "pattern":
+            errors, lines = q_errors(waves, accesses)
+            print("\n".join(lines))
+            checked = sum(access["expected"] != "-" for access in accesses)
+            print(f"checked {checked} accesses of {BITS} bits")
+            print_figure("errors", errors)
+        elif args.kind == "read":
+            report_read(waves, accesses)
+        elif args.kind == "ksel":
+            report_ksel(waves, accesses)
+        else:
+            report_energy(waves, accesses)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

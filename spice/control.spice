@@ -1,0 +1,106 @@
+* Access control
+.subckt control CLK ENL WEL DET WLEN PREB RD WPULSE LATCH IDLE LOPEN VDD VSS VSUB
+
+* Ready and input latch enable
+* The next access is held off until the delayed DET has fallen, which is a
+* replica of the precharge having restored RBL and then the main bitlines.
+Xready BUSYL DET2 READYB VDD VSS VSUB control_or2
+Xle CLK READYB LEI VDD VSS VSUB control_nor2 wn=0.3u wp=1.2u $ series PMOS, minimum NMOS
+Xleb LEI LEB VDD VSS VSUB control_inv wn=0.3u wp=0.6u
+Xled LEB LOPEN VDD VSS VSUB control_inv wn=1u wp=2u $ 22 input latches, about 10 fF
+
+* Arm latch, set while the latches are open, cleared once busy locks
+Xarm BUSYL ARMB ARM VDD VSS VSUB control_nor2
+Xarmb LOPEN ARM ARMB VDD VSS VSUB control_nor2
+
+* Start on the rising clock edge of an enabled access
+Xstart CLK ARM ENL STARTB VDD VSS VSUB control_nand3 wn=0.6u wp=0.6u $ first gate of the access path
+
+* Busy latch, reset by the delayed DET and held in reset while it is high
+Xdone DET2 DONEB VDD VSS VSUB control_inv
+Xbusy STARTB BUSYB BUSY VDD VSS VSUB control_nand2 wn=0.6u wp=0.6u $ drives the precharge buffer
+Xbusyb DONEB BUSY BUSYB VDD VSS VSUB control_nand2
+Xbusyl BUSYB BUSYL VDD VSS VSUB control_inv wn=0.6u wp=1.8u lp=0.2u $ long PMOS, off in idle
+Xidle BUSYL IDLE VDD VSS VSUB control_inv wn=0.9u wp=1.8u $ kdecode's two enable gates
+
+* Precharge off, a strong buffer for 17 precharge blocks and 16 straps
+Xpre1 BUSY PRE1 VDD VSS VSUB control_inv wn=0.6u wp=1.2u $ taper into the PREB driver
+Xpre2 PRE1 PREB VDD VSS VSUB control_inv wn=2.5u wp=7u lp=0.2u $ about 80 fF, long PMOS off in idle
+XCpreb PREB VSS cparasitic c=20f $ PREB wire across the columns
+
+* Go, once the precharge is off and the unselected TEN lines have fallen
+Xgo1 PREB GOB VDD VSS VSUB control_inv
+Xgo2 GOB GO VDD VSS VSUB control_inv
+
+* Read and write qualifiers
+Xrd BUSYB WEL RD VDD VSS VSUB control_nor2 wn=0.6u wp=2.4u $ detector gate and two control gates
+Xrddet RD DET RDDETB VDD VSS VSUB control_nand2
+
+* Sense delay: the latch strobe, the write extension and the wordline fall
+Xd1 DET DET1 VDD VSS VSUB control_delay
+Xd2 DET1 DET2 VDD VSS VSUB control_delay
+
+* Wordline enable: ends at DET in a read and at the delayed DET in a write
+Xwlen GO RDDETB DET1B WLENB VDD VSS VSUB control_nand3 wn=1u wp=1u $ on the wordline path both ways
+Xwlend WLENB WLEN VDD VSS VSUB control_inv wn=1u wp=3u lp=0.2u $ four predecoder gates and the header, 14 fF
+
+* Write pulse for 16 write drivers
+Xwp1 BUSYL WEL GO WPB VDD VSS VSUB control_nand3
+Xwp2 WPB WP2 VDD VSS VSUB control_inv wn=0.6u wp=1.8u lp=0.2u $ taper, long PMOS off in idle
+Xwp3 WP2 WP3 VDD VSS VSUB control_inv wn=1.2u wp=2.4u $ taper
+Xwp4 WP3 WPULSE VDD VSS VSUB control_inv wn=3u wp=8u lp=0.2u $ 32 write-driver gates, about 70 fF
+
+* Output latch strobe, open from DET until the sense amplifiers have resolved
+Xd1i DET1 DET1B VDD VSS VSUB control_inv
+Xlat1 RD DET DET1B LATB VDD VSS VSUB control_nand3
+Xlat2 LATB LAT2 VDD VSS VSUB control_inv wn=0.6u wp=1.8u lp=0.2u $ taper, long PMOS off in idle
+Xlat3 LAT2 LAT3 VDD VSS VSUB control_inv wn=1.2u wp=2.4u $ taper
+Xlat4 LAT3 LATCH VDD VSS VSUB control_inv wn=3u wp=8u lp=0.2u $ 16 output latches, about 100 fF
+.ends control
+
+* Inverter
+.subckt control_inv A Y VDD VSS VSUB wn=0.3u wp=0.6u lp=0.13u
+* The default is the minimum inverter; the callers size their drivers.
+XN Y A VSS VSUB sg13_lv_nmos w={wn} l=0.13u
+XP Y A VDD VDD sg13_lv_pmos w={wp} l={lp}
+.ends control_inv
+
+* Two-input NAND
+.subckt control_nand2 A B Y VDD VSS VSUB wn=0.4u wp=0.6u
+XNA Y A N1 VSUB sg13_lv_nmos w={wn} l=0.13u
+XNB N1 B VSS VSUB sg13_lv_nmos w={wn} l=0.13u
+XPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
+XPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u
+.ends control_nand2
+
+* Three-input NAND
+.subckt control_nand3 A B C Y VDD VSS VSUB wn=0.5u wp=0.6u
+XNA Y A N1 VSUB sg13_lv_nmos w={wn} l=0.13u
+XNB N1 B N2 VSUB sg13_lv_nmos w={wn} l=0.13u
+XNC N2 C VSS VSUB sg13_lv_nmos w={wn} l=0.13u
+XPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
+XPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u
+XPC Y C VDD VDD sg13_lv_pmos w={wp} l=0.13u
+.ends control_nand3
+
+* Two-input NOR
+.subckt control_nor2 A B Y VDD VSS VSUB wn=0.3u wp=1.2u
+XNA Y A VSS VSUB sg13_lv_nmos w={wn} l=0.13u
+XNB Y B VSS VSUB sg13_lv_nmos w={wn} l=0.13u
+XPA N1 A VDD VDD sg13_lv_pmos w={wp} l=0.13u
+XPB Y B N1 VDD sg13_lv_pmos w={wp} l=0.13u
+.ends control_nor2
+
+* Two-input OR
+.subckt control_or2 A B Y VDD VSS VSUB
+Xnor A B N1 VDD VSS VSUB control_nor2
+Xinv N1 Y VDD VSS VSUB control_inv
+.ends control_or2
+
+* Delay stage, two long-channel inverters
+.subckt control_delay A Y VDD VSS VSUB
+XN1 N1 A VSS VSUB sg13_lv_nmos w=0.3u l=0.5u $ long L for delay with few devices
+XP1 N1 A VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XN2 Y N1 VSS VSUB sg13_lv_nmos w=0.3u l=0.5u
+XP2 Y N1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+.ends control_delay

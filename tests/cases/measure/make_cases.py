@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+"""Write the known-answer waveforms and access tables of the measurement tests."""
+import csv
+import pathlib
+
+HERE = pathlib.Path(__file__).resolve().parent
+BITS, VDD, NS = 16, 1.2, 1e-9
+
+
+class Waves:
+    """Piecewise-linear waves, written at the union of their corners."""
+
+    def __init__(self):
+        self.corners = {}
+
+    def add(self, name, points):
+        self.corners[name] = sorted(points)
+
+    def write(self, path):
+        times = sorted({time for points in self.corners.values() for time, _ in points})
+        names = list(self.corners)
+
+        def value(points, time):
+            for (t0, v0), (t1, v1) in zip(points, points[1:]):
+                if t0 <= time <= t1:
+                    return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+            return points[0][1] if time < points[0][0] else points[-1][1]
+
+        with open(path, "w") as stream:
+            stream.write(" ".join(["time"] + names) + "\n")
+            for time in times:
+                stream.write(" ".join([f"{time:.6e}"] + [f"{value(self.corners[n], time):.6e}" for n in names]) + "\n")
+
+
+def table(path, rows):
+    with open(path, "w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=["cycle", "kind", "word", "clock_ns", "sample_ns", "expected",
+                                                    "condition", "timing", "ksel", "case"])
+        writer.writeheader()
+        for index, row in enumerate(rows):
+            writer.writerow({"cycle": index, "timing": "wl" if row.get("condition") else "", "ksel": 0,
+                             "case": "", "condition": "", **row})
+
+
+def clock_wave(clocks, stop):
+    points = [(0, 0)]
+    for clock in clocks:
+        points += [(clock - 0.025 * NS, 0), (clock + 0.025 * NS, VDD), (clock + 5 * NS, VDD), (clock + 5.05 * NS, 0)]
+    return points + [(stop, 0)]
+
+
+def read_case(name, reads, stop=51 * NS):
+    """reads: (word, data, condition, case, split of each bit in mV, Q crossing of each bit in ns)."""
+    waves, clocks = Waves(), [1 * NS + 10 * NS * index for index in range(len(reads) + 1)]
+    waves.add("v(vdd)", [(0, VDD), (stop, VDD)])
+    waves.add("v(clk)", clock_wave(clocks, stop))
+    sense = [(0, 0)]
+    bitlines = {f"v(xdut.{side}{bit})": [(0, VDD)] for side in ("bl", "blb") for bit in range(BITS)}
+    queue = {bit: [(0, 0)] for bit in range(BITS)}
+    rows = [{"kind": "W", "word": 0, "clock_ns": 1.0, "sample_ns": 10.0, "expected": "-"}]
+    level = {bit: 0.0 for bit in range(BITS)}
+    for index, (word, data, condition, case, splits, crossings, *ksel) in enumerate(reads):
+        clock = clocks[index + 1]
+        sense += [(clock + 1.975 * NS, 0), (clock + 2.025 * NS, VDD), (clock + 4 * NS, VDD), (clock + 4.05 * NS, 0)]
+        for bit in range(BITS):
+            falling = "blb" if (data >> bit) & 1 else "bl"
+            slope = splits[bit] * 1e-3 / NS
+            for side in ("bl", "blb"):
+                points = bitlines[f"v(xdut.{side}{bit})"]
+                points.append((clock + 1 * NS, VDD))
+                if side == falling:
+                    # keep falling after sense enable, so a later edge would read a wider split
+                    points.append((clock + 3 * NS, VDD - 2 * slope * NS))
+                points.append((clock + 3 * NS + (0.001 if side != falling else 0.05) * NS, VDD))
+            target = VDD if (data >> bit) & 1 else 0.0
+            if target != level[bit] and crossings[bit] is not None:
+                middle = clock + crossings[bit] * NS
+                queue[bit] += [(middle - 0.05 * NS, level[bit]), (middle + 0.05 * NS, target)]
+                level[bit] = target
+        rows.append({"kind": "R", "word": word, "clock_ns": clock / NS, "sample_ns": clock / NS + 9,
+                     "expected": f"{data:04x}", "condition": condition, "case": case, "ksel": ksel[0] if ksel else 0})
+    waves.add("v(xdut.sae)", sense + [(stop, 0)])
+    for node, points in bitlines.items():
+        waves.add(node, points + [(stop, VDD)])
+    for bit in range(BITS):
+        waves.add(f"v(q{bit})", queue[bit] + [(stop, level[bit])])
+    waves.write(HERE / f"{name}.txt")
+    table(HERE / f"{name}.csv", rows)
+
+
+def splits(smallest_bit, smallest, rest=150.0):
+    return [smallest if bit == smallest_bit else rest for bit in range(BITS)]
+
+
+def crossings(slowest_bit, slowest, rest=3.0):
+    return [slowest if bit == slowest_bit else rest for bit in range(BITS)]
+
+
+def main():
+    # Smallest split 80 mV (stepped, bit 9), tracking 80 %, access 4.2 ns, then the same in the other order
+    slow = (0, 0xFF00, "+row", "+row_wl", splits(9, 80.0), crossings(12, 4.2))
+    fast = (0, 0x00FF, "-row", "-row_wl", splits(3, 120.0), crossings(6, 3.1))
+    first = (0, 0x00FF, "", "nostep", splits(5, 100.0), crossings(2, 3.5))
+    read_case("read_slow_last", [first, fast, slow, (0, 0x00FF, "", "", splits(0, 130.0), crossings(1, 2.9))])
+    read_case("read_slow_first", [first, slow, fast, (0, 0xFF00, "", "", splits(0, 130.0), crossings(1, 2.9))])
+
+    # A wrong read: bit 4 of the second read never toggles, and its split has the wrong sign
+    wrong = crossings(12, 3.2)
+    wrong[4] = None
+    read_case("read_wrong", [first, (0, 0xFF00, "", "", splits(4, -60.0), wrong)])
+
+    # KSEL: the smaller split of each pair, in both orders
+    data = (0x5555, 0xAAAA)
+    pairs = (("k4", 0, 150.0, 140.0), ("k2", 1, 190.0, 200.0), ("k8", 2, 90.0, 95.0), ("k8b", 3, 93.0, 92.0))
+    read_case("ksel", [(9, data[inverse], "", f"{name}_{('checkerboard', 'inverse')[inverse]}",
+                        splits(7, (first, second)[inverse], rest=250.0), crossings(0, 3.0), ksel)
+                       for name, ksel, first, second in pairs for inverse in (0, 1)], stop=91 * NS)
+
+    # Energy: 1 mA for 1 ns in the write period, 0.5 mA for 1 ns in the read period, a spike outside both
+    for name, order in (("energy_write_first", ("write", "read")), ("energy_read_first", ("read", "write"))):
+        waves = Waves()
+        waves.add("v(vdd)", [(0, VDD), (40 * NS, VDD)])
+        current = [(0, 0), (0.5 * NS, -5e-3), (0.6 * NS, 0)]
+        rows = [{"kind": "W", "word": 7, "clock_ns": 1.0, "sample_ns": 10.0, "expected": "-"}]
+        for index, case in enumerate(order):
+            clock = (11 + 10 * index) * NS
+            amps = 1e-3 if case == "write" else 0.5e-3
+            current += [(clock + 1 * NS, 0), (clock + 1.001 * NS, -amps), (clock + 2 * NS, -amps), (clock + 2.001 * NS, 0)]
+            rows.append({"kind": "W" if case == "write" else "R", "word": 7, "clock_ns": clock / NS,
+                         "sample_ns": clock / NS + 9, "expected": "-" if case == "write" else "0000", "case": case})
+        waves.add("i(vvdd)", current + [(40 * NS, 0)])
+        waves.add("v(clk)", clock_wave([1 * NS, 11 * NS, 21 * NS], 40 * NS))
+        for bit in range(BITS):
+            waves.add(f"v(q{bit})", [(0, 0), (40 * NS, 0)])
+        waves.write(HERE / f"{name}.txt")
+        table(HERE / f"{name}.csv", rows)
+
+    # Standby: 0.5 uA over the last 10 ns, after a large start-up current
+    waves = Waves()
+    waves.add("v(vdd)", [(0, 0), (1 * NS, VDD), (60 * NS, VDD)])
+    waves.add("i(vvdd)", [(0, 0), (1 * NS, -2e-3), (5 * NS, -0.5e-6), (60 * NS, -0.5e-6)])
+    waves.write(HERE / "standby.txt")
+
+    # Pattern: three wrong bits at sample times, and a glitch between samples that must not count
+    waves, rows = Waves(), []
+    words = [None, 0x5555, 0x5555, 0xAAAA]
+    sampled = [0x0000, 0x5555, 0x5554, 0xAAAA]
+    for bit in range(BITS):
+        points = [(0, 0)]
+        for index, (word, seen) in enumerate(zip(words, sampled)):
+            volts = VDD if (seen >> bit) & 1 else 0.0
+            if index == 3 and bit == 8:
+                volts = 0.6
+            if index == 3 and bit == 15:
+                volts = 0.0
+            points += [(index * 10 * NS + 2 * NS, points[-1][1]), (index * 10 * NS + 2.1 * NS, volts)]
+            if index == 1 and bit == 0:
+                points += [(15 * NS, volts), (15.1 * NS, 0.0), (15.5 * NS, 0.0), (15.6 * NS, volts)]
+        waves.add(f"v(q{bit})", points + [(40 * NS, points[-1][1])])
+    waves.add("v(vdd)", [(0, VDD), (40 * NS, VDD)])
+    waves.write(HERE / "pattern.txt")
+    table(HERE / "pattern.csv", [{"kind": "W" if word is None else "R", "word": 0, "clock_ns": index * 10,
+                                   "sample_ns": index * 10 + 9, "expected": "-" if word is None else f"{word:04x}"}
+                                  for index, word in enumerate(words)])
+
+    # Pattern halves: two wrong bits in the first, one in the second, for the side-by-side runner
+    for part, wrong in (("pattern_a", {(20, 3), (40, 9)}), ("pattern_b", {(30, 0)})):
+        with open(HERE.parent.parent.parent / "bench" / f"{part}.csv", newline="") as stream:
+            rows = list(csv.DictReader(stream))
+        waves = Waves()
+        for bit in range(BITS):
+            points = [(0, 0.0)]
+            for row in rows:
+                if row["expected"] == "-":
+                    continue
+                level = VDD if (int(row["expected"], 16) >> bit) & 1 else 0.0
+                if (int(row["cycle"]), bit) in wrong:
+                    level = VDD - level
+                sample = float(row["sample_ns"]) * NS
+                points += [(sample - 1 * NS, level), (sample + 0.5 * NS, level)]
+            waves.add(f"v(q{bit})", points + [(float(rows[-1]["sample_ns"]) * NS + 2 * NS, points[-1][1])])
+        waves.add("v(vdd)", [(0, VDD), (float(rows[-1]["sample_ns"]) * NS + 2 * NS, VDD)])
+        waves.add("v(clk)", [(0, 0), (float(rows[-1]["sample_ns"]) * NS + 2 * NS, 0)])
+        waves.write(HERE.parent / "pattern" / f"{part}.txt")
+
+    # Garbled and incomplete inputs
+    (HERE / "garbled.txt").write_text("time v(vdd) v(q0)\n0 1.2 0\n1e-9 1.2 abc\n")
+    (HERE / "no_time.txt").write_text("v(vdd) v(q0)\n1.2 0\n1.2 0\n")
+    (HERE / "not_a_table.csv").write_text("cycle,kind\n0,R\n")
+    print(f"wrote the cases in {HERE}")
+
+
+if __name__ == "__main__":
+    main()

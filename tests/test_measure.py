@@ -1,0 +1,102 @@
+"""Known answers of the whole-macro measurements."""
+import contextlib
+import io
+import os
+import pathlib
+import sys
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "measure"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import measure  # noqa: E402
+
+
+def run(*argv):
+    """Figures printed by the measurement, and its exit status."""
+    output = io.StringIO()
+    os.environ["SIGNOFF_DIR"] = str(CASES)
+    with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
+        status = measure.main(list(argv))
+    figures = {}
+    for line in output.getvalue().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return status, figures
+
+
+class ReadFigures(unittest.TestCase):
+    def test_smallest_split_and_worst_access_in_both_orders(self):
+        for case in ("read_slow_last", "read_slow_first"):
+            print(f"read figures of {case}")
+            status, figures = run("read", f"{case}.txt", str(CASES / f"{case}.csv"))
+            self.assertEqual(status, 0)
+            self.assertAlmostEqual(figures["split_mv"], 80.0, delta=0.5)
+            self.assertAlmostEqual(figures["access_ns"], 4.2, delta=0.01)
+            self.assertAlmostEqual(figures["tracking_pct"], 80.0, delta=0.5)
+            self.assertAlmostEqual(figures["split_nostep_mv"], 100.0, delta=0.5)
+            self.assertAlmostEqual(figures["split_minusrow_wl_mv"], 120.0, delta=0.5)
+            self.assertEqual(figures["errors"], 0)
+
+    def test_wrong_read_gives_negative_split_error_and_no_access(self):
+        print("a read with a flipped split and a bit that never toggles")
+        status, figures = run("read", "read_wrong.txt", str(CASES / "read_wrong.csv"))
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["split_mv"], -60.0, delta=0.5)
+        self.assertEqual(figures["errors"], 1)
+        self.assertNotIn("tracking_pct", figures)
+        self.assertTrue(figures["access_ns"] != figures["access_ns"])
+
+    def test_ksel_splits_fall_with_k(self):
+        print("KSEL figures, each pair in a different order")
+        status, figures = run("ksel", "ksel.txt", str(CASES / "ksel.csv"))
+        self.assertEqual(status, 0)
+        self.assertEqual((figures["split_k2_mv"], figures["split_k4_mv"], figures["split_k8_mv"], figures["split_k8b_mv"]),
+                         (190.0, 140.0, 90.0, 92.0))
+        self.assertAlmostEqual(figures["split_fall_mv"], 48.0, delta=0.1)
+        self.assertAlmostEqual(figures["k8_difference_mv"], 2.0, delta=0.1)
+
+
+class OtherFigures(unittest.TestCase):
+    def test_energy_of_each_period_in_both_orders(self):
+        for case in ("energy_write_first", "energy_read_first"):
+            print(f"energy of {case}")
+            status, figures = run("energy", f"{case}.txt", str(CASES / f"{case}.csv"))
+            self.assertEqual(status, 0)
+            self.assertAlmostEqual(figures["write_pj"], 1.2, delta=0.01)
+            self.assertAlmostEqual(figures["read_pj"], 0.6, delta=0.01)
+            self.assertAlmostEqual(figures["energy_pj"], 0.9, delta=0.01)
+
+    def test_standby_ignores_the_start_up_current(self):
+        print("standby current over the last 10 ns")
+        status, figures = run("standby", "standby.txt")
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["idd_ua"], 0.5, delta=0.005)
+
+    def test_pattern_counts_wrong_and_undecided_bits_at_sample_times_only(self):
+        print("pattern errors: two wrong bits, one between the rails, one glitch between samples")
+        status, figures = run("pattern", "pattern.txt", str(CASES / "pattern.csv"))
+        self.assertEqual(status, 0)
+        self.assertEqual(figures["errors"], 3)
+
+
+class BadInputs(unittest.TestCase):
+    def test_missing_and_garbled_inputs_fail(self):
+        for argv in (("pattern", "absent.txt", str(CASES / "pattern.csv")),
+                     ("pattern", "garbled.txt", str(CASES / "pattern.csv")),
+                     ("pattern", "no_time.txt", str(CASES / "pattern.csv")),
+                     ("pattern", "pattern.txt", str(CASES / "not_a_table.csv")),
+                     ("pattern", "pattern.txt", str(CASES / "absent.csv")),
+                     ("pattern", "pattern.txt"),
+                     ("read", "standby.txt", str(CASES / "read_slow_last.csv")),
+                     ("energy", "pattern.txt", str(CASES / "energy_read_first.csv")),
+                     ("ksel", "read_slow_last.txt", str(CASES / "read_slow_last.csv"))):
+            print(f"must fail: {' '.join(argv)}")
+            status, figures = run(*argv)
+            self.assertEqual(status, 1, argv)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)

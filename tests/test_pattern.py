@@ -1,0 +1,65 @@
+"""The side-by-side pattern runner, with a stand-in simulator."""
+import contextlib
+import io
+import os
+import pathlib
+import sys
+import tempfile
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "pattern"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import pattern  # noqa: E402
+
+
+class Runner(unittest.TestCase):
+    def run_parts(self, *parts, fake="", environment=True):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        saved = dict(os.environ)
+        self.addCleanup(lambda: (os.environ.clear(), os.environ.update(saved)))
+        os.environ["PATH"] = f"{CASES}{os.pathsep}{os.environ['PATH']}"
+        os.environ["FAKE_NGSPICE"] = fake
+        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            os.environ.pop(name, None)
+        if environment:
+            os.environ.update(SIGNOFF_DIR=folder.name, SIGNOFF_HEADER=os.path.join(folder.name, "header.spice"),
+                              SIGNOFF_NETLIST=os.path.join(folder.name, "cells.spice"))
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
+            status = pattern.main(list(parts))
+        return status, output.getvalue(), pathlib.Path(folder.name)
+
+    def test_errors_of_both_halves_add_up(self):
+        print("two wrong bits in the first half and one in the second")
+        status, text, folder = self.run_parts("pattern_a", "pattern_b")
+        self.assertEqual(status, 0)
+        self.assertIn("errors = 3", text.splitlines())
+        self.assertIn("pattern_a: 2 errors", text)
+        self.assertIn("pattern_b: 1 errors", text)
+
+    def test_each_deck_reads_the_sign_off_models_and_cells_first(self):
+        print("the deck of a half includes the header and the netlist, and no default supply")
+        status, text, folder = self.run_parts("pattern_a")
+        deck = (folder / "pattern_a" / "run.sp").read_text().splitlines()
+        self.assertEqual(status, 0)
+        self.assertTrue(deck[1].endswith('header.spice"') and deck[2].endswith('cells.spice"'))
+        self.assertFalse(any(line.lower().startswith(".param vdd") for line in deck))
+        self.assertFalse(any(line.lower().startswith(".include ../") for line in deck))
+
+    def test_an_aborted_simulation_fails(self):
+        print("a half whose simulation aborts")
+        status, text, folder = self.run_parts("pattern_a", "pattern_b", fake="abort")
+        self.assertEqual(status, 1)
+        self.assertNotIn("errors =", text)
+
+    def test_missing_sign_off_environment_fails(self):
+        print("run outside signoff")
+        status, text, folder = self.run_parts("pattern_a", environment=False)
+        self.assertEqual(status, 1)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)
