@@ -36,7 +36,7 @@ First review
      - The detector gates SAE with RD. LATCH opens only in a read, from DET
        until the delayed DET, and the precharge starts after it has closed.
      - energy (read and write apart), pattern (Q checked after every access)
-     - shown at tt
+     - shown at every corner
    * - R3
      - The pattern's writes were never stepped.
      - medium
@@ -148,4 +148,4 @@ Second review
      - The write extension is the same delayed DET that closes LATCH, sized so
        that a write at k = 8 completes at the slow corner.
      - ksel (writes and reads of both values at KSEL 01, 10 and 11, slow corner)
-     - see the results table
+     - fixed

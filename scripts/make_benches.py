@@ -2,6 +2,7 @@
 """Write the whole-macro testbenches and their access tables."""
 import argparse
 import csv
+import itertools
 import pathlib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -288,18 +289,24 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--period", type=float, default=6.0, help="clock period in ns")
     parser.add_argument("--minimum", type=float, default=6.0, help="minimum clock period in ns, for the cycle bench")
+    parser.add_argument("--low-period", type=float, default=10.0, help="clock period in ns of the pattern below 1.08 V")
     parser.add_argument("--reltol", default="5e-4", help="ngspice reltol of the whole-macro benches")
     args = parser.parse_args()
-    period, minimum, reltol = args.period * 1e-9, args.minimum * 1e-9, args.reltol
+    period, minimum, low_period, reltol = args.period * 1e-9, args.minimum * 1e-9, args.low_period * 1e-9, args.reltol
     quantities = ["v(vdd)", "v(clk)"] + [f"v(q{i})" for i in range(BITS)]
     sense = ["v(xdut.sae)"] + [f"v(xdut.bl{i})" for i in range(BITS)] + [f"v(xdut.blb{i})" for i in range(BITS)]
 
     # Split the pattern in two halves that run side by side, the second starting from the first's data
     accesses, half = pattern(), len(pattern()) // 2
-    halves = (("pattern_a", accesses[:half], [checkerboard(word, True) for word in range(WORDS)], None),
-              ("pattern_b", accesses[half:], [checkerboard(word) for word in range(WORDS)], accesses[half - 1].data))
-    for name, part, initial, output in halves:
-        deck = Deck(f"cuatracksram pattern under row-ground and substrate steps, {name[-1]} half", part, period, reltol=reltol)
+    halves = (("a", accesses[:half], [checkerboard(word, True) for word in range(WORDS)], None),
+              ("b", accesses[half:], [checkerboard(word) for word in range(WORDS)], accesses[half - 1].data))
+
+    # The low-supply pair runs the same accesses at a longer clock period
+    pairs = (("pattern", period, ""), ("pattern_low", low_period, f" at {args.low_period:g} ns"))
+    for (prefix, clock, label), (letter, part, initial, output) in itertools.product(pairs, halves):
+        name = f"{prefix}_{letter}"
+        deck = Deck(f"cuatracksram pattern under row-ground and substrate steps, {letter} half{label}", part, clock,
+                    reltol=reltol)
         write(name, deck, quantities + calibration(deck),
               calibrate(deck, deck.accesses[0].word) + [f"tran 0.1n {deck.end() * 1e9:.3f}n uic",
                                                         f"wrdata {name}.txt " + " ".join(quantities)], initial, output)

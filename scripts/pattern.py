@@ -11,6 +11,18 @@ import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FAILURE = re.compile(r"^(Error|.*Timestep too small|.*simulation\(s\) aborted|.*failed!)", re.I | re.M)
+SUPPLY = re.compile(r"^\s*\.param\s+vdd\s*=\s*([0-9.]+(?:e-?[0-9]+)?)\s*$", re.I | re.M)
+
+
+def supply(header):
+    """The supply voltage that the sign-off header sets."""
+    try:
+        found = SUPPLY.findall(pathlib.Path(header).read_text())
+    except OSError as error:
+        raise ValueError(f"cannot read the header: {error}") from None
+    if len(found) != 1:
+        raise ValueError(f"the header sets vdd {len(found)} times, not once")
+    return float(found[0])
 
 
 def top_levels():
@@ -30,6 +42,8 @@ def deck(part, header, netlist):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("parts", nargs="+", help="bench names, such as pattern_a pattern_b")
+    parser.add_argument("--low", nargs="+", default=[], help="bench names run instead below --below volts")
+    parser.add_argument("--below", type=float, default=1.08, help="lowest supply of the first bench names")
     args = parser.parse_args(argv)
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -38,9 +52,18 @@ def main(argv=None):
         print(f"pattern: {missing} is not set; run this through signoff", file=sys.stderr)
         return 1
 
+    # Choose the halves for this supply
+    try:
+        volts = supply(header)
+    except ValueError as error:
+        print(f"pattern: {error}", file=sys.stderr)
+        return 1
+    parts = args.low if args.low and volts < args.below - 1e-6 else args.parts
+    print(f"supply {volts:g} V: running {' '.join(parts)}")
+
     # Start every half at once, one thread each
     runs = {}
-    for part in args.parts:
+    for part in parts:
         place = folder / part
         place.mkdir(exist_ok=True)
         (place / "run.sp").write_text(deck(part, header, netlist))

@@ -50,9 +50,13 @@ Xwp2 WPB WP2 VDD VSS VSUB control_inv wn=0.6u wp=1.8u lp=0.2u $ taper, long PMOS
 Xwp3 WP2 WP3 VDD VSS VSUB control_inv wn=1.2u wp=2.4u $ taper
 Xwp4 WP3 WPULSE VDD VSS VSUB control_inv wn=3u wp=8u lp=0.2u $ 32 write-driver gates, about 70 fF
 
-* Output latch strobe, open from DET until the sense amplifiers have resolved
+* Output latch strobe, open from DET to the second delayed DET
+* One delay stage was too short for an output latch to flip at 0.96 V, slow
+* and cold. The strobe closes before SAE falls, and a bit whose sense outputs
+* are both high is neither set nor reset.
 Xd1i DET1 DET1B VDD VSS VSUB control_inv
-Xlat1 RD DET DET1B LATB VDD VSS VSUB control_nand3
+Xd2i DET2 DET2B VDD VSS VSUB control_inv
+Xlat1 RD DET DET2B LATB VDD VSS VSUB control_nand3
 Xlat2 LATB LAT2 VDD VSS VSUB control_inv wn=0.6u wp=1.8u lp=0.2u $ taper, long PMOS off in idle
 Xlat3 LAT2 LAT3 VDD VSS VSUB control_inv wn=1.2u wp=2.4u $ taper
 Xlat4 LAT3 LATCH VDD VSS VSUB control_inv wn=3u wp=8u lp=0.2u $ 16 output latches, about 100 fF

@@ -15,7 +15,7 @@ import pattern  # noqa: E402
 
 
 class Runner(unittest.TestCase):
-    def run_parts(self, *parts, fake="", environment=True):
+    def run_parts(self, *parts, fake="", environment=True, header=".param vdd=1.2\n"):
         folder = tempfile.TemporaryDirectory()
         self.addCleanup(folder.cleanup)
         saved = dict(os.environ)
@@ -27,6 +27,7 @@ class Runner(unittest.TestCase):
         if environment:
             os.environ.update(SIGNOFF_DIR=folder.name, SIGNOFF_HEADER=os.path.join(folder.name, "header.spice"),
                               SIGNOFF_NETLIST=os.path.join(folder.name, "cells.spice"))
+            pathlib.Path(folder.name, "header.spice").write_text(f"* corner\n.temp 27\n{header}")
         output = io.StringIO()
         with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
             status = pattern.main(list(parts))
@@ -48,6 +49,30 @@ class Runner(unittest.TestCase):
         self.assertTrue(deck[1].endswith('header.spice"') and deck[2].endswith('cells.spice"'))
         self.assertFalse(any(line.lower().startswith(".param vdd") for line in deck))
         self.assertFalse(any(line.lower().startswith(".include ../") for line in deck))
+
+    def test_low_supply_runs_the_low_supply_halves(self):
+        print("at 0.96 V the runner takes the low-supply halves, with one wrong bit")
+        status, text, folder = self.run_parts("pattern_a", "pattern_b", "--low", "pattern_low_a", "pattern_low_b",
+                                              header=".param vdd=0.96\n")
+        self.assertEqual(status, 0)
+        self.assertIn("errors = 1", text.splitlines())
+        self.assertTrue((folder / "pattern_low_a" / "run.sp").exists())
+        self.assertFalse((folder / "pattern_a").exists())
+
+    def test_slow_corner_supply_runs_the_main_halves(self):
+        print("at 1.08 V the runner keeps the main halves")
+        status, text, folder = self.run_parts("pattern_a", "pattern_b", "--low", "pattern_low_a", "pattern_low_b",
+                                              header=".param vdd=1.08\n")
+        self.assertEqual(status, 0)
+        self.assertIn("errors = 3", text.splitlines())
+        self.assertFalse((folder / "pattern_low_a").exists())
+
+    def test_header_without_one_supply_fails(self):
+        for header in ("", ".param vdd=1.2\n.param vdd=0.96\n", ".param vdd=low\n"):
+            print(f"a header reading {header.strip()!r}")
+            status, text, folder = self.run_parts("pattern_a", "--low", "pattern_low_a", header=header)
+            self.assertEqual(status, 1)
+            self.assertNotIn("errors =", text)
 
     def test_an_aborted_simulation_fails(self):
         print("a half whose simulation aborts")
