@@ -67,6 +67,17 @@ A 20 ps print step capped the time step
    nanosecond cost at least 50 points. The benches now use 0.1 ns, which
    halved the time of a four-cycle run. A 0.3 ns step made a run at tt abort.
 
+The substrate node stalled a pattern half at tt
+   After the LATCH change the first pattern half at tt stopped at 241.6 ns
+   with "timestep too small, trouble with node vsub" (pattern through
+   ``signoff sim`` at tt). The same deck was run by hand with one option
+   changed at a time. Trapezoidal damping of xmu = 0.4 stopped at 143 ns,
+   abstol = 1e-10 at 229.5 ns, and vntol = 1e-5 and gmin = 1e-11 at the same
+   241.6 ns. Three settings ran through with no error in the half: xmu = 0.3
+   (620 s), Gear integration (792 s) and a 50 ps limit on the time step
+   (523 s). The whole-macro benches now keep the 0.1 ns print step and limit
+   the time step to 50 ps, the fastest of the three.
+
 Split at sense enable far above its target
    The split at sense enable is about 770 mV at tt and 740 mV at the slow
    corner, against the plan's 150 mV. The cell reads 54 uA at tt into a
@@ -109,6 +120,28 @@ Standby current
    given L = 0.2 um, which brought the control to 86 nA and the macro to
    0.947 uA (standby bench through ``signoff sim`` at fast).
 
+The pattern at 0.96 V
+   The first run of the stretch row at 0.96 V, slow and cold, used the 6 ns
+   clock of the other corners. Its second half gave 256 errors and its first
+   half stopped with "timestep too small" on VSUB (pattern through ``signoff
+   sim`` at the slow corner). A track run by hand at 0.96 V showed that a
+   write then holds busy for about 6 ns, so every other clock edge arrived
+   while the macro was busy and was ignored, and Q never changed. At an 8 ns
+   clock 16 errors remained (pattern through ``signoff sim`` with the decks
+   made at 8 ns). All of them were bits that had to rise under a negative
+   substrate step. A run by hand of that half with the control nodes saved
+   showed Q reaching 0.78 V during the 0.7 ns LATCH strobe and falling back
+   once it closed, because the output latch's set-reset pair had not flipped.
+   LATCH now stays open until the second delayed DET (about 1.2 ns at that
+   corner) and still closes before SAE falls. In the run by hand with that
+   change one write at 8 ns did not raise its wordline, which points to the
+   address latches opening too close to the next clock edge once busy ends
+   late. The address nodes were not saved, so this cause is not confirmed.
+   Below 1.08 V the pattern therefore runs with a 10 ns clock, and with it
+   the row is met (0 errors, pattern through ``signoff sim`` at the slow
+   corner, both supplies). The minimum cycle at 0.96 V lies between 6 and
+   10 ns and has not been measured.
+
 Changes from the plan
 ---------------------
 
@@ -140,6 +173,9 @@ The blocks follow the plan's table with these differences.
    * - testbenches
      - step the substrate through 20 ohm, the same as a row ground
      - see the substrate note above
+   * - testbenches
+     - run the pattern with a 10 ns clock below 1.08 V
+     - see the note on the pattern at 0.96 V
 
 Simulation cost
 ---------------

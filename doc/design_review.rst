@@ -34,7 +34,7 @@ First review
      - SAE fired in writes and fell while the output latch was still open.
      - high
      - The detector gates SAE with RD. LATCH opens only in a read, from DET
-       until the delayed DET, and the precharge starts after it has closed.
+       until the second delayed DET, and closes before SAE falls.
      - energy (read and write apart), pattern (Q checked after every access)
      - shown at every corner
    * - R3
@@ -129,7 +129,7 @@ Second review
      - A new access could start before RBL had recovered, so a stale DET fired
        SAE at once.
      - high
-     - The busy latch stays in reset while the delayed DET is high, and the
+     - The busy latch stays in reset while the second delayed DET is high, and the
        input latches and the clock edge are armed only once it has fallen. A
        clock edge that arrives earlier is ignored.
      - cycle (back-to-back reads and writes at the minimum period, slow corner)
@@ -137,15 +137,15 @@ Second review
    * - C3
      - A write could overwrite Q through the sense amplifier's isolation.
      - medium
-     - LATCH opens only in a read, from DET until the sense amplifiers have
-       resolved, and stays low in writes and idle.
+     - LATCH opens only in a read, from DET until the second delayed DET, and
+       stays low in writes and idle.
      - pattern (Q is checked after every write against the last word read)
      - fixed
    * - C4
      - No bench ran k = 2 or k = 8, and eight tracking cells shorten the write
        pulse.
      - medium
-     - The write extension is the same delayed DET that closes LATCH, sized so
-       that a write at k = 8 completes at the slow corner.
+     - The write extension is one delay stage after DET, sized so that a write
+       at k = 8 completes at the slow corner.
      - ksel (writes and reads of both values at KSEL 01, 10 and 11, slow corner)
      - fixed

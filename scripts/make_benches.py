@@ -221,9 +221,14 @@ class Deck:
         return rows
 
 
+def tran(end):
+    """Transient of a whole-macro bench, printed every 0.1 ns with steps of at most 50 ps."""
+    return f"tran 0.1n {end * 1e9:.3f}n 0 0.05n uic"
+
+
 def calibrate(deck, word):
     """Find the wordline and detector times of the first access, then switch the steps on."""
-    return [f"tran 0.1n {deck.clock_time(1) * 1e9:.3f}n uic",
+    return [tran(deck.clock_time(1)),
             "let half = v(vdd)[length(v(vdd)) - 1] / 2",
             f"meas tran calibration_clock when v(clk)=$&half rise=1 from={deck.clock_time(0) * 1e9 - 1:.3f}n",
             f"meas tran calibration_wl when v(xdut.wl{word})=$&half rise=1 from={deck.clock_time(0) * 1e9 - 1:.3f}n",
@@ -308,30 +313,30 @@ def main():
         deck = Deck(f"cuatracksram pattern under row-ground and substrate steps, {letter} half{label}", part, clock,
                     reltol=reltol)
         write(name, deck, quantities + calibration(deck),
-              calibrate(deck, deck.accesses[0].word) + [f"tran 0.1n {deck.end() * 1e9:.3f}n uic",
+              calibrate(deck, deck.accesses[0].word) + [tran(deck.end()),
                                                         f"wrdata {name}.txt " + " ".join(quantities)], initial, output)
 
     deck = Deck("cuatracksram read sequence under row-ground and substrate steps", read_sequence(), period, reltol=reltol)
     write("read", deck, quantities + sense + calibration(deck),
-          calibrate(deck, deck.accesses[0].word) + [f"tran 0.1n {deck.end() * 1e9:.3f}n uic", "wrdata read.txt " + " ".join(quantities + sense)])
+          calibrate(deck, deck.accesses[0].word) + [tran(deck.end()), "wrdata read.txt " + " ".join(quantities + sense)])
 
     deck = Deck("cuatracksram tracking ratio under row-ground steps", track_sequence(), period, reltol=reltol)
     write("track", deck, quantities + sense + calibration(deck),
-          calibrate(deck, deck.accesses[0].word) + [f"tran 0.1n {deck.end() * 1e9:.3f}n uic", "wrdata track.txt " + " ".join(quantities + sense)])
+          calibrate(deck, deck.accesses[0].word) + [tran(deck.end()), "wrdata track.txt " + " ".join(quantities + sense)])
 
     standby([checkerboard(word) for word in range(WORDS)])
 
     deck = Deck("cuatracksram read and write energy", energy_sequence(), period, steps=False, reltol=reltol)
     write("energy", deck, quantities + ["i(vvdd)"],
-          [f"tran 0.1n {deck.end() * 1e9:.3f}n uic", "wrdata energy.txt " + " ".join(quantities + ["i(vvdd)"])])
+          [tran(deck.end()), "wrdata energy.txt " + " ".join(quantities + ["i(vvdd)"])])
 
     deck = Deck("cuatracksram back-to-back accesses at the minimum cycle", cycle_sequence(), minimum, steps=False, reltol=reltol)
     write("cycle", deck, quantities,
-          [f"tran 0.1n {deck.end() * 1e9:.3f}n uic", "wrdata cycle.txt " + " ".join(quantities)])
+          [tran(deck.end()), "wrdata cycle.txt " + " ".join(quantities)])
 
     deck = Deck("cuatracksram writes and reads at every KSEL setting", ksel_sequence(), period, steps=False, reltol=reltol)
     write("ksel", deck, quantities + sense,
-          [f"tran 0.1n {deck.end() * 1e9:.3f}n uic", "wrdata ksel.txt " + " ".join(quantities + sense)])
+          [tran(deck.end()), "wrdata ksel.txt " + " ".join(quantities + sense)])
 
 
 if __name__ == "__main__":

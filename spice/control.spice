@@ -2,7 +2,7 @@
 .subckt control CLK ENL WEL DET WLEN PREB RD WPULSE LATCH IDLE LOPEN VDD VSS VSUB
 
 * Ready and input latch enable
-* The next access is held off until the delayed DET has fallen, which is a
+* The next access is held off until the second delayed DET has fallen, which is a
 * replica of the precharge having restored RBL and then the main bitlines.
 Xready BUSYL DET2 READYB VDD VSS VSUB control_or2
 Xle CLK READYB LEI VDD VSS VSUB control_nor2 wn=0.3u wp=1.2u $ series PMOS, minimum NMOS
@@ -16,7 +16,7 @@ Xarmb LOPEN ARM ARMB VDD VSS VSUB control_nor2
 * Start on the rising clock edge of an enabled access
 Xstart CLK ARM ENL STARTB VDD VSS VSUB control_nand3 wn=0.6u wp=0.6u $ first gate of the access path
 
-* Busy latch, reset by the delayed DET and held in reset while it is high
+* Busy latch, reset by the second delayed DET and held in reset while it is high
 Xdone DET2 DONEB VDD VSS VSUB control_inv
 Xbusy STARTB BUSYB BUSY VDD VSS VSUB control_nand2 wn=0.6u wp=0.6u $ drives the precharge buffer
 Xbusyb DONEB BUSY BUSYB VDD VSS VSUB control_nand2

@@ -39,7 +39,7 @@ Every block is a hand-written SPICE subcircuit in `spice/`, and the whole macro 
 
 The level `sram16x16` has the same pins and the row grounds VSSR[15:0]. The level `cuatracksram` joins the row grounds to VSS.
 
-A, D, WE and EN are latched while CLK is low and the macro is ready, and captured at the rising edge of CLK. The minimum clock period is 6 ns with a 50 % duty cycle, checked at the slow corner by the `cycle` testbench. A rising clock edge that arrives before the previous access has finished its precharge is ignored.
+A, D, WE and EN are latched while CLK is low and the macro is ready, and captured at the rising edge of CLK. The minimum clock period is 6 ns with a 50 % duty cycle from 1.08 V up, checked at the slow corner by the `cycle` testbench. At 0.96 V the macro is run with a 10 ns clock. A rising clock edge that arrives before the previous access has finished its precharge is ignored.
 
 ## Results
 
