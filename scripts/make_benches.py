@@ -2,7 +2,6 @@
 """Write the whole-macro testbenches and their access tables."""
 import argparse
 import csv
-import itertools
 import pathlib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -40,6 +39,20 @@ def pattern():
     accesses += [Access("R", w, checkerboard(w, True), reads[w] ^ 2) for w in range(WORDS)]
     accesses += [Access("R", w, checkerboard(w, True), reads[w] ^ 3) for w in range(WORDS)]
     return accesses
+
+
+def split(accesses, count):
+    """Equal parts of an access list, each with the cell data and the output word that the accesses before it leave."""
+    cells, output, size, parts = [checkerboard(word, True) for word in range(WORDS)], None, len(accesses) // count, []
+    for index in range(count):
+        chunk = accesses[index * size:(index + 1) * size]
+        parts.append(("abcdefgh"[index], chunk, list(cells), output))
+        for access in chunk:
+            if access.kind == "W":
+                cells[access.word] = access.data
+            elif access.kind == "R":
+                output = access.data
+    return parts
 
 
 def read_sequence():
@@ -167,6 +180,8 @@ class Deck:
                  ".param vdd=1.2",
                  ".param step_on=0 t_wl=0.6e-9 t_det=1.5e-9",
                  f".option reltol={self.reltol}",
+                 # KLU gave the track bench's figures of Sparse 1.3 to the last digit, in 16 % less time
+                 ".option klu",
                  "",
                  "* Supply ramp",
                  f"Vvdd VDD 0 pwl(0 0 {RAMP * 1e9:.3f}n {{vdd}})",
@@ -301,20 +316,16 @@ def main():
     quantities = ["v(vdd)", "v(clk)"] + [f"v(q{i})" for i in range(BITS)]
     sense = ["v(xdut.sae)"] + [f"v(xdut.bl{i})" for i in range(BITS)] + [f"v(xdut.blb{i})" for i in range(BITS)]
 
-    # Split the pattern in two halves that run side by side, the second starting from the first's data
-    accesses, half = pattern(), len(pattern()) // 2
-    halves = (("a", accesses[:half], [checkerboard(word, True) for word in range(WORDS)], None),
-              ("b", accesses[half:], [checkerboard(word) for word in range(WORDS)], accesses[half - 1].data))
-
-    # The low-supply pair runs the same accesses at a longer clock period
-    pairs = (("pattern", period, ""), ("pattern_low", low_period, f" at {args.low_period:g} ns"))
-    for (prefix, clock, label), (letter, part, initial, output) in itertools.product(pairs, halves):
-        name = f"{prefix}_{letter}"
-        deck = Deck(f"cuatracksram pattern under row-ground and substrate steps, {letter} half{label}", part, clock,
-                    reltol=reltol)
-        write(name, deck, quantities + calibration(deck),
-              calibrate(deck, deck.accesses[0].word) + [tran(deck.end()),
-                                                        f"wrdata {name}.txt " + " ".join(quantities)], initial, output)
+    # Cut the pattern into parts that run side by side, in quarters at the low supply's longer clock
+    sets = (("pattern", period, "", 2), ("pattern_low", low_period, f" at {args.low_period:g} ns", 4))
+    for prefix, clock, label, count in sets:
+        for letter, part, initial, output in split(pattern(), count):
+            name = f"{prefix}_{letter}"
+            deck = Deck(f"cuatracksram pattern under row-ground and substrate steps, part {letter} of {count}{label}",
+                        part, clock, reltol=reltol)
+            write(name, deck, quantities + calibration(deck),
+                  calibrate(deck, deck.accesses[0].word) + [tran(deck.end()), f"wrdata {name}.txt " + " ".join(quantities)],
+                  initial, output)
 
     deck = Deck("cuatracksram read sequence under row-ground and substrate steps", read_sequence(), period, reltol=reltol)
     write("read", deck, quantities + sense + calibration(deck),

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run the halves of the pattern testbench side by side and count the errors of both."""
+"""Run the parts of the pattern testbench side by side and count the errors of all of them."""
 import argparse
 import os
 import pathlib
@@ -32,7 +32,7 @@ def top_levels():
 
 
 def deck(part, header, netlist):
-    """A half of the pattern on the sign-off models and cells."""
+    """A part of the pattern on the sign-off models and cells."""
     body = (ROOT / "bench" / f"{part}.spice").read_text().splitlines()
     kept = [line for line in body[1:]
             if not line.lower().startswith(".include") and not re.match(r"(?i)\.param\s+vdd\s*=", line)]
@@ -61,7 +61,7 @@ def main(argv=None):
     parts = args.low if args.low and volts < args.below - 1e-6 else args.parts
     print(f"supply {volts:g} V: running {' '.join(parts)}")
 
-    # Start every half at once, one thread each
+    # Start every part at once, one thread each
     runs = {}
     for part in parts:
         place = folder / part
@@ -71,7 +71,7 @@ def main(argv=None):
         runs[part] = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=open(place / "run.log", "w"),
                                       stderr=subprocess.STDOUT)
 
-    # Count the errors of each half once it has ended
+    # Count the errors of each part once it has ended
     total, failed = 0, False
     for part, process in runs.items():
         status = process.wait()

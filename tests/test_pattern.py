@@ -9,6 +9,7 @@ import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "pattern"
+LOW = ("pattern_low_a", "pattern_low_b", "pattern_low_c", "pattern_low_d")
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import pattern  # noqa: E402
@@ -50,9 +51,9 @@ class Runner(unittest.TestCase):
         self.assertFalse(any(line.lower().startswith(".param vdd") for line in deck))
         self.assertFalse(any(line.lower().startswith(".include ../") for line in deck))
 
-    def test_low_supply_runs_the_low_supply_halves(self):
-        print("at 0.96 V the runner takes the low-supply halves, with one wrong bit")
-        status, text, folder = self.run_parts("pattern_a", "pattern_b", "--low", "pattern_low_a", "pattern_low_b",
+    def test_low_supply_runs_the_low_supply_quarters(self):
+        print("at 0.96 V the runner takes the low-supply quarters, with one wrong bit")
+        status, text, folder = self.run_parts("pattern_a", "pattern_b", "--low", *LOW,
                                               header=".param vdd=0.96\n")
         self.assertEqual(status, 0)
         self.assertIn("errors = 1", text.splitlines())
@@ -61,7 +62,7 @@ class Runner(unittest.TestCase):
 
     def test_slow_corner_supply_runs_the_main_halves(self):
         print("at 1.08 V the runner keeps the main halves")
-        status, text, folder = self.run_parts("pattern_a", "pattern_b", "--low", "pattern_low_a", "pattern_low_b",
+        status, text, folder = self.run_parts("pattern_a", "pattern_b", "--low", *LOW,
                                               header=".param vdd=1.08\n")
         self.assertEqual(status, 0)
         self.assertIn("errors = 3", text.splitlines())

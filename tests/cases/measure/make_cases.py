@@ -163,10 +163,10 @@ def main():
                                    "sample_ns": index * 10 + 9, "expected": "-" if word is None else f"{word:04x}"}
                                   for index, word in enumerate(words)])
 
-    # Pattern halves: two wrong bits in the first, one in the second, for the side-by-side runner,
-    # and one wrong bit in the first half of the low-supply pair
+    # Pattern parts: two wrong bits in the first half, one in the second, for the side-by-side runner,
+    # and one wrong bit in the first quarter of the low-supply set
     halves = (("pattern_a", {(20, 3), (40, 9)}), ("pattern_b", {(30, 0)}),
-              ("pattern_low_a", {(25, 5)}), ("pattern_low_b", set()))
+              ("pattern_low_a", {(20, 5)}), ("pattern_low_b", set()), ("pattern_low_c", set()), ("pattern_low_d", set()))
     for part, wrong in halves:
         with open(HERE.parent.parent.parent / "bench" / f"{part}.csv", newline="") as stream:
             rows = list(csv.DictReader(stream))

@@ -1,0 +1,69 @@
+"""The whole-macro pattern and its cut into parts that run side by side."""
+import pathlib
+import sys
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import make_benches as benches  # noqa: E402
+
+WORDS = benches.WORDS
+CHECKERBOARD = [benches.checkerboard(word) for word in range(WORDS)]
+INVERSE = [benches.checkerboard(word, True) for word in range(WORDS)]
+
+
+class Pattern(unittest.TestCase):
+    def test_every_word_reads_each_value_under_both_polarities_of_one_kind(self):
+        print("each word's checkerboard and inverse are each read under + and - of one step kind")
+        reads = {}
+        for access in benches.pattern():
+            if access.kind == "R":
+                reads.setdefault((access.word, access.data), set()).add(benches.CONDITIONS[access.condition])
+        for word in range(WORDS):
+            for data in (CHECKERBOARD[word], INVERSE[word]):
+                seen = reads[(word, data)]
+                kinds = {condition[1:] for condition in seen}
+                self.assertEqual(len(kinds), 1, (word, seen))
+                self.assertEqual({condition[0] for condition in seen}, {"+", "-"}, (word, seen))
+            kinds = {next(iter(reads[(word, data)]))[1:] for data in (CHECKERBOARD[word], INVERSE[word])}
+            self.assertEqual(kinds, {"row", "sub"}, word)
+
+    def test_every_word_is_written_both_ways(self):
+        print("each word is written with its checkerboard and then its inverse")
+        writes = [(access.word, access.data) for access in benches.pattern() if access.kind == "W"]
+        self.assertEqual(writes, [(word, CHECKERBOARD[word]) for word in range(WORDS)]
+                         + [(word, INVERSE[word]) for word in range(WORDS)])
+
+
+class Split(unittest.TestCase):
+    def test_halves(self):
+        print("halves: the second starts from the checkerboard, holding the last word read")
+        accesses = benches.pattern()
+        parts = benches.split(accesses, 2)
+        self.assertEqual([part[0] for part in parts], ["a", "b"])
+        self.assertEqual(parts[0][2:], (INVERSE, None))
+        self.assertEqual(parts[1][2:], (CHECKERBOARD, CHECKERBOARD[15]))
+        self.assertEqual(parts[0][1] + parts[1][1], accesses)
+
+    def test_quarters(self):
+        print("quarters: each starts from the data and the output word that the quarter before leaves")
+        parts = benches.split(benches.pattern(), 4)
+        self.assertEqual([len(part[1]) for part in parts], [24] * 4)
+        self.assertEqual(parts[1][2:], (CHECKERBOARD, CHECKERBOARD[7]))
+        self.assertEqual(parts[2][2:], (CHECKERBOARD, CHECKERBOARD[15]))
+        self.assertEqual(parts[3][2:], (INVERSE, INVERSE[7]))
+
+    def test_a_write_in_an_earlier_part_reaches_the_later_ones(self):
+        print("a word written in the first part starts the second with its new data")
+        accesses = [benches.Access("W", 3, 0x1234), benches.Access("R", 3, 0x1234),
+                    benches.Access("R", 3, 0x1234), benches.Access("R", 3, 0x1234)]
+        parts = benches.split(accesses, 2)
+        self.assertEqual(parts[1][2][3], 0x1234)
+        self.assertEqual(parts[1][2][4], INVERSE[4])
+        self.assertEqual(parts[1][3], 0x1234)
+        self.assertEqual(parts[0][2][3], INVERSE[3])
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)
