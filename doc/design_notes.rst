@@ -142,6 +142,21 @@ The pattern at 0.96 V
    corner, both supplies). The minimum cycle at 0.96 V lies between 6 and
    10 ns and has not been measured.
 
+The pattern timed out in sign-off
+   In the first whole sign-off with the 96-access pattern no corner's pattern
+   finished within its 40-minute time-out (``signoff run`` in CI at commit
+   d94568f). signoff starts the pattern at all five corners together, ten
+   halves, beside three read runs, so thirteen simulations shared eight
+   cores. Runs by hand of one half each, eight at once, took 24 minutes at tt
+   and 23 minutes at the slow corner with Sparse 1.3, 20 and 19 minutes with
+   KLU, and 17 and 18 minutes with KLU at reltol 1e-3, all with 0 errors. KLU
+   also gave the track bench's figures of Sparse 1.3 to the last printed digit.
+   The whole-macro benches now use KLU at reltol 5e-4, the pattern's time-out
+   is 90 minutes, and the 0.96 V pattern, the longest run, runs as four
+   quarters. In the next sign-off every corner's pattern ended with 0 errors,
+   each half after 30 to 33 minutes of wall time (``signoff run`` in CI at
+   commit 3f9f1e3).
+
 Changes from the plan
 ---------------------
 
@@ -176,14 +191,56 @@ The blocks follow the plan's table with these differences.
    * - testbenches
      - run the pattern with a 10 ns clock below 1.08 V
      - see the note on the pattern at 0.96 V
+   * - testbenches
+     - run the 0.96 V pattern as four quarters, each from the data that the
+       quarter before leaves, and solve every whole-macro bench with KLU
+     - see the note on the time-out in sign-off
 
 Simulation cost
 ---------------
 
-The whole macro holds about 2,600 MOS devices. At reltol 1e-3 ngspice needed
-about 90 Newton iterations per simulated nanosecond and about 36 ms per
-iteration, several times the plan's estimate per device. A four-cycle track
-run (46 ns) took 115 s at tt by hand at reltol 1e-3 and 222 s at reltol 1e-4,
-with the splits within 1 %. The pattern's 96 cycles of 8 ns therefore cost
-about 30 core-minutes a corner, so the pattern runs as two halves of 48
-cycles side by side, each from the cell data that the other half leaves.
+The whole macro holds about 2,600 MOS devices. A half of the pattern runs 48
+accesses of 6 ns after a 16 ns calibration run and a 10 ns power-up. In the
+sign-off of commit 3f9f1e3 in CI a half used 19.2 to 19.6 CPU minutes at tt
+and 18.3 at the slow corner, so an access cycle costs about 24 s of one core
+at tt and 23 s at the slow corner on a machine that runs a simulation on every
+core. The figures were taken by reading the CPU time of every ngspice process
+of that run every 15 s, so each is short by up to 15 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs in that sign-off
+     - Count
+     - Core-minutes
+     - Longest, CPU minutes
+   * - pattern, five corners, as halves
+     - 10
+     - 192
+     - 21.4 (fast)
+   * - pattern at 0.96 V, as quarters with a 10 ns clock
+     - 4
+     - 53
+     - 13.3
+   * - read
+     - 7
+     - 60
+     - 9.9
+   * - track
+     - 5
+     - 14
+     - 2.8
+   * - cycle, ksel, energy, standby
+     - 4
+     - 14
+     - 6.1
+
+The whole-macro runs add up to 332 core-minutes against the plan's 200, and
+CI took 48 minutes against the specification's aim of 30. signoff runs every
+corner's pattern at once beside the read runs, so a half took 30 to 33
+minutes of wall time there against its 18 to 21 CPU minutes. The pattern
+alone takes 245 core-minutes, because each word's checkerboard and inverse
+must each be read under both polarities of one kind of step: 96 accesses at
+five corners and at 0.96 V. The plan's 64-access fallback would read each
+value under one polarity only, so CI keeps the 96 accesses and the miss
+stands in the pending list.

@@ -65,7 +65,8 @@ First review
      - Shorted dummy halves are left out of the trackcell, the whole-macro
        benches save only what they measure, and the cost per cycle is recorded.
      - design notes, CI wall time
-     - recorded
+     - recorded: 332 whole-macro core-minutes against 200, in the pending
+       list
    * - R7
      - An inactive tracking cell's inner node floated between accesses.
      - medium
@@ -122,8 +123,9 @@ Second review
      - high
      - Each word's checkerboard is read under both polarities of one kind of
        step and its inverse under both polarities of the other kind, and the
-       two writes of a word are stepped with opposite polarities.
-     - pattern
+       two writes of a word are stepped with opposite polarities. CI runs all
+       96 accesses at every corner and does not fall back to 64.
+     - pattern; a unit test of the generated access list
      - fixed
    * - C2
      - A new access could start before RBL had recovered, so a stale DET fired

@@ -43,11 +43,29 @@ A, D, WE and EN are latched while CLK is low and the macro is ready, and capture
 
 ## Results
 
-The table gives each figure of the specification with the run that made it. Figures marked *schematic* come from the transistor netlist with estimated wire loads, because the array core is not drawn yet.
+The table gives each figure of the specification and of the project's own rows. Every value comes from `signoff run signoff/cuatracksram.toml` in continuous integration on 23 Dec 2026 at commit 3f9f1e3. Figures marked *schematic* come from the transistor netlist with estimated wire loads, because the array core is not drawn yet, and the specification asks for the extracted array there.
 
-| Figure | Limit | Value | Run |
+| Figure | Limit | Value | Status |
 |---|---|---|---|
-| Pattern errors, tt | 0 | see CI | `signoff run`, CI |
+| Pattern bit errors, 96 accesses under the steps, tt, slow, fast, sf and fs | 0 | 0 at every corner | met |
+| Pattern bit errors, tt | 0 | 0 | met |
+| Access time, slow corner at -40 and 85 C (schematic) | at most 5 ns | 3.147 ns (-40 C), 3.113 ns (85 C) | met on the schematic |
+| Bitline split at sense enable, every corner (schematic) | at least 90 mV | 588 mV at sf (tt 692, slow 627, fast 723, fs 664) | met on the schematic |
+| Sense-amplifier offset sigma, 50 samples, tt | at most 15 mV | 7.84 mV | met |
+| Read SNM, mean minus 3 sigma at 1.08 V, 50 samples a corner | at least 60 mV | 110 mV at fs | met |
+| Standby current, fast, 1.32 V, 85 C | at most 1 uA | 0.948 uA | met |
+| Energy, mean of one read and one write, tt | at most 2 pJ | 2.48 pJ (read 2.83, write 2.14) | not met |
+| Model access time against the extracted transistors, tt | within 15 % | none | model not built |
+| March C- bench failures, reset unknowns, flow violations and slack | 0, 0, 0, no negative slack | none | engine not built |
+| Stretch: pattern bit errors at 0.96 V, slow and cold, 10 ns clock | 0 | 0 | met |
+| Stretch: access time, slow corner (schematic) | at most 3.5 ns | 3.147 ns | met on the schematic |
+| Project goal: tracking ratio under a row-ground step | at least 90 % | 88.4 % at tt, 84.2 to 92.1 % over the corners | not met |
+| Project: split at k = 2 and k = 8, tt | none | 998 mV and 649 mV | measured |
+| Project: bit errors at the 6 ns minimum cycle, slow | 0 | 0 | met |
+| Project: bit errors at KSEL 01, 10 and 11, slow | 0 | 0 | met |
+| Project: least fall of the split from k = 2 to 4 and from 4 to 8, slow | above 0 mV | 159 mV | met |
+
+The verdict of that run is SIGNOFF OPEN: everything that failed stands in `signoff/pending`. The run took 48 minutes on 8 cores, over the 30 minutes that CI aims at (see the simulation cost in the design notes).
 
 ## Commands
 
@@ -59,7 +77,7 @@ Run the tests of the measurement scripts:
 
     make test
 
-`make sim BENCH=read CORNER=slow` runs any testbench at one corner. `make signoff` runs the whole sign-off, which takes about half an hour on 8 cores.
+`make sim BENCH=read CORNER=slow` runs any testbench at one corner. `make signoff` runs the whole sign-off, which took 48 minutes on 8 cores.
 
 ## Sign-off
 
