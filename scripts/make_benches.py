@@ -43,6 +43,8 @@ def pattern():
 
 def split(accesses, count):
     """Equal parts of an access list, each with the cell data and the output word that the accesses before it leave."""
+    if len(accesses) % count:
+        raise ValueError(f"{len(accesses)} accesses do not cut into {count} equal parts")
     cells, output, size, parts = [checkerboard(word, True) for word in range(WORDS)], None, len(accesses) // count, []
     for index in range(count):
         chunk = accesses[index * size:(index + 1) * size]

@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 
+import make_benches
 import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -61,6 +62,19 @@ def main(argv=None):
     parts = args.low if args.low and volts < args.below - 1e-6 else args.parts
     print(f"supply {volts:g} V: running {' '.join(parts)}")
 
+    # Check that the parts hold the whole pattern, in order, so that none is left out
+    try:
+        tables = {part: measure.read_accesses(ROOT / "bench" / f"{part}.csv") for part in parts}
+    except measure.MeasureError as error:
+        print(f"pattern: {error}", file=sys.stderr)
+        return 1
+    held = [(row["kind"], int(row["word"]), row["condition"]) for part in parts for row in tables[part]]
+    whole = [(access.kind, access.word, make_benches.CONDITIONS[access.condition]) for access in make_benches.pattern()]
+    if held != whole:
+        print(f"pattern: {' '.join(parts)} hold {len(held)} accesses that are not the {len(whole)} of the pattern",
+              file=sys.stderr)
+        return 1
+
     # Start every part at once, one thread each
     runs = {}
     for part in parts:
@@ -83,7 +97,7 @@ def main(argv=None):
             continue
         try:
             waves = measure.read_waves(folder / part / f"{part}.txt")
-            errors, lines = measure.q_errors(waves, measure.read_accesses(ROOT / "bench" / f"{part}.csv"))
+            errors, lines = measure.q_errors(waves, tables[part])
         except measure.MeasureError as error:
             print(f"pattern: {part}: {error}", file=sys.stderr)
             failed = True

@@ -64,6 +64,11 @@ class Split(unittest.TestCase):
         self.assertEqual(parts[1][3], 0x1234)
         self.assertEqual(parts[0][2][3], INVERSE[3])
 
+    def test_unequal_parts_fail(self):
+        print("96 accesses do not cut into 5 parts")
+        with self.assertRaises(ValueError):
+            benches.split(benches.pattern(), 5)
+
 
 if __name__ == "__main__":
     unittest.main(verbosity=2)

@@ -44,7 +44,7 @@ class Runner(unittest.TestCase):
 
     def test_each_deck_reads_the_sign_off_models_and_cells_first(self):
         print("the deck of a half includes the header and the netlist, and no default supply")
-        status, text, folder = self.run_parts("pattern_a")
+        status, text, folder = self.run_parts("pattern_a", "pattern_b")
         deck = (folder / "pattern_a" / "run.sp").read_text().splitlines()
         self.assertEqual(status, 0)
         self.assertTrue(deck[1].endswith('header.spice"') and deck[2].endswith('cells.spice"'))
@@ -67,6 +67,15 @@ class Runner(unittest.TestCase):
         self.assertEqual(status, 0)
         self.assertIn("errors = 3", text.splitlines())
         self.assertFalse((folder / "pattern_low_a").exists())
+
+    def test_a_part_left_out_fails(self):
+        for parts, supply in ((("pattern_a",), "1.2"), (("pattern_b", "pattern_a"), "1.2"),
+                              (("pattern_a", "pattern_b", "--low", *LOW[:2]), "0.96")):
+            print(f"parts {' '.join(parts)} at {supply} V, which do not hold the whole pattern in order")
+            status, text, folder = self.run_parts(*parts, header=f".param vdd={supply}\n")
+            self.assertEqual(status, 1)
+            self.assertNotIn("errors =", text)
+            self.assertFalse((folder / parts[0] / "run.sp").exists())
 
     def test_header_without_one_supply_fails(self):
         for header in ("", ".param vdd=1.2\n.param vdd=0.96\n", ".param vdd=low\n"):

@@ -165,9 +165,9 @@ def main():
 
     # Pattern parts: two wrong bits in the first half, one in the second, for the side-by-side runner,
     # and one wrong bit in the first quarter of the low-supply set
-    halves = (("pattern_a", {(20, 3), (40, 9)}), ("pattern_b", {(30, 0)}),
+    parts = (("pattern_a", {(20, 3), (40, 9)}), ("pattern_b", {(30, 0)}),
               ("pattern_low_a", {(20, 5)}), ("pattern_low_b", set()), ("pattern_low_c", set()), ("pattern_low_d", set()))
-    for part, wrong in halves:
+    for part, wrong in parts:
         with open(HERE.parent.parent.parent / "bench" / f"{part}.csv", newline="") as stream:
             rows = list(csv.DictReader(stream))
         waves = Waves()
