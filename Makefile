@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cuatracksram.toml
 
-.PHONY: all generated test pattern sim signoff clean
+.PHONY: all generated test pattern sim crossings signoff clean
 
 all: generated test
 
@@ -25,6 +25,12 @@ BENCH ?= read
 CORNER ?= tt
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Run the blocks' shortest benches at the crossings of the supply, temperature and passive ranges
+CROSSINGS := slow,fast_low,slow_bcs,fast_wcs
+crossings:
+	signoff sim bench/crossings.toml offset snm --corner $(CROSSINGS) --samples 50 --out build/crossings/blocks
+	signoff sim bench/crossings.toml track standby --corner $(CROSSINGS) --samples 0 --out build/crossings/macro
 
 # Run the whole sign-off
 signoff:

@@ -316,7 +316,8 @@ def main():
     args = parser.parse_args()
     period, minimum, low_period, reltol = args.period * 1e-9, args.minimum * 1e-9, args.low_period * 1e-9, args.reltol
     quantities = ["v(vdd)", "v(clk)"] + [f"v(q{i})" for i in range(BITS)]
-    sense = ["v(xdut.sae)"] + [f"v(xdut.bl{i})" for i in range(BITS)] + [f"v(xdut.blb{i})" for i in range(BITS)]
+    bitlines = [f"v(xdut.bl{i})" for i in range(BITS)] + [f"v(xdut.blb{i})" for i in range(BITS)]
+    sense = ["v(xdut.sae)", "v(xdut.rbl)"] + bitlines
 
     # Cut the pattern into parts that run side by side, in quarters at the low supply's longer clock
     sets = (("pattern", period, "", 2), ("pattern_low", low_period, f" at {args.low_period:g} ns", 4))
@@ -340,8 +341,8 @@ def main():
     standby([checkerboard(word) for word in range(WORDS)])
 
     deck = Deck("cuatracksram read and write energy", energy_sequence(), period, steps=False, reltol=reltol)
-    write("energy", deck, quantities + ["i(vvdd)"],
-          [tran(deck.end()), "wrdata energy.txt " + " ".join(quantities + ["i(vvdd)"])])
+    write("energy", deck, quantities + ["i(vvdd)"] + bitlines,
+          [tran(deck.end()), "wrdata energy.txt " + " ".join(quantities + ["i(vvdd)"] + bitlines)])
 
     deck = Deck("cuatracksram back-to-back accesses at the minimum cycle", cycle_sequence(), minimum, steps=False, reltol=reltol)
     write("cycle", deck, quantities,

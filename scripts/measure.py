@@ -114,8 +114,14 @@ def next_clock(accesses, index):
     return accesses[index + 1]["clock"] if index + 1 < len(accesses) else accesses[index]["sample"]
 
 
+def split_at(waves, word, time):
+    """Smallest bitline split over the columns at a time, positive where it favours the stored data."""
+    return min(((value_at(waves, f"bl{bit}", time) - value_at(waves, f"blb{bit}", time))
+                * (1 if (word >> bit) & 1 else -1)) for bit in range(BITS))
+
+
 def read_figures(waves, accesses):
-    """Split at sense enable, access time and errors of every read."""
+    """Split at the replica's trip and at sense enable, access time and errors of every read."""
     vdd, results, previous = supply(waves), [], None
     for index, access in enumerate(accesses):
         if access["kind"] != "R":
@@ -125,25 +131,27 @@ def read_figures(waves, accesses):
         sense = crossing(waves, "sae", vdd / 2, access["clock"], end, True)
         if clock is None or sense is None:
             raise MeasureError(f"cycle {access['cycle']}: no {'clock' if clock is None else 'sense enable'} edge")
-        split = min(((value_at(waves, f"bl{bit}", sense) - value_at(waves, f"blb{bit}", sense))
-                     * (1 if (word >> bit) & 1 else -1)) for bit in range(BITS))
+        trip = crossing(waves, "rbl", vdd / 2, access["clock"], sense, False)
+        if trip is None:
+            raise MeasureError(f"cycle {access['cycle']}: the replica bitline does not fall through half supply before sense enable")
         access_time = None
         toggled = [bit for bit in range(BITS) if previous is not None and ((word ^ previous) >> bit) & 1]
         if toggled:
             times = [crossing(waves, f"q{bit}", vdd / 2, clock, end, bool((word >> bit) & 1)) for bit in toggled]
             access_time = math.inf if None in times else max(times) - clock
-        results.append({"access": access, "split": split * 1e3, "access_time": access_time})
+        results.append({"access": access, "split": split_at(waves, word, sense) * 1e3, "access_time": access_time,
+                        "split_trip": split_at(waves, word, trip) * 1e3, "trip_to_sense": sense - trip})
         previous = word
     if not results:
         raise MeasureError("the access table has no read")
     return results
 
 
-def baseline(results, word):
+def baseline(results, word, key="split"):
     for result in results:
         access = result["access"]
         if access["word"] == word and not access["condition"] and access["ksel"] == "0":
-            return result["split"]
+            return result[key]
     raise MeasureError(f"no read of word {word} without a step at k = 4")
 
 
@@ -155,7 +163,8 @@ def report_read(waves, accesses):
     results = read_figures(waves, accesses)
     for result in results:
         access = result["access"]
-        text = f"cycle {access['cycle']} word {access['word']} {access['case'] or 'read'}: split {result['split']:.1f} mV"
+        text = (f"cycle {access['cycle']} word {access['word']} {access['case'] or 'read'}: split {result['split']:.1f} mV,"
+                f" {result['split_trip']:.1f} mV at the trip, {result['trip_to_sense'] * 1e12:.0f} ps from the trip to SAE")
         if result["access_time"] is not None:
             text += f", access {result['access_time'] * 1e9:.3f} ns"
         print(text)
@@ -165,15 +174,21 @@ def report_read(waves, accesses):
     stepped = [result for result in four if result["access"]["condition"]]
     print_figure("errors", errors)
     print_figure("split_mv", min(result["split"] for result in four))
+    print_figure("split_trip_mv", min(result["split_trip"] for result in four if not result["access"]["condition"]))
+    print_figure("trip_to_sae_ps", max(result["trip_to_sense"] for result in four) * 1e12)
     times = [result["access_time"] for result in four if result["access_time"] is not None]
     if times:
         print_figure("access_ns", max(times) * 1e9)
     for result in results:
         if result["access"]["case"]:
-            print_figure(f"split_{result['access']['case'].replace('+', 'plus').replace('-', 'minus')}_mv", result["split"])
+            case = result["access"]["case"].replace("+", "plus").replace("-", "minus")
+            print_figure(f"split_{case}_mv", result["split"])
+            print_figure(f"split_trip_{case}_mv", result["split_trip"])
     if stepped:
         ratio = min(result["split"] / baseline(results, result["access"]["word"]) for result in stepped)
         print_figure("tracking_pct", 100 * ratio)
+        ratio = min(result["split_trip"] / baseline(results, result["access"]["word"], "split_trip") for result in stepped)
+        print_figure("trip_tracking_pct", 100 * ratio)
 
 
 def report_ksel(waves, accesses):
@@ -181,33 +196,48 @@ def report_ksel(waves, accesses):
     errors, lines = q_errors(waves, accesses)
     print("\n".join(lines))
     print_figure("errors", errors)
-    splits = {}
+    splits, trips = {}, {}
     for result in results:
         name = result["access"]["case"].split("_")[0]
         splits[name] = min(splits.get(name, math.inf), result["split"])
-        print(f"{result['access']['case']}: split {result['split']:.1f} mV")
+        trips[name] = min(trips.get(name, math.inf), result["split_trip"])
+        print(f"{result['access']['case']}: split {result['split']:.1f} mV, {result['split_trip']:.1f} mV at the trip")
     if set(splits) != {"k2", "k4", "k8", "k8b"}:
         raise MeasureError(f"the reads cover {sorted(splits)}, not k2, k4, k8 and k8b")
     for name, value in splits.items():
         print_figure(f"split_{name}_mv", value)
+        print_figure(f"split_trip_{name}_mv", trips[name])
     print_figure("split_fall_mv", min(splits["k2"] - splits["k4"], splits["k4"] - splits["k8"], splits["k4"] - splits["k8b"]))
     print_figure("k8_difference_mv", abs(splits["k8"] - splits["k8b"]))
 
 
 def cycle_energy(waves, accesses, case):
     """Energy drawn from VDD over the clock period of the access with this case."""
+    start, stop = period(waves, accesses, case)
+    times = waves["time"]
+    grid = numpy.union1d(times[(times > start) & (times < stop)], [start, stop])
+    power = -numpy.interp(grid, times, wave(waves, "vdd")) * numpy.interp(grid, times, wave(waves, "i(vvdd)"))
+    return float(numpy.trapezoid(power, grid))
+
+
+def period(waves, accesses, case):
+    """Start and end of the clock period of the access with this case, 0.1 ns before each edge."""
     for index, access in enumerate(accesses):
         if access["case"] == case:
             start, stop = access["clock"] - 0.1e-9, next_clock(accesses, index) - 0.1e-9
             break
     else:
         raise MeasureError(f"no access is marked {case}")
-    times = waves["time"]
-    if not times[0] <= start < stop <= times[-1]:
+    if not waves["time"][0] <= start < stop <= waves["time"][-1]:
         raise MeasureError(f"the {case} period lies outside the run")
-    grid = numpy.union1d(times[(times > start) & (times < stop)], [start, stop])
-    power = -numpy.interp(grid, times, wave(waves, "vdd")) * numpy.interp(grid, times, wave(waves, "i(vvdd)"))
-    return float(numpy.trapezoid(power, grid))
+    return start, stop
+
+
+def lowest_bitline(waves, accesses, case):
+    """Lowest voltage of any bitline within the period of the access with this case."""
+    start, stop = period(waves, accesses, case)
+    inside = (waves["time"] >= start) & (waves["time"] <= stop)
+    return min(float(numpy.min(wave(waves, f"{side}{bit}")[inside])) for side in ("bl", "blb") for bit in range(BITS))
 
 
 def report_energy(waves, accesses):
@@ -218,6 +248,7 @@ def report_energy(waves, accesses):
     print_figure("write_pj", write * 1e12)
     print_figure("read_pj", read * 1e12)
     print_figure("energy_pj", (write + read) / 2 * 1e12)
+    print_figure("bitline_low_mv", lowest_bitline(waves, accesses, "read") * 1e3)
 
 
 def report_standby(waves, window):

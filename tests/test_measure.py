@@ -40,6 +40,23 @@ class ReadFigures(unittest.TestCase):
             self.assertAlmostEqual(figures["split_minusrow_wl_mv"], 120.0, delta=0.5)
             self.assertEqual(figures["errors"], 0)
 
+    def test_split_at_the_replica_trip_in_both_orders(self):
+        for case in ("read_slow_last", "read_slow_first"):
+            print(f"split at the replica's falling half-supply crossing in {case}")
+            status, figures = run("read", f"{case}.txt", str(CASES / f"{case}.csv"))
+            self.assertEqual(status, 0)
+            self.assertAlmostEqual(figures["split_trip_mv"], 62.0, delta=0.5)
+            self.assertAlmostEqual(figures["split_trip_nostep_mv"], 62.0, delta=0.5)
+            self.assertAlmostEqual(figures["split_trip_plusrow_wl_mv"], 56.0, delta=0.5)
+            self.assertAlmostEqual(figures["split_trip_minusrow_wl_mv"], 66.0, delta=0.5)
+            self.assertAlmostEqual(figures["trip_tracking_pct"], 90.32, delta=0.1)
+            self.assertAlmostEqual(figures["trip_to_sae_ps"], 450.0, delta=2)
+
+    def test_a_trip_after_sense_enable_fails(self):
+        print("a replica that reaches half supply only after sense enable")
+        status, figures = run("read", "read_late_trip.txt", str(CASES / "read_late_trip.csv"))
+        self.assertEqual(status, 1)
+
     def test_wrong_read_gives_negative_split_error_and_no_access(self):
         print("a read with a flipped split and a bit that never toggles")
         status, figures = run("read", "read_wrong.txt", str(CASES / "read_wrong.csv"))
@@ -56,6 +73,9 @@ class ReadFigures(unittest.TestCase):
         self.assertEqual((figures["split_k2_mv"], figures["split_k4_mv"], figures["split_k8_mv"], figures["split_k8b_mv"]),
                          (190.0, 140.0, 90.0, 92.0))
         self.assertAlmostEqual(figures["split_fall_mv"], 48.0, delta=0.1)
+        self.assertEqual((figures["split_trip_k2_mv"], figures["split_trip_k4_mv"], figures["split_trip_k8_mv"]),
+                         (140.0, 75.0, 27.0))
+        self.assertAlmostEqual(figures["split_trip_k8b_mv"], 27.6, delta=0.01)
         self.assertAlmostEqual(figures["k8_difference_mv"], 2.0, delta=0.1)
 
 
@@ -68,6 +88,7 @@ class OtherFigures(unittest.TestCase):
             self.assertAlmostEqual(figures["write_pj"], 1.2, delta=0.01)
             self.assertAlmostEqual(figures["read_pj"], 0.6, delta=0.01)
             self.assertAlmostEqual(figures["energy_pj"], 0.9, delta=0.01)
+            self.assertAlmostEqual(figures["bitline_low_mv"], 450.0, delta=1)
 
     def test_standby_ignores_the_start_up_current(self):
         print("standby current over the last 10 ns")
@@ -92,6 +113,7 @@ class BadInputs(unittest.TestCase):
                      ("pattern", "pattern.txt"),
                      ("read", "standby.txt", str(CASES / "read_slow_last.csv")),
                      ("energy", "pattern.txt", str(CASES / "energy_read_first.csv")),
+                     ("energy", "energy_no_bitlines.txt", str(CASES / "energy_read_first.csv")),
                      ("ksel", "read_slow_last.txt", str(CASES / "read_slow_last.csv"))):
             print(f"must fail: {' '.join(argv)}")
             status, figures = run(*argv)

@@ -50,18 +50,24 @@ def clock_wave(clocks, stop):
 
 
 def read_case(name, reads, stop=51 * NS):
-    """reads: (word, data, condition, case, split of each bit in mV, Q crossing of each bit in ns)."""
+    """reads: (word, data, condition, case, split of each bit in mV, Q crossing of each bit in ns[, ksel[, trip]]).
+
+    Sense enable rises 1 ns after the bitlines start to fall, so the split at sense enable is the given one.
+    The replica bitline falls through half supply the fraction trip of that nanosecond after the bitlines
+    start, so the split at the trip is trip times the given one, and it rises again after the precharge.
+    """
     waves, clocks = Waves(), [1 * NS + 10 * NS * index for index in range(len(reads) + 1)]
     waves.add("v(vdd)", [(0, VDD), (stop, VDD)])
     waves.add("v(clk)", clock_wave(clocks, stop))
-    sense = [(0, 0)]
+    sense, replica = [(0, 0)], [(0, VDD)]
     bitlines = {f"v(xdut.{side}{bit})": [(0, VDD)] for side in ("bl", "blb") for bit in range(BITS)}
     queue = {bit: [(0, 0)] for bit in range(BITS)}
     rows = [{"kind": "W", "word": 0, "clock_ns": 1.0, "sample_ns": 10.0, "expected": "-"}]
     level = {bit: 0.0 for bit in range(BITS)}
-    for index, (word, data, condition, case, splits, crossings, *ksel) in enumerate(reads):
-        clock = clocks[index + 1]
+    for index, (word, data, condition, case, splits, crossings, *rest) in enumerate(reads):
+        clock, ksel, trip = clocks[index + 1], rest[0] if rest else 0, rest[1] if len(rest) > 1 else 0.5
         sense += [(clock + 1.975 * NS, 0), (clock + 2.025 * NS, VDD), (clock + 4 * NS, VDD), (clock + 4.05 * NS, 0)]
+        replica += [(clock + 1 * NS, VDD), (clock + (1 + 2 * trip) * NS, 0), (clock + 4 * NS, 0), (clock + 4.5 * NS, VDD)]
         for bit in range(BITS):
             falling = "blb" if (data >> bit) & 1 else "bl"
             slope = splits[bit] * 1e-3 / NS
@@ -78,8 +84,9 @@ def read_case(name, reads, stop=51 * NS):
                 queue[bit] += [(middle - 0.05 * NS, level[bit]), (middle + 0.05 * NS, target)]
                 level[bit] = target
         rows.append({"kind": "R", "word": word, "clock_ns": clock / NS, "sample_ns": clock / NS + 9,
-                     "expected": f"{data:04x}", "condition": condition, "case": case, "ksel": ksel[0] if ksel else 0})
+                     "expected": f"{data:04x}", "condition": condition, "case": case, "ksel": ksel})
     waves.add("v(xdut.sae)", sense + [(stop, 0)])
+    waves.add("v(xdut.rbl)", replica + [(stop, VDD)])
     for node, points in bitlines.items():
         waves.add(node, points + [(stop, VDD)])
     for bit in range(BITS):
@@ -97,28 +104,38 @@ def crossings(slowest_bit, slowest, rest=3.0):
 
 
 def main():
-    # Smallest split 80 mV (stepped, bit 9), tracking 80 %, access 4.2 ns, then the same in the other order
-    slow = (0, 0xFF00, "+row", "+row_wl", splits(9, 80.0), crossings(12, 4.2))
-    fast = (0, 0x00FF, "-row", "-row_wl", splits(3, 120.0), crossings(6, 3.1))
-    first = (0, 0x00FF, "", "nostep", splits(5, 100.0), crossings(2, 3.5))
-    read_case("read_slow_last", [first, fast, slow, (0, 0x00FF, "", "", splits(0, 130.0), crossings(1, 2.9))])
-    read_case("read_slow_first", [first, slow, fast, (0, 0xFF00, "", "", splits(0, 130.0), crossings(1, 2.9))])
+    # Smallest split 80 mV (stepped, bit 9), tracking 80 %, access 4.2 ns, then the same in the other order.
+    # At the trip: 62 mV with no step, 56 mV (90.3 %) and 66 mV (106.5 %) stepped, 450 ps at most to SAE.
+    slow = (0, 0xFF00, "+row", "+row_wl", splits(9, 80.0), crossings(12, 4.2), 0, 0.7)
+    fast = (0, 0x00FF, "-row", "-row_wl", splits(3, 120.0), crossings(6, 3.1), 0, 0.55)
+    first = (0, 0x00FF, "", "nostep", splits(5, 100.0), crossings(2, 3.5), 0, 0.62)
+    read_case("read_slow_last", [first, fast, slow, (0, 0x00FF, "", "", splits(0, 130.0), crossings(1, 2.9), 0, 0.7)])
+    read_case("read_slow_first", [first, slow, fast, (0, 0xFF00, "", "", splits(0, 130.0), crossings(1, 2.9), 0, 0.7)])
 
     # A wrong read: bit 4 of the second read never toggles, and its split has the wrong sign
     wrong = crossings(12, 3.2)
     wrong[4] = None
     read_case("read_wrong", [first, (0, 0xFF00, "", "", splits(4, -60.0), wrong)])
 
-    # KSEL: the smaller split of each pair, in both orders
-    data = (0x5555, 0xAAAA)
-    pairs = (("k4", 0, 150.0, 140.0), ("k2", 1, 190.0, 200.0), ("k8", 2, 90.0, 95.0), ("k8b", 3, 93.0, 92.0))
-    read_case("ksel", [(9, data[inverse], "", f"{name}_{('checkerboard', 'inverse')[inverse]}",
-                        splits(7, (first, second)[inverse], rest=250.0), crossings(0, 3.0), ksel)
-                       for name, ksel, first, second in pairs for inverse in (0, 1)], stop=91 * NS)
+    # A replica that crosses half supply only after sense enable
+    read_case("read_late_trip", [first, (0, 0xFF00, "", "", splits(4, 100.0), crossings(12, 3.2), 0, 1.2)])
 
-    # Energy: 1 mA for 1 ns in the write period, 0.5 mA for 1 ns in the read period, a spike outside both
+    # KSEL: the smaller split of each pair, in both orders, at sense enable and at the trip
+    # (at the trip 75, 140, 27 and 27.6 mV)
+    data = (0x5555, 0xAAAA)
+    pairs = (("k4", 0, 150.0, 140.0, 0.5, 0.6), ("k2", 1, 190.0, 200.0, 0.8, 0.7), ("k8", 2, 90.0, 95.0, 0.3, 0.3),
+             ("k8b", 3, 93.0, 92.0, 0.3, 0.3))
+    read_case("ksel", [(9, data[inverse], "", f"{name}_{('checkerboard', 'inverse')[inverse]}",
+                        splits(7, (first, second)[inverse], rest=250.0), crossings(0, 3.0), ksel, (trip, trip2)[inverse])
+                       for name, ksel, first, second, trip, trip2 in pairs for inverse in (0, 1)], stop=91 * NS)
+
+    # Energy: 1 mA for 1 ns in the write period, 0.5 mA for 1 ns in the read period, a spike outside both.
+    # Bitline 6 falls to 0.45 V in the read and bitline 11 to 0 V in the write, and a dip to 0.2 V
+    # lies outside both periods.
     for name, order in (("energy_write_first", ("write", "read")), ("energy_read_first", ("read", "write"))):
         waves = Waves()
+        bitlines = {f"v(xdut.{side}{bit})": [(0, VDD)] for side in ("bl", "blb") for bit in range(BITS)}
+        bitlines["v(xdut.bl3)"] += [(2 * NS, VDD), (2.5 * NS, 0.2), (3 * NS, VDD)]
         waves.add("v(vdd)", [(0, VDD), (40 * NS, VDD)])
         current = [(0, 0), (0.5 * NS, -5e-3), (0.6 * NS, 0)]
         rows = [{"kind": "W", "word": 7, "clock_ns": 1.0, "sample_ns": 10.0, "expected": "-"}]
@@ -126,12 +143,16 @@ def main():
             clock = (11 + 10 * index) * NS
             amps = 1e-3 if case == "write" else 0.5e-3
             current += [(clock + 1 * NS, 0), (clock + 1.001 * NS, -amps), (clock + 2 * NS, -amps), (clock + 2.001 * NS, 0)]
+            low = bitlines["v(xdut.blb11)" if case == "write" else "v(xdut.bl6)"]
+            low += [(clock + 1 * NS, VDD), (clock + 2 * NS, 0.0 if case == "write" else 0.45), (clock + 3 * NS, VDD)]
             rows.append({"kind": "W" if case == "write" else "R", "word": 7, "clock_ns": clock / NS,
                          "sample_ns": clock / NS + 9, "expected": "-" if case == "write" else "0000", "case": case})
         waves.add("i(vvdd)", current + [(40 * NS, 0)])
         waves.add("v(clk)", clock_wave([1 * NS, 11 * NS, 21 * NS], 40 * NS))
         for bit in range(BITS):
             waves.add(f"v(q{bit})", [(0, 0), (40 * NS, 0)])
+        for node, points in bitlines.items():
+            waves.add(node, points + [(40 * NS, VDD)])
         waves.write(HERE / f"{name}.txt")
         table(HERE / f"{name}.csv", rows)
 
@@ -185,6 +206,13 @@ def main():
         waves.add("v(vdd)", [(0, VDD), (float(rows[-1]["sample_ns"]) * NS + 2 * NS, VDD)])
         waves.add("v(clk)", [(0, 0), (float(rows[-1]["sample_ns"]) * NS + 2 * NS, 0)])
         waves.write(HERE.parent / "pattern" / f"{part}.txt")
+
+    # An energy run that saved no bitlines
+    text = (HERE / "energy_read_first.txt").read_text().splitlines()
+    names = text[0].split()
+    keep = [index for index, name in enumerate(names) if "xdut.bl" not in name]
+    (HERE / "energy_no_bitlines.txt").write_text(
+        "\n".join(" ".join(line.split()[index] for index in keep) for line in text) + "\n")
 
     # Garbled and incomplete inputs
     (HERE / "garbled.txt").write_text("time v(vdd) v(q0)\n0 1.2 0\n1e-9 1.2 abc\n")
