@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cuatracksram.toml
 
-.PHONY: all generated test pattern sim signoff clean
+.PHONY: all generated test pattern sim energy-split signoff clean
 
 all: generated test
 
@@ -25,6 +25,11 @@ BENCH ?= read
 CORNER ?= tt
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Split the energy bench's read and write energy by block, at tt
+energy-split:
+	signoff sim $(CONFIG) energy --corner tt
+	$(PYTHON) scripts/energy_split.py build/signoff/cuatracksram.sim.energy/spec/energy/tt/run.sp
 
 # Run the whole sign-off
 signoff:

@@ -47,8 +47,8 @@ Xwlend WLENB WLEN VDD VSS VSUB control_inv wn=1u wp=3u lp=0.2u $ four predecoder
 * Write pulse for 16 write drivers
 Xwp1 BUSYL WEL GO WPB VDD VSS VSUB control_nand3
 Xwp2 WPB WP2 VDD VSS VSUB control_inv wn=0.6u wp=1.8u lp=0.2u $ taper, long PMOS off in idle
-Xwp3 WP2 WP3 VDD VSS VSUB control_inv wn=1.2u wp=2.4u $ taper
-Xwp4 WP3 WPULSE VDD VSS VSUB control_inv wn=3u wp=8u lp=0.2u $ 32 write-driver gates, about 70 fF
+Xwp3 WP2 WP3 VDD VSS VSUB control_inv wn=0.8u wp=1.6u $ taper
+Xwp4 WP3 WPULSE VDD VSS VSUB control_inv wn=2u wp=5u lp=0.2u $ 32 write-driver gates, about 70 fF, sized for switching energy
 
 * Output latch strobe, open from DET to the second delayed DET
 * One delay stage was too short for an output latch to flip at 0.96 V, slow
@@ -58,8 +58,8 @@ Xd1i DET1 DET1B VDD VSS VSUB control_inv
 Xd2i DET2 DET2B VDD VSS VSUB control_inv
 Xlat1 RD DET DET2B LATB VDD VSS VSUB control_nand3
 Xlat2 LATB LAT2 VDD VSS VSUB control_inv wn=0.6u wp=1.8u lp=0.2u $ taper, long PMOS off in idle
-Xlat3 LAT2 LAT3 VDD VSS VSUB control_inv wn=1.2u wp=2.4u $ taper
-Xlat4 LAT3 LATCH VDD VSS VSUB control_inv wn=3u wp=8u lp=0.2u $ 16 output latches, about 100 fF
+Xlat3 LAT2 LAT3 VDD VSS VSUB control_inv wn=0.8u wp=1.6u $ taper
+Xlat4 LAT3 LATCH VDD VSS VSUB control_inv wn=2u wp=5u lp=0.2u $ 16 output latches, about 60 fF
 .ends control
 
 * Inverter
@@ -103,8 +103,8 @@ Xinv N1 Y VDD VSS VSUB control_inv
 
 * Delay stage, two long-channel inverters
 .subckt control_delay A Y VDD VSS VSUB
-XN1 N1 A VSS VSUB sg13_lv_nmos w=0.3u l=0.5u $ long L for delay with few devices
-XP1 N1 A VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XN2 Y N1 VSS VSUB sg13_lv_nmos w=0.3u l=0.5u
-XP2 Y N1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XN1 N1 A VSS VSUB sg13_lv_nmos w=0.15u l=0.5u $ long L for delay, minimum W for switching energy
+XP1 N1 A VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XN2 Y N1 VSS VSUB sg13_lv_nmos w=0.15u l=0.5u
+XP2 Y N1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 .ends control_delay

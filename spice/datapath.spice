@@ -83,9 +83,9 @@ XPq Q QB VDD VDD sg13_lv_pmos w=0.5u l=0.3u $ long L for leakage, output settles
 * strobe gate or the buffer. A weak inverter from QB holds Q in between.
 .subckt datapath_outbit OUT OUTB LATCH Q VDD VSS VSUB
 XNa OA OUT VSS VSUB sg13_lv_nmos w=0.4u l=0.13u $ trip near mid-supply
-XPa OA OUT LATCH VDD sg13_lv_pmos w=0.8u l=0.13u $ drives one strobe gate and the reset stack
+XPa OA OUT LATCH VDD sg13_lv_pmos w=0.5u l=0.13u $ drives one strobe gate and the reset stack, small on LATCH
 XNb OB OUTB VSS VSUB sg13_lv_nmos w=0.4u l=0.13u $ same as OUT, for equal sense amplifier loads
-XPb OB OUTB LATCH VDD sg13_lv_pmos w=0.8u l=0.13u $ same as OUT
+XPb OB OUTB LATCH VDD sg13_lv_pmos w=0.5u l=0.13u $ same as OUT
 Xset OB LATCH SB VDD VSS VSUB datapath_gate
 Xreset OA LATCH RB VDD VSS VSUB datapath_gate
 Xq SB QB QI VDD VSS VSUB datapath_keep
@@ -95,15 +95,15 @@ XPhold Q QB VDD VDD sg13_lv_pmos w=0.3u l=0.3u $ holds Q high, weak against the 
 XNhold Q SB N1 VSUB sg13_lv_nmos w=0.3u l=0.13u $ holds Q low, released by a set
 XNholdb N1 QB VSS VSUB sg13_lv_nmos w=0.3u l=0.13u $ holds Q low
 XNreset Q OA N2 VSUB sg13_lv_nmos w=1u l=0.13u $ 10 fF pin load, overrides the weak hold
-XNresetb N2 LATCH VSS VSUB sg13_lv_nmos w=1u l=0.13u $ stacked for standby leakage
+XNresetb N2 LATCH VSS VSUB sg13_lv_nmos w=0.6u l=0.13u $ stacked for standby leakage, narrow on LATCH
 .ends datapath_outbit
 
 * Strobe gate, late input A next to the output
 .subckt datapath_gate A B Y VDD VSS VSUB
 XNa Y A N1 VSUB sg13_lv_nmos w=0.8u l=0.13u $ drives the strong Q pull-up gate
-XNb N1 B VSS VSUB sg13_lv_nmos w=0.8u l=0.13u $ drives the strong Q pull-up gate
+XNb N1 B VSS VSUB sg13_lv_nmos w=0.5u l=0.13u $ LATCH, settled before A, narrow for the LATCH load
 XPa Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ on in standby
-XPb Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ on in standby
+XPb Y B VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ on in standby, minimum on LATCH
 .ends datapath_gate
 
 * Set-reset latch gate
