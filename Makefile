@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cuatracksram.toml
 
-.PHONY: all generated test pattern sim crossings signoff clean
+.PHONY: all generated test pattern sim crossings energy-split signoff clean
 
 all: generated test
 
@@ -31,6 +31,11 @@ CROSSINGS := slow,fast_low,slow_bcs,fast_wcs
 crossings:
 	signoff sim bench/crossings.toml offset snm --corner $(CROSSINGS) --samples 50 --out build/crossings/blocks
 	signoff sim bench/crossings.toml track standby --corner $(CROSSINGS) --samples 0 --out build/crossings/macro
+
+# Split the energy bench's read and write energy by block, at tt
+energy-split:
+	signoff sim $(CONFIG) energy --corner tt
+	$(PYTHON) scripts/energy_split.py build/signoff/cuatracksram.sim.energy/spec/energy/tt/run.sp
 
 # Run the whole sign-off
 signoff:
