@@ -50,7 +50,7 @@ def main():
               f"Xkdecode KSEL0 KSEL1 IDLE {bus('TEN', 8)} VDD VSS VSUB kdecode",
               "",
               "* Array with tracking column",
-              f"Xarray {bus('WL', WORDS)} {bus('BL', BITS)} {bus('BLB', BITS)} {bus('TEN', 8)} RBL PREB {bus('VSSR', WORDS)} VDD VSS VSUB array",
+              f"Xarray {bus('WL', WORDS)} {bus('BL', BITS)} {bus('BLB', BITS)} {bus('TEN', 8)} RBL IDLE {bus('VSSR', WORDS)} VDD VSS VSUB array",
               "",
               "* Column periphery"]
     for bit in range(BITS):

@@ -3,25 +3,21 @@
 .subckt array WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14
 + WL15 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13
-+ BLB14 BLB15 TEN0 TEN1 TEN2 TEN3 TEN4 TEN5 TEN6 TEN7 RBL PREB VSSR0 VSSR1
++ BLB14 BLB15 TEN0 TEN1 TEN2 TEN3 TEN4 TEN5 TEN6 TEN7 RBL IDLE VSSR0 VSSR1
 + VSSR2 VSSR3 VSSR4 VSSR5 VSSR6 VSSR7 VSSR8 VSSR9 VSSR10 VSSR11 VSSR12 VSSR13
 + VSSR14 VSSR15 VDD VSS VSUB
 
 * Every row repeats the same per-row devices:
 *   XSEL, 0.75u select. Each um adds 0.72 fF to RBL in every row, mostly
 *   gate overlap, and the replica delay is least near this width.
-*   XRESET, 0.15u strap reset to the row ground, gate PRE.
+*   XRESET, 0.15u strap reset to the row ground, gate IDLE.
 * Rows 2m and 2m+1 share one select drain stripe on RBL, so each select
 * takes half of it (ad, pd) and has its own source end on TS (as, ps).
-* TS is held at its row ground while PREB is low, not at VDD. The select
+* TS is held at its row ground in idle, not at VDD. The select
 * then conducts as soon as the wordline passes a threshold, instead of
 * waiting for the tracking cells to pull the strap 0.8 V down first. In
 * idle the tracking access devices carry no voltage, which saves more
 * leakage than the off selects add.
-
-* Strap reset line, high while PREB is low
-Xpren PRE PREB VSS VSUB sg13_lv_nmos w=0.3u l=0.13u
-Xprep PRE PREB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * row 0
 XB0_0 BL0 BLB0 WL0 VDD VSSR0 VSUB bitcell
@@ -41,7 +37,7 @@ XT0_5 TS0 WL0 TEN5 VDD VSSR0 VSUB trackcell
 XT0_6 TS0 WL0 TEN6 VDD VSSR0 VSUB trackcell
 XT0_7 TS0 WL0 TEN7 VDD VSSR0 VSUB trackcell
 XSEL0 RBL WL0 TS0 VSUB sg13_lv_nmos w=0.75u l=0.13u ad=0.1425p pd=1.13u as=0.255p ps=2.18u
-XRESET0 TS0 PRE VSSR0 VSUB sg13_lv_nmos w=0.15u l=0.13u
+XRESET0 TS0 IDLE VSSR0 VSUB sg13_lv_nmos w=0.15u l=0.13u
 XB0_8 BL8 BLB8 WL0 VDD VSSR0 VSUB bitcell
 XB0_9 BL9 BLB9 WL0 VDD VSSR0 VSUB bitcell
 XB0_10 BL10 BLB10 WL0 VDD VSSR0 VSUB bitcell
@@ -69,7 +65,7 @@ XT1_5 TS1 WL1 TEN5 VDD VSSR1 VSUB trackcell
 XT1_6 TS1 WL1 TEN6 VDD VSSR1 VSUB trackcell
 XT1_7 TS1 WL1 TEN7 VDD VSSR1 VSUB trackcell
 XSEL1 RBL WL1 TS1 VSUB sg13_lv_nmos w=0.75u l=0.13u ad=0.1425p pd=1.13u as=0.255p ps=2.18u
-XRESET1 TS1 PRE VSSR1 VSUB sg13_lv_nmos w=0.15u l=0.13u
+XRESET1 TS1 IDLE VSSR1 VSUB sg13_lv_nmos w=0.15u l=0.13u
 XB1_8 BL8 BLB8 WL1 VDD VSSR1 VSUB bitcell
 XB1_9 BL9 BLB9 WL1 VDD VSSR1 VSUB bitcell
 XB1_10 BL10 BLB10 WL1 VDD VSSR1 VSUB bitcell
@@ -97,7 +93,7 @@ XT2_5 TS2 WL2 TEN5 VDD VSSR2 VSUB trackcell
 XT2_6 TS2 WL2 TEN6 VDD VSSR2 VSUB trackcell
 XT2_7 TS2 WL2 TEN7 VDD VSSR2 VSUB trackcell
 XSEL2 RBL WL2 TS2 VSUB sg13_lv_nmos w=0.75u l=0.13u ad=0.1425p pd=1.13u as=0.255p ps=2.18u
-XRESET2 TS2 PRE VSSR2 VSUB sg13_lv_nmos w=0.15u l=0.13u
+XRESET2 TS2 IDLE VSSR2 VSUB sg13_lv_nmos w=0.15u l=0.13u
 XB2_8 BL8 BLB8 WL2 VDD VSSR2 VSUB bitcell
 XB2_9 BL9 BLB9 WL2 VDD VSSR2 VSUB bitcell
 XB2_10 BL10 BLB10 WL2 VDD VSSR2 VSUB bitcell
@@ -125,7 +121,7 @@ XT3_5 TS3 WL3 TEN5 VDD VSSR3 VSUB trackcell
 XT3_6 TS3 WL3 TEN6 VDD VSSR3 VSUB trackcell
 XT3_7 TS3 WL3 TEN7 VDD VSSR3 VSUB trackcell
 XSEL3 RBL WL3 TS3 VSUB sg13_lv_nmos w=0.75u l=0.13u ad=0.1425p pd=1.13u as=0.255p ps=2.18u
-XRESET3 TS3 PRE VSSR3 VSUB sg13_lv_nmos w=0.15u l=0.13u
+XRESET3 TS3 IDLE VSSR3 VSUB sg13_lv_nmos w=0.15u l=0.13u
 XB3_8 BL8 BLB8 WL3 VDD VSSR3 VSUB bitcell
 XB3_9 BL9 BLB9 WL3 VDD VSSR3 VSUB bitcell
 XB3_10 BL10 BLB10 WL3 VDD VSSR3 VSUB bitcell
@@ -153,7 +149,7 @@ XT4_5 TS4 WL4 TEN5 VDD VSSR4 VSUB trackcell
 XT4_6 TS4 WL4 TEN6 VDD VSSR4 VSUB trackcell
 XT4_7 TS4 WL4 TEN7 VDD VSSR4 VSUB trackcell
 XSEL4 RBL WL4 TS4 VSUB sg13_lv_nmos w=0.75u l=0.13u ad=0.1425p pd=1.13u as=0.255p ps=2.18u
-XRESET4 TS4 PRE VSSR4 VSUB sg13_lv_nmos w=0.15u l=0.13u
+XRESET4 TS4 IDLE VSSR4 VSUB sg13_lv_nmos w=0.15u l=0.13u
 XB4_8 BL8 BLB8 WL4 VDD VSSR4 VSUB bitcell
 XB4_9 BL9 BLB9 WL4 VDD VSSR4 VSUB bitcell
 XB4_10 BL10 BLB10 WL4 VDD VSSR4 VSUB bitcell
@@ -181,7 +177,7 @@ XT5_5 TS5 WL5 TEN5 VDD VSSR5 VSUB trackcell
 XT5_6 TS5 WL5 TEN6 VDD VSSR5 VSUB trackcell
 XT5_7 TS5 WL5 TEN7 VDD VSSR5 VSUB trackcell
 XSEL5 RBL WL5 TS5 VSUB sg13_lv_nmos w=0.75u l=0.13u ad=0.1425p pd=1.13u as=0.255p ps=2.18u
-XRESET5 TS5 PRE VSSR5 VSUB sg13_lv_nmos w=0.15u l=0.13u
+XRESET5 TS5 IDLE VSSR5 VSUB sg13_lv_nmos w=0.15u l=0.13u
 XB5_8 BL8 BLB8 WL5 VDD VSSR5 VSUB bitcell
 XB5_9 BL9 BLB9 WL5 VDD VSSR5 VSUB bitcell
 XB5_10 BL10 BLB10 WL5 VDD VSSR5 VSUB bitcell
@@ -209,7 +205,7 @@ XT6_5 TS6 WL6 TEN5 VDD VSSR6 VSUB trackcell
 XT6_6 TS6 WL6 TEN6 VDD VSSR6 VSUB trackcell
 XT6_7 TS6 WL6 TEN7 VDD VSSR6 VSUB trackcell
 XSEL6 RBL WL6 TS6 VSUB sg13_lv_nmos w=0.75u l=0.13u ad=0.1425p pd=1.13u as=0.255p ps=2.18u
-XRESET6 TS6 PRE VSSR6 VSUB sg13_lv_nmos w=0.15u l=0.13u
+XRESET6 TS6 IDLE VSSR6 VSUB sg13_lv_nmos w=0.15u l=0.13u
 XB6_8 BL8 BLB8 WL6 VDD VSSR6 VSUB bitcell
 XB6_9 BL9 BLB9 WL6 VDD VSSR6 VSUB bitcell
 XB6_10 BL10 BLB10 WL6 VDD VSSR6 VSUB bitcell
@@ -237,7 +233,7 @@ XT7_5 TS7 WL7 TEN5 VDD VSSR7 VSUB trackcell
 XT7_6 TS7 WL7 TEN6 VDD VSSR7 VSUB trackcell
 XT7_7 TS7 WL7 TEN7 VDD VSSR7 VSUB trackcell
 XSEL7 RBL WL7 TS7 VSUB sg13_lv_nmos w=0.75u l=0.13u ad=0.1425p pd=1.13u as=0.255p ps=2.18u
-XRESET7 TS7 PRE VSSR7 VSUB sg13_lv_nmos w=0.15u l=0.13u
+XRESET7 TS7 IDLE VSSR7 VSUB sg13_lv_nmos w=0.15u l=0.13u
 XB7_8 BL8 BLB8 WL7 VDD VSSR7 VSUB bitcell
 XB7_9 BL9 BLB9 WL7 VDD VSSR7 VSUB bitcell
 XB7_10 BL10 BLB10 WL7 VDD VSSR7 VSUB bitcell
@@ -265,7 +261,7 @@ XT8_5 TS8 WL8 TEN5 VDD VSSR8 VSUB trackcell
 XT8_6 TS8 WL8 TEN6 VDD VSSR8 VSUB trackcell
 XT8_7 TS8 WL8 TEN7 VDD VSSR8 VSUB trackcell
 XSEL8 RBL WL8 TS8 VSUB sg13_lv_nmos w=0.75u l=0.13u ad=0.1425p pd=1.13u as=0.255p ps=2.18u
-XRESET8 TS8 PRE VSSR8 VSUB sg13_lv_nmos w=0.15u l=0.13u
+XRESET8 TS8 IDLE VSSR8 VSUB sg13_lv_nmos w=0.15u l=0.13u
 XB8_8 BL8 BLB8 WL8 VDD VSSR8 VSUB bitcell
 XB8_9 BL9 BLB9 WL8 VDD VSSR8 VSUB bitcell
 XB8_10 BL10 BLB10 WL8 VDD VSSR8 VSUB bitcell
@@ -293,7 +289,7 @@ XT9_5 TS9 WL9 TEN5 VDD VSSR9 VSUB trackcell
 XT9_6 TS9 WL9 TEN6 VDD VSSR9 VSUB trackcell
 XT9_7 TS9 WL9 TEN7 VDD VSSR9 VSUB trackcell
 XSEL9 RBL WL9 TS9 VSUB sg13_lv_nmos w=0.75u l=0.13u ad=0.1425p pd=1.13u as=0.255p ps=2.18u
-XRESET9 TS9 PRE VSSR9 VSUB sg13_lv_nmos w=0.15u l=0.13u
+XRESET9 TS9 IDLE VSSR9 VSUB sg13_lv_nmos w=0.15u l=0.13u
 XB9_8 BL8 BLB8 WL9 VDD VSSR9 VSUB bitcell
 XB9_9 BL9 BLB9 WL9 VDD VSSR9 VSUB bitcell
 XB9_10 BL10 BLB10 WL9 VDD VSSR9 VSUB bitcell
@@ -321,7 +317,7 @@ XT10_5 TS10 WL10 TEN5 VDD VSSR10 VSUB trackcell
 XT10_6 TS10 WL10 TEN6 VDD VSSR10 VSUB trackcell
 XT10_7 TS10 WL10 TEN7 VDD VSSR10 VSUB trackcell
 XSEL10 RBL WL10 TS10 VSUB sg13_lv_nmos w=0.75u l=0.13u ad=0.1425p pd=1.13u as=0.255p ps=2.18u
-XRESET10 TS10 PRE VSSR10 VSUB sg13_lv_nmos w=0.15u l=0.13u
+XRESET10 TS10 IDLE VSSR10 VSUB sg13_lv_nmos w=0.15u l=0.13u
 XB10_8 BL8 BLB8 WL10 VDD VSSR10 VSUB bitcell
 XB10_9 BL9 BLB9 WL10 VDD VSSR10 VSUB bitcell
 XB10_10 BL10 BLB10 WL10 VDD VSSR10 VSUB bitcell
@@ -349,7 +345,7 @@ XT11_5 TS11 WL11 TEN5 VDD VSSR11 VSUB trackcell
 XT11_6 TS11 WL11 TEN6 VDD VSSR11 VSUB trackcell
 XT11_7 TS11 WL11 TEN7 VDD VSSR11 VSUB trackcell
 XSEL11 RBL WL11 TS11 VSUB sg13_lv_nmos w=0.75u l=0.13u ad=0.1425p pd=1.13u as=0.255p ps=2.18u
-XRESET11 TS11 PRE VSSR11 VSUB sg13_lv_nmos w=0.15u l=0.13u
+XRESET11 TS11 IDLE VSSR11 VSUB sg13_lv_nmos w=0.15u l=0.13u
 XB11_8 BL8 BLB8 WL11 VDD VSSR11 VSUB bitcell
 XB11_9 BL9 BLB9 WL11 VDD VSSR11 VSUB bitcell
 XB11_10 BL10 BLB10 WL11 VDD VSSR11 VSUB bitcell
@@ -377,7 +373,7 @@ XT12_5 TS12 WL12 TEN5 VDD VSSR12 VSUB trackcell
 XT12_6 TS12 WL12 TEN6 VDD VSSR12 VSUB trackcell
 XT12_7 TS12 WL12 TEN7 VDD VSSR12 VSUB trackcell
 XSEL12 RBL WL12 TS12 VSUB sg13_lv_nmos w=0.75u l=0.13u ad=0.1425p pd=1.13u as=0.255p ps=2.18u
-XRESET12 TS12 PRE VSSR12 VSUB sg13_lv_nmos w=0.15u l=0.13u
+XRESET12 TS12 IDLE VSSR12 VSUB sg13_lv_nmos w=0.15u l=0.13u
 XB12_8 BL8 BLB8 WL12 VDD VSSR12 VSUB bitcell
 XB12_9 BL9 BLB9 WL12 VDD VSSR12 VSUB bitcell
 XB12_10 BL10 BLB10 WL12 VDD VSSR12 VSUB bitcell
@@ -405,7 +401,7 @@ XT13_5 TS13 WL13 TEN5 VDD VSSR13 VSUB trackcell
 XT13_6 TS13 WL13 TEN6 VDD VSSR13 VSUB trackcell
 XT13_7 TS13 WL13 TEN7 VDD VSSR13 VSUB trackcell
 XSEL13 RBL WL13 TS13 VSUB sg13_lv_nmos w=0.75u l=0.13u ad=0.1425p pd=1.13u as=0.255p ps=2.18u
-XRESET13 TS13 PRE VSSR13 VSUB sg13_lv_nmos w=0.15u l=0.13u
+XRESET13 TS13 IDLE VSSR13 VSUB sg13_lv_nmos w=0.15u l=0.13u
 XB13_8 BL8 BLB8 WL13 VDD VSSR13 VSUB bitcell
 XB13_9 BL9 BLB9 WL13 VDD VSSR13 VSUB bitcell
 XB13_10 BL10 BLB10 WL13 VDD VSSR13 VSUB bitcell
@@ -433,7 +429,7 @@ XT14_5 TS14 WL14 TEN5 VDD VSSR14 VSUB trackcell
 XT14_6 TS14 WL14 TEN6 VDD VSSR14 VSUB trackcell
 XT14_7 TS14 WL14 TEN7 VDD VSSR14 VSUB trackcell
 XSEL14 RBL WL14 TS14 VSUB sg13_lv_nmos w=0.75u l=0.13u ad=0.1425p pd=1.13u as=0.255p ps=2.18u
-XRESET14 TS14 PRE VSSR14 VSUB sg13_lv_nmos w=0.15u l=0.13u
+XRESET14 TS14 IDLE VSSR14 VSUB sg13_lv_nmos w=0.15u l=0.13u
 XB14_8 BL8 BLB8 WL14 VDD VSSR14 VSUB bitcell
 XB14_9 BL9 BLB9 WL14 VDD VSSR14 VSUB bitcell
 XB14_10 BL10 BLB10 WL14 VDD VSSR14 VSUB bitcell
@@ -461,7 +457,7 @@ XT15_5 TS15 WL15 TEN5 VDD VSSR15 VSUB trackcell
 XT15_6 TS15 WL15 TEN6 VDD VSSR15 VSUB trackcell
 XT15_7 TS15 WL15 TEN7 VDD VSSR15 VSUB trackcell
 XSEL15 RBL WL15 TS15 VSUB sg13_lv_nmos w=0.75u l=0.13u ad=0.1425p pd=1.13u as=0.255p ps=2.18u
-XRESET15 TS15 PRE VSSR15 VSUB sg13_lv_nmos w=0.15u l=0.13u
+XRESET15 TS15 IDLE VSSR15 VSUB sg13_lv_nmos w=0.15u l=0.13u
 XB15_8 BL8 BLB8 WL15 VDD VSSR15 VSUB bitcell
 XB15_9 BL9 BLB9 WL15 VDD VSSR15 VSUB bitcell
 XB15_10 BL10 BLB10 WL15 VDD VSSR15 VSUB bitcell
@@ -560,7 +556,7 @@ XCTS13 TS13 VSS cparasitic c=5f
 XCTS14 TS14 VSS cparasitic c=5f
 XCTS15 TS15 VSS cparasitic c=5f
 
-* TEN, RBL, PREB and PRE wire, 50 um
+* TEN, RBL and IDLE wire, 50 um
 XCTEN0 TEN0 VSS cparasitic c=12.5f
 XCTEN1 TEN1 VSS cparasitic c=12.5f
 XCTEN2 TEN2 VSS cparasitic c=12.5f
@@ -570,7 +566,6 @@ XCTEN5 TEN5 VSS cparasitic c=12.5f
 XCTEN6 TEN6 VSS cparasitic c=12.5f
 XCTEN7 TEN7 VSS cparasitic c=12.5f
 XCRBL RBL VSS cparasitic c=12.5f
-XCPREB PREB VSS cparasitic c=12.5f
-XCPRE PRE VSS cparasitic c=12.5f
+XCIDLE IDLE VSS cparasitic c=12.5f
 
 .ends array
