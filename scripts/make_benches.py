@@ -12,6 +12,7 @@ TIMINGS = ("clk", "wl", "det")
 # its node stalled ngspice, and the stiffer source only brings the step on faster.
 ROW_OHMS, SUBSTRATE_OHMS, INPUT_OHMS = 20, 20, 100
 STEP_VOLTS, EDGE = 0.1, 50e-12
+SUBSTRATE_FARADS = 1e-12
 OUTPUT_NODES = ("qi", "qb")
 RAMP, SETTLE = 5e-9, 5e-9
 START = RAMP + SETTLE
@@ -117,9 +118,9 @@ def ksel_sequence():
 class Deck:
     """PWL stimulus for a list of accesses, one clock period each."""
 
-    def __init__(self, title, accesses, period, steps=True, reltol="1e-4"):
+    def __init__(self, title, accesses, period, steps=True, reltol="1e-4", substrate_farads=None):
         self.title, self.accesses, self.period, self.steps, self.reltol = title, accesses, period, steps, reltol
-        self.start = START
+        self.substrate_farads, self.start = substrate_farads, START
 
     def clock_time(self, index):
         return self.start + index * self.period
@@ -190,9 +191,13 @@ class Deck:
                  "",
                  "* Substrate through its source impedance",
                  f"Vsubstrate SUBSTRATE 0 {self.step(lambda a: (0, 0, 1, -1)[a.condition] if self.steps and a.condition is not None else 0)}",
-                 f"Rsubstrate SUBSTRATE VSUB {SUBSTRATE_OHMS}",
-                 "",
-                 "* Row grounds through their source impedance"]
+                 f"Rsubstrate SUBSTRATE VSUB {SUBSTRATE_OHMS}"]
+        if self.substrate_farads:
+            lines += ["* The substrate is not stepped here. Its capacitance to ground keeps mismatch samples",
+                      "* from stalling on VSUB when the sense amplifiers fire.",
+                      f"Csubstrate VSUB 0 {self.substrate_farads * 1e12:g}p"]
+        lines += ["",
+                  "* Row grounds through their source impedance"]
         for row in range(WORDS):
             lines += [f"Vrow{row} ROW{row} 0 {self.step(lambda a, r=row: (1, -1, 0, 0)[a.condition] if self.steps and a.condition is not None and a.word == r else 0)}",
                       f"Rrow{row} ROW{row} VSSR{row} {ROW_OHMS}"]
@@ -334,7 +339,8 @@ def main():
     write("read", deck, quantities + sense + calibration(deck),
           calibrate(deck, deck.accesses[0].word) + [tran(deck.end()), "wrdata read.txt " + " ".join(quantities + sense)])
 
-    deck = Deck("cuatracksram tracking ratio under row-ground steps", track_sequence(), period, reltol=reltol)
+    deck = Deck("cuatracksram tracking ratio under row-ground steps", track_sequence(), period, reltol=reltol,
+                substrate_farads=SUBSTRATE_FARADS)
     write("track", deck, quantities + sense + calibration(deck),
           calibrate(deck, deck.accesses[0].word) + [tran(deck.end()), "wrdata track.txt " + " ".join(quantities + sense)])
 
