@@ -45,7 +45,10 @@ Xwlen GO RDDETB DET1B WLENB VDD VSS VSUB control_nand3 wn=1u wp=1u $ on the word
 Xwlend WLENB WLEN VDD VSS VSUB control_inv wn=1u wp=3u lp=0.2u $ four predecoder gates and the header, 14 fF
 
 * Write pulse for 16 write drivers
-Xwp1 BUSYL WEL GO WPB VDD VSS VSUB control_nand3
+* The pulse ends at the delayed DET, with the wordline. Ended by busy it
+* overlapped the precharge by a few gates, and every written column drew
+* crowbar current through its pull-up and write driver.
+Xwp1 DET1B WEL GO WPB VDD VSS VSUB control_nand3
 Xwp2 WPB WP2 VDD VSS VSUB control_inv wn=0.6u wp=1.8u lp=0.2u $ taper, long PMOS off in idle
 Xwp3 WP2 WP3 VDD VSS VSUB control_inv wn=0.8u wp=1.6u $ taper
 Xwp4 WP3 WPULSE VDD VSS VSUB control_inv wn=2u wp=5u lp=0.2u $ 32 write-driver gates, about 70 fF, sized for switching energy

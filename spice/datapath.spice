@@ -90,18 +90,18 @@ Xset OB LATCH SB VDD VSS VSUB datapath_gate
 Xreset OA LATCH RB VDD VSS VSUB datapath_gate
 Xq SB QB QI VDD VSS VSUB datapath_keep
 Xqb RB QI QB VDD VSS VSUB datapath_keep
-XPset Q SB VDD VDD sg13_lv_pmos w=2u l=0.2u $ 10 fF pin load, long L for leakage
+XPset Q SB VDD VDD sg13_lv_pmos w=1.2u l=0.2u $ 10 fF pin load, long L for leakage
 XPhold Q QB VDD VDD sg13_lv_pmos w=0.3u l=0.3u $ holds Q high, weak against the reset stack
 XNhold Q SB N1 VSUB sg13_lv_nmos w=0.3u l=0.13u $ holds Q low, released by a set
 XNholdb N1 QB VSS VSUB sg13_lv_nmos w=0.3u l=0.13u $ holds Q low
 XNreset Q OA N2 VSUB sg13_lv_nmos w=1u l=0.13u $ 10 fF pin load, overrides the weak hold
-XNresetb N2 LATCH VSS VSUB sg13_lv_nmos w=0.6u l=0.13u $ stacked for standby leakage, narrow on LATCH
+XNresetb N2 LATCH VSS VSUB sg13_lv_nmos w=0.4u l=0.13u $ stacked for standby leakage, narrow on LATCH
 .ends datapath_outbit
 
 * Strobe gate, late input A next to the output
 .subckt datapath_gate A B Y VDD VSS VSUB
-XNa Y A N1 VSUB sg13_lv_nmos w=0.8u l=0.13u $ drives the strong Q pull-up gate
-XNb N1 B VSS VSUB sg13_lv_nmos w=0.5u l=0.13u $ LATCH, settled before A, narrow for the LATCH load
+XNa Y A N1 VSUB sg13_lv_nmos w=0.5u l=0.13u $ drives the strong Q pull-up gate
+XNb N1 B VSS VSUB sg13_lv_nmos w=0.4u l=0.13u $ LATCH, settled before A, narrow for the LATCH load
 XPa Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ on in standby
 XPb Y B VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ on in standby, minimum on LATCH
 .ends datapath_gate

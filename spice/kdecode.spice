@@ -4,18 +4,23 @@
 * Decode k = 2 (KSEL = 01)
 Xk1b KSEL1 KSEL1B VDD VSS VSUB kdecode_inv
 Xk2b KSEL0 KSEL1B K2B VDD VSS VSUB kdecode_nand2
+Xk2 K2B K2 VDD VSS VSUB kdecode_inv
 
 * Outer columns, on for k = 8 or in idle
+* A line that k selects is held at the full supply by a static PMOS, so its
+* cells pull down like a bitcell. An unselected line only has to ground its
+* cells' inner nodes in idle, so an NMOS raises it to about VDD - Vt (0.77 V
+* at tt) and each access moves two thirds of the charge of a full swing.
 Xouter KSEL1 IDLE OUTERB VDD VSS VSUB kdecode_nor2
-Xten0 OUTERB TEN0 VDD VSS VSUB kdecode_driver
-Xten1 OUTERB TEN1 VDD VSS VSUB kdecode_driver
-Xten6 OUTERB TEN6 VDD VSS VSUB kdecode_driver
-Xten7 OUTERB TEN7 VDD VSS VSUB kdecode_driver
+Xten0 OUTERB IDLE KSEL1B TEN0 VDD VSS VSUB kdecode_driver
+Xten1 OUTERB IDLE KSEL1B TEN1 VDD VSS VSUB kdecode_driver
+Xten6 OUTERB IDLE KSEL1B TEN6 VDD VSS VSUB kdecode_driver
+Xten7 OUTERB IDLE KSEL1B TEN7 VDD VSS VSUB kdecode_driver
 
 * Middle columns, off only for k = 2 outside idle
 Xmiddle K2B IDLE MIDDLEB VDD VSS VSUB kdecode_nor2
-Xten2 MIDDLEB TEN2 VDD VSS VSUB kdecode_driver
-Xten5 MIDDLEB TEN5 VDD VSS VSUB kdecode_driver
+Xten2 MIDDLEB IDLE K2 TEN2 VDD VSS VSUB kdecode_driver
+Xten5 MIDDLEB IDLE K2 TEN5 VDD VSS VSUB kdecode_driver
 
 * Centre columns, always on
 XPten3 TEN3 VSS VDD VDD sg13_lv_pmos w=1u l=0.13u $ tie high, as strong as a driver pull-up
@@ -23,9 +28,10 @@ XPten4 TEN4 VSS VDD VDD sg13_lv_pmos w=1u l=0.13u $ tie high, as strong as a dri
 .ends kdecode
 
 * TEN line driver
-.subckt kdecode_driver A Y VDD VSS VSUB
-XN Y A VSS VSUB sg13_lv_nmos w=1u l=0.13u $ 15 fF fall before the wordline rises
-XP Y A VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ rise in the precharge phase, small to unload the enable gate
+.subckt kdecode_driver OFF IDLE ONB Y VDD VSS VSUB
+XN Y OFF VSS VSUB sg13_lv_nmos w=1u l=0.13u $ 15 fF fall before the wordline rises
+XNidle VDD IDLE Y VSUB sg13_lv_nmos w=0.3u l=0.13u $ idle reset, minimum
+XP Y ONB VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ static, on for selected lines only
 .ends kdecode_driver
 
 * Enable gate
