@@ -6,5 +6,5 @@ Xpull BL PREB VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ 0 V to VDD - 50 mV in 0.41 n
 Xpullb BLB PREB VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ 0 V to VDD - 50 mV in 0.41 ns at ss with 25 fF
 
 * Equaliser
-Xequal BL PREB BLB VDD sg13_lv_pmos w=0.2u l=0.13u $ shares a write swing, and one more drain junction per line
+Xequal BL PREB BLB VDD sg13_lv_pmos w=0.2u l=0.13u $ small on PREB, the pull-ups restore a write swing alone
 .ends precharge

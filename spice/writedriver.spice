@@ -3,9 +3,9 @@
 
 * BL side, pulled low to write a 0
 Xpulse BL WPULSE NBL VSUB sg13_lv_nmos w=1.5u l=0.13u ng=2 $ shared drain on BL, width sets idle leakage
-Xdata NBL DB VSS VSUB sg13_lv_nmos w=2u l=0.13u ng=2 $ wide for speed, it adds no bitline load
+Xdata NBL DB VSS VSUB sg13_lv_nmos w=2u l=0.13u ng=2 $ a light load on the data latch, still wider than the pulse device
 
 * BLB side, pulled low to write a 1
 Xpulseb BLB WPULSE NBLB VSUB sg13_lv_nmos w=1.5u l=0.13u ng=2 $ shared drain on BLB, width sets idle leakage
-Xdatab NBLB D VSS VSUB sg13_lv_nmos w=2u l=0.13u ng=2 $ wide for speed, it adds no bitline load
+Xdatab NBLB D VSS VSUB sg13_lv_nmos w=2u l=0.13u ng=2 $ a light load on the data latch, still wider than the pulse device
 .ends writedriver
