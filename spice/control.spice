@@ -51,7 +51,7 @@ Xwlend WLENB WLEN VDD VSS VSUB control_inv wn=1u wp=3u lp=0.2u $ four predecoder
 Xwp1 DET1B WEL GO WPB VDD VSS VSUB control_nand3
 Xwp2 WPB WP2 VDD VSS VSUB control_inv wn=0.6u wp=1.8u lp=0.2u $ taper, long PMOS off in idle
 Xwp3 WP2 WP3 VDD VSS VSUB control_inv wn=0.8u wp=1.6u $ taper
-Xwp4 WP3 WPULSE VDD VSS VSUB control_inv wn=2u wp=5u lp=0.2u $ 32 write-driver gates, about 70 fF, sized for switching energy
+Xwp4 WP3 WPULSE VDD VSS VSUB control_inv wn=2u wp=5u lp=0.2u $ 32 write-driver gates, about 55 fF, sized for switching energy
 
 * Output latch strobe, open from DET to the second delayed DET
 * One delay stage was too short for an output latch to flip at 0.96 V, slow
