@@ -105,9 +105,16 @@ def cycle_sequence():
 
 
 def ksel_sequence():
-    """Write and read both data values at every KSEL setting."""
+    """Write and read both data values at every KSEL setting.
+
+    KSEL is static, so it changes only across an idle cycle. The bench moves an input a
+    quarter period into the access before the one that uses it, which would otherwise
+    land inside a read.
+    """
     word, accesses = 9, []
     for ksel, name in ((0, "k4"), (1, "k2"), (2, "k8"), (3, "k8b")):
+        if accesses:
+            accesses.append(Access("N", word, ksel=accesses[-1].ksel))
         for inverse in (False, True):
             data = checkerboard(word, inverse)
             accesses += [Access("W", word, data, ksel=ksel),
