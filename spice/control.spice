@@ -104,10 +104,14 @@ Xnor A B N1 VDD VSS VSUB control_nor2
 Xinv N1 Y VDD VSS VSUB control_inv
 .ends control_or2
 
-* Delay stage, two long-channel inverters
+* Delay stage, two inverters long on the rising edge only
+* Only the rise of DET is timed (the latch strobe and the write extension).
+* Its fall comes once the precharge has lifted RBL past the trip, and a slow
+* fall left the input latches too little time before the next 6 ns edge at
+* the slow corner, hot.
 .subckt control_delay A Y VDD VSS VSUB
-XN1 N1 A VSS VSUB sg13_lv_nmos w=0.15u l=0.5u $ long L for delay, minimum W for switching energy
-XP1 N1 A VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XN2 Y N1 VSS VSUB sg13_lv_nmos w=0.15u l=0.5u
-XP2 Y N1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XN1 N1 A VSS VSUB sg13_lv_nmos w=0.3u l=0.7u $ long L for delay with few devices
+XP1 N1 A VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ fall of Y, not delayed
+XN2 Y N1 VSS VSUB sg13_lv_nmos w=0.6u l=0.13u $ fall of Y, not delayed
+XP2 Y N1 VDD VDD sg13_lv_pmos w=0.6u l=0.7u $ rise of Y, delayed
 .ends control_delay
