@@ -157,6 +157,345 @@ The pattern timed out in sign-off
    each half after 30 to 33 minutes of wall time (``signoff run`` in CI at
    commit 3f9f1e3).
 
+Mismatch samples stalled on VSUB
+   The first fixed-seed mismatch run of the track bench (16 samples at tt,
+   through ``signoff sim``) stopped in 5 samples with "timestep too small,
+   trouble with node vsub", each exactly as the sense amplifiers fired in a
+   stepped read (23.35 ns and 29.2 ns). Sample 7 was rerun by hand with one
+   change at a time. Gear integration, xmu = 0.3, Sparse in place of KLU,
+   rshunt = 1e10 and 100 fF from VSUB to ground all stopped at the same
+   23.3476 ns, and 1 pF from VSUB to ground ran through. The track bench does
+   not step the substrate, so it now holds VSUB with 1 pF beside its 20 ohm
+   tap, which stands for the substrate's own capacitance and changes no
+   stimulus. With it all 16 samples at sf ran (``signoff sim`` at sf). The
+   benches that step the substrate are unchanged.
+
+A zero-volt source in a logic supply stalled the power-up
+   The first split of the energy by block put a zero-volt source in series
+   with each block's VDD. The run went from 67 s to more than 17 minutes of
+   CPU without finishing, stalling during the supply ramp whenever a logic
+   block had its own source. Splitting the array, precharge and sense
+   amplifiers alone did not slow it, and Gear integration and abstol = 1e-10
+   did not help. ``scripts/energy_split.py`` therefore feeds each block
+   through 1 mohm and takes its current from the drop. Its read and write
+   totals match the energy bench to the last printed digit.
+
+Replica design point
+--------------------
+
+The specification puts the replica's trip at a bitline split of roughly
+150 mV at k = 4, and the team's goal holds the split at the trip to 100 to
+200 mV at tt. The track bench prints that split (``split_trip_mv``, the
+smallest split over the 16 columns when RBL falls through half supply) with
+its ratio under the row-ground steps. The first macro gave 395 mV at tt. An
+AC check at the operating point (tt, by hand) put C_RBL at 25.5 fF (12.5 fF
+of wire, 8.7 fF of select drains, 3.5 fF of trip inverter and 0.8 fF of
+precharge), the accessed strap at 7 to 11 fF and C_BL at 22.3 fF. A bitcell
+reads 53.8 uA, while a tracking cell gives 30 uA at TS = 0.2 V, because the
+select works as a source follower and holds TS low. The replica line
+therefore falls only about twice as fast as a bitline, where the 150 mV
+point needs four times. Three attempts were made (track bench copies by hand
+at tt, k = 4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Split at the trip, tt
+     - Result
+   * - 1. Select widened from 0.75 um to 1.5 um and 3 um
+     - 414 mV and 529 mV
+     - dropped. Each micrometre adds about 0.72 fF to RBL in each of the 16
+       rows, and TS rose only from 0.21 V to 0.31 V and 0.41 V.
+   * - 2. Strap reset to the row ground in idle instead of a precharge to
+       VDD
+     - 314 mV (270 mV at the slow corner)
+     - kept. The select conducts as soon as the wordline passes a threshold,
+       instead of waiting for the tracking cells to pull the strap 0.8 V down.
+       The ratio at the trip stayed at 96 % or more at every corner, and
+       standby at fast fell from 0.948 uA to 0.902 uA, because the 128
+       tracking access devices no longer hold the supply across them.
+   * - 3. Attempt 2 with a trip inverter of 0.3/0.68 um instead of 0.8/1.8 um
+     - 290 mV (252 mV at the slow corner)
+     - dropped. The trip inverter's gate and Miller load fall by about 2 fF,
+       but the time from the trip to SAE grows from 187 ps to 231 ps.
+
+Two diagnostic runs bound what is left. With the whole 12.5 fF RBL wire
+removed the split at the trip was still 242 mV, and with the select's gate
+driven at 1.5 times the wordline it was 278 mV. The 100 to 200 mV band
+therefore needs a change of the tracking column itself, such as fewer select
+drains on RBL (a split replica line), a select gate driven above the supply,
+or a lower trip, and the goal stays in the pending list with 316 mV.
+
+The strap reset is driven by IDLE, which already frees the unselected TEN
+lines before the wordline rises, so the array holds no gate of its own. It
+goes to the row's own ground, so the strap starts every access from the same
+charge as before.
+
+Read wordline and detector
+--------------------------
+
+Ending the read wordline at the detector and turning the detector's NAND
+into an inverter were meant to stop the low bitline near the split at SAE.
+At the design point above they cost energy instead, because the bitline
+falls at about 2.2 V/ns and is already below 0.5 V at SAE. Two versions were
+built and measured (``signoff sim`` at tt on the merged design of commit
+f408094, with the changes applied by hand).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - Trip to SAE, track bench
+     - Energy, read / write / mean
+     - Lowest read bitline
+   * - As built (NAND with RD, wordline ended through WLEN)
+     - 178 to 204 ps
+     - 2.547 / 1.801 / 2.174 pJ
+     - -11 mV
+   * - a. SAE from an inverter, RD in a header of the SAE driver, and a kill
+       from the trip and RD into the four A3 A2 predecoder gates
+     - 166 to 193 ps
+     - 2.671 / 1.831 / 2.251 pJ
+     - 58 mV
+   * - b. The same detector with the kill in every row gate, three stages
+       after the trip
+     - 177 to 208 ps
+     - 2.719 / 1.837 / 2.278 pJ
+     - 108 mV
+
+In version b at tt the replica crossed half supply 1.04 ns after the clock,
+SAE rose at 1.15 to 1.22 ns and the wordline fell at 1.30 to 1.45 ns, when
+the low bitline had already reached 0.2 V. The kill line, with its 16 row
+gates and about 60 um of wire, took the detector's read energy from 0.186 pJ
+to 0.350 pJ (per-block split), more than the bitline saved. Both versions
+were dropped, and the macro keeps the detector and wordline path of the
+first macro. Their benefit returns only with a faster replica (see above).
+The time from the trip to SAE is printed by the track bench at every corner
+(``trip_to_sae_ps``).
+
+Energy
+------
+
+The energy row (2 pJ, mean of one read and one write at tt) is still missed.
+``make energy-split`` gives each block of ``sram16x16`` its own supply branch
+in a copy of the energy bench and prints the read and write energy of each.
+The table gives the split before this work (commit 851bafc) and after the
+two rounds of cuts (commit bf38b95), in pJ, read / write.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Before
+     - After
+   * - datapath
+     - 0.550 / 0.268
+     - 0.499 / 0.226
+   * - control
+     - 0.854 / 0.655
+     - 0.706 / 0.574
+   * - rowdec
+     - 0.176 / 0.176
+     - 0.175 / 0.177
+   * - kdecode
+     - 0.170 / 0.170
+     - 0.121 / 0.122
+   * - array
+     - 0.012 / 0.062
+     - 0.012 / 0.062
+   * - precharge, 16 columns
+     - 0.591 / 0.607
+     - 0.579 / 0.466
+   * - sense amplifiers, 16
+     - 0.240 / 0.125
+     - 0.229 / 0.121
+   * - replica precharge
+     - 0.042 / 0.042
+     - 0.042 / 0.042
+   * - detector
+     - 0.190 / 0.032
+     - 0.186 / 0.028
+   * - total
+     - 2.825 / 2.137
+     - 2.549 / 1.818
+
+A block's figure includes the nets that it drives into other blocks. The
+control includes PREB, WPULSE, WLEN and, through LATCH, the output latches'
+input buffers, the datapath includes the 10 fF Q pin loads, kdecode the TEN
+lines and the detector SAE. The write drivers have no supply pin, and the
+write's bitline restore appears under the precharge.
+
+Each attempt is listed with the energy bench's figure at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Mean energy
+     - Change
+   * - 1. Narrower drivers
+     - 2.39 pJ (read 2.694, write 2.095)
+     - The LATCH and WPULSE drivers, the output latch's devices on LATCH and
+       the long-channel delay stages were narrowed. The delay stages took
+       only 0.043 pJ per access, not the 0.1 pJ of the plan.
+   * - 2. Write pulse, TEN swing, output latch and write drivers
+     - 2.18 pJ (read 2.549, write 1.818)
+     - See the notes below.
+   * - 3. Read wordline ended at the detector
+     - 2.25 and 2.28 pJ
+     - Dropped, see "Read wordline and detector".
+
+With the strap reset and the KSEL bench change merged, the design of commit
+f408094 gave 2.174 pJ (read 2.547, write 1.801). The remaining large items
+are the write's full-swing bitline restore (0.47 pJ), the read's bitline
+restore (0.58 pJ, which only a faster replica can cut), the PREB line
+(0.18 pJ in each access), the output latches with the Q pin loads, and the
+TEN lines.
+
+Write pulse overlapping the precharge
+   In a write, busy ended the write pulse four gates after it turned the
+   precharge on, so each written column's pull-up fought its write driver for
+   about 100 ps at tt and 160 ps at ss. The pulse now ends at the delayed
+   DET, like the wordline, and the precharge restores a floating low
+   bitline. The write fell from 2.095 pJ to 1.977 pJ, and the low bitline
+   is back within 50 mV of VDD 0.48 ns after PREB falls at ss (copies of the
+   cycle deck by hand). The ksel bench now also runs at sf, where the pulse
+   is weakest against a fast pull-up.
+
+Half-swing idle reset of the TEN lines
+   Every TEN line swung fully in each access so that idle could ground the
+   tracking cells' inner nodes. An unselected line is now lifted by an NMOS
+   to VDD minus a threshold (0.77 V at tt, 0.55 V at the slow corner), while
+   a line that k selects is held at VDD by a static PMOS. kdecode fell from
+   0.170 pJ to 0.120 pJ per access. The inner node of an unselected cell sat
+   at 55 uV in idle at the slow corner, and the replica's half-supply
+   crossing after a write, after a read, after 28 ns of idle and after
+   another read lay within 6.6 ps at k = 2 and 2.5 ps at k = 4 (copies of the
+   track deck by hand at the slow corner, commit f408094), and within
+   1.3 ps at tt.
+
+Narrower output latch and write drivers
+   The set PMOS of each output latch (2 um) and the strobe gate that drives
+   it took about 32 fJ per set bit, close to the 10 fF Q load itself. They
+   became 1.2 um and 0.5 um. Once the write pulse stopped fighting the
+   precharge, the write drivers' data devices went from 4 um to 2 um and
+   their pulse devices from 1.5 um to 1 um. The cell still flips 114 ps after
+   the wordline rises at ss. At 0.96 V, slow and cold, Q still settles
+   374 ps before LATCH closes (392 ps before, track deck copies by hand with
+   a 10 ns clock).
+
+Cuts tried and dropped
+   A narrower PREB driver saved 0.009 pJ in the read but cost 0.012 pJ in
+   the write, because the restore came later. A smaller LOPEN driver and a
+   narrower kdecode enable gate saved 0.003 pJ each, within the run-to-run
+   spread of about 0.01 pJ. Removing the equaliser saved 0.035 pJ but would
+   also remove the replica's, so it was narrowed to 0.2 um instead.
+
+A spurious read after a read at the slow corner, hot
+   The read bench at the slow corner and 85 C gave 16 errors (``signoff sim``
+   at commit f408094). The cycle after the far read has EN low, but the
+   macro read word 0 at its clock edge. The narrower delay stages of the
+   first energy round had stretched the fall of DET2, so the input latches
+   opened 0.25 ns before the edge and ENL still held the old 1 when the
+   clock rose (copy of the read deck by hand with the control nodes saved).
+   The delay stages keep their long devices on the rising edge, which times
+   the latch strobe and the write extension, and have short devices on the
+   falling edge. ENL now falls 0.45 ns before the next edge at that corner,
+   the read bench gives 0 errors and 2.99 ns, and the cycle bench gives
+   0 errors at the slow corner at -40 C and 85 C (commit 2d2f85c). The
+   cycle bench has no cycle with EN low, so the read bench is what covers
+   this case.
+
+Crossings
+---------
+
+The blocks' shortest benches were run at the crossings of the
+specification's ranges with ``make crossings``, whose corners are the slow
+corner (ss, 1.08 V, -40 C, worst passives), fast_low (ff, 1.08 V, 85 C, best
+passives), slow_bcs (ss, 1.08 V, -40 C, best passives) and fast_wcs (ff,
+1.32 V, 85 C, worst passives). Its first line was run at commit 65bf142,
+whose sense amplifier and bitcell are those of the final design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, 50 samples
+     - slow
+     - fast_low
+     - slow_bcs
+     - fast_wcs
+   * - offset sigma (limit 15 mV)
+     - 7.00 mV
+     - 8.27 mV
+     - 7.00 mV
+     - 9.22 mV
+   * - read SNM, mean minus 3 sigma at 1.08 V (limit 60 mV)
+     - 184 mV
+     - 117 mV
+     - 184 mV
+     - 117 mV
+
+Neither bench holds a kit passive, so the passive corner does not move them.
+The track and standby benches (second line of ``make crossings``) were not
+run at fast_low, slow_bcs and fast_wcs, and that stands in the pending list.
+At the five named corners the track bench gave the ratios at the trip and at
+SAE below (``signoff sim`` at commit f408094), and standby at fast gave
+0.852 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Split at the trip, no step
+     - Ratio at the trip
+     - Split at SAE, smallest
+     - Ratio at SAE
+     - Trip to SAE
+   * - tt
+     - 316 mV
+     - 98.1 %
+     - 631 mV
+     - 87.0 %
+     - 203 ps
+   * - slow
+     - 275 mV
+     - 96.0 %
+     - 553 mV
+     - 82.1 %
+     - 405 ps
+   * - fast
+     - 358 mV
+     - 99.2 %
+     - 672 mV
+     - 90.7 %
+     - 132 ps
+   * - sf
+     - 282 mV
+     - 97.1 %
+     - 519 mV
+     - 82.0 %
+     - 281 ps
+   * - fs
+     - 301 mV
+     - 96.9 %
+     - 617 mV
+     - 85.9 %
+     - 278 ps
+
+Mismatch of the read timing
+---------------------------
+
+The split at sense enable is smallest at sf, so the project row
+split_mismatch runs the track bench there over 16 fixed-seed mismatch
+samples and holds the smallest split over every sample and step case to
+90 mV. A run by hand (``signoff sim`` at sf, a design between commits
+44bb01e and 545ddfb, before the second energy round) gave 387 to 470 mV, the
+smallest in sample 14, with the ratio at the trip from 91.8 % to 97.0 %. The
+17 runs took about 15 minutes on 4 cores, about 3.3 CPU minutes each, so the
+row costs about 53 core-minutes in sign-off. It has not been run on the
+final design.
+
 Changes from the plan
 ---------------------
 
@@ -195,6 +534,22 @@ The blocks follow the plan's table with these differences.
      - run the 0.96 V pattern as four quarters, each from the data that the
        quarter before leaves, and solve every whole-macro bench with KLU
      - see the note on the time-out in sign-off
+   * - array
+     - resets each tracking strap to its row ground through an NMOS gated by
+       IDLE, in place of a PMOS precharge to VDD, and takes IDLE in place of
+       PREB
+     - see the replica design point
+   * - kdecode
+     - lifts an unselected TEN line to VDD minus a threshold in idle, and
+       holds a selected one at VDD with a static PMOS
+     - see the energy notes
+   * - control
+     - ends the write pulse at the delayed DET, with the wordline
+     - the pulse fought the precharge
+   * - testbenches
+     - the track bench holds its unstepped substrate with 1 pF, and the ksel
+       bench changes KSEL only across an idle cycle
+     - see the note on mismatch samples, and KSEL is a static pin
 
 Simulation cost
 ---------------

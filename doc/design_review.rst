@@ -5,7 +5,8 @@ The plan of cuatracksram was reviewed twice before and during the first
 transistor-level work, by reading the plan against the specification. Each
 finding below names the failing case, its severity, the fix as built, and the
 testbench or run that covers it. Findings R1 to R11 come from the first review,
-C1 to C4 from the second. A status of *open* means that the covering run exists
+C1 to C4 from the second, L1 to L6 from the review of the first working macro
+and V1 to V5 from the review of the revised plan. A status of *open* means that the covering run exists
 but does not yet show the fix, and the reason is given.
 
 First review
@@ -151,3 +152,127 @@ Second review
        at k = 8 completes at the slow corner.
      - ksel (writes and reads of both values at KSEL 01, 10 and 11, slow corner)
      - fixed
+
+Review of the first working macro
+---------------------------------
+
+The first whole macro in transistors was read again as a design review, with
+copies of the track deck that saved the replica bitline, the detector's inner
+node, SAE, a tracking strap and two bitline pairs. Findings L1 to L6 come from
+that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 16 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+     - Status
+   * - L1
+     - Every read discharged the accessed bitlines to ground, because the read
+       wordline fell 0.56 ns after DET.
+     - high
+     - None kept. A kill from the detector's trip and RD was built into the A3 A2 predecoder and, in a second version, into every row gate, three stages after the trip. At the replica's present design point the low bitline is already below 0.5 V at SAE, so the wordline fell too late to save energy, and the kill line cost more than the bitline saved (design notes, read wordline and detector).
+     - energy (read, write and the lowest read bitline voltage), ksel and
+       cycle at the slow corner
+     - open: tried twice and dropped, because energy rose from 2.17 pJ to 2.25 and 2.28 pJ. It needs the faster replica of L2
+   * - L2
+     - The replica reached its trip when the bitlines had split by 395 mV at
+       k = 4 and tt, 2.6 times the specification's roughly 150 mV.
+     - high
+     - Each tracking strap is reset to its row ground in idle through an NMOS gated by IDLE, in place of a precharge to VDD, so the select conducts as soon as the wordline rises. The split at the trip fell from 395 mV to 316 mV at tt. A wider select and a smaller trip inverter were tried and dropped (design notes, replica design point).
+     - track (split at the trip at every corner, with a goal of 100 to
+       200 mV at tt), read, ksel (split at the trip for each k)
+     - open: 316 mV at tt after three recorded attempts, above the 100 to 200 mV goal, which stays in the pending list
+   * - L3
+     - The detector took 186 ps from the trip to SAE through a NAND with RD, as
+       long as the replica itself, and that delay does not track a bounce.
+     - medium
+     - None kept. An inverter with RD moved into a header of the SAE driver gave 166 to 193 ps from the trip to SAE against 178 to 204 ps, and raised the read energy together with the wordline kill. The track bench prints the time from the trip to SAE.
+     - track (time from the trip to SAE, and the tracking ratios at the trip
+       and at SAE)
+     - open: tried and dropped with L1. The ratio at SAE stays under its goal, in the pending list
+   * - L4
+     - The technique's own figure, the tracking ratio at the replica's trip,
+       was printed nowhere, so the fault tracking_on_vss had no passing row
+       to fail.
+     - medium
+     - The track bench prints the split at the trip with no step and under
+       each row-ground step polarity, and their smallest ratio. The project
+       row trip_tracking holds that ratio at 90 % or more at every corner.
+     - track; fault tracking_on_vss
+     - built: 96.0 to 99.2 % over the five corners (signoff sim by hand at f408094); the fault run is recorded in the design notes
+   * - L5
+     - The extracted array will raise the cost of every whole-macro run.
+     - medium
+     - The cost per cycle of the extracted array is to be measured on the
+       track bench before it enters the models configuration.
+     - design notes (cost table), CI wall time
+     - open: belongs to the drawn array, which is not built yet
+   * - L6
+     - No block had been run at the crossings of the specification's ranges,
+       and the replica path had no mismatch run.
+     - medium
+     - The offset, snm, track and standby benches were run once at the
+       crossings (make crossings), and the project row split_mismatch holds the
+       split at sense enable over 16 fixed-seed mismatch samples of the track
+       bench at sf to 90 mV.
+     - make crossings (figures in the design notes); split_mismatch
+     - partly run: offset and snm at every crossing, track at the five corners, 16 mismatch samples at sf (smallest split 387 mV); track and standby at the three other crossings not run, in the pending list
+
+Review of the revised plan
+--------------------------
+
+One more review read the revised plan and the work that follows it. Findings
+V1 to V5 come from that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 16 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+     - Status
+   * - V1
+     - Ending the read wordline early leaves the mean energy near 2.3 pJ, above
+       the 2 pJ limit.
+     - high
+     - Two rounds of cuts by block: narrower drivers on LATCH, WPULSE and the delay stages, a write pulse that ends with the wordline instead of fighting the precharge, a half-swing idle reset of the unselected TEN lines, a narrower output latch and narrower write drivers. The mean fell from 2.48 pJ to 2.17 pJ. The read wordline kill (L1) was a third attempt and raised it.
+     - energy; the split by block in the design notes
+     - open: 2.17 pJ after three recorded attempts, in the pending list
+   * - V2
+     - A drawn array that let mirrored rows share one row ground would halve
+       every row-ground step on the extracted array.
+     - high
+     - One row ground for each row, two rails where mirrored rows meet, and
+       bitline contacts shared only within a column.
+     - the analog configuration's LVS against separate VSSR ports
+     - open: belongs to the drawn array, which is not built yet
+   * - V3
+     - A shorter detector and the 150 mV design point do not make k = 8 a
+       sharp screen, because the detector's share of the split stays.
+     - medium
+     - The ksel bench prints the split at sense enable for each k at the slow
+       corner, so the datasheet can state what k = 8 removes.
+     - ksel (split_k2_mv, split_k4_mv, split_k8_mv at the slow corner)
+     - built
+   * - V4
+     - A fault that patches the drawing script would leave the old GDS in
+       place, so LVS would still match.
+     - medium
+     - Every fault that touches the drawing script is to rebuild the layout
+       (build = "make layout").
+     - faults layout_slip and tracking_on_vss, once the array is drawn
+     - open: belongs to the drawn array, which is not built yet
+   * - V5
+     - A write pulse trimmed at the slow corner would be short at sf.
+     - medium
+     - The write's wordline pulse is unchanged. The write driver's pulse now ends at the delayed DET with the wordline, instead of overlapping the precharge, so the ksel bench also runs at sf.
+     - ksel
+     - ksel at slow and sf gave 0 errors (signoff sim by hand at f408094)

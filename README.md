@@ -67,6 +67,22 @@ The table gives each figure of the specification and of the project's own rows. 
 
 The verdict of that run is SIGNOFF OPEN: everything that failed stands in `signoff/pending`. The run took 48 minutes on 8 cores, over the 30 minutes that CI aims at (see the simulation cost in the design notes).
 
+### Figures of the later design
+
+The table above is from the sign-off of commit 3f9f1e3. The replica, energy and timing work after it has not had a whole sign-off yet. Runs of single benches through `signoff sim` at commit f408094 gave these figures on the schematic:
+
+| Figure | Value |
+|---|---|
+| Split at the replica's trip, k = 4, no step | 316 mV at tt, 275 to 358 mV over the corners (goal 100 to 200 mV at tt, not met) |
+| Tracking ratio at the replica's trip, smallest over both row-ground steps | 96.0 to 99.2 % over the corners (project row, at least 90 %) |
+| Tracking ratio at SAE | 87.0 % at tt, 82.0 to 90.7 % over the corners (goal 90 %, not met) |
+| Energy, mean of one read and one write, tt | 2.17 pJ (read 2.547, write 1.801), limit 2 pJ, not met |
+| Standby current, fast | 0.852 uA |
+| Access time, slow corner | 3.02 ns at -40 C, 2.99 ns at 85 C (85 C at commit 2d2f85c) |
+| Bit errors at KSEL 01, 10 and 11, slow and sf | 0 |
+
+The design notes give the attempts on the split and the energy, the crossings and the mismatch run.
+
 ## Commands
 
 Run the main job, the full pattern at the typical corner:
