@@ -496,6 +496,18 @@ smallest in sample 14, with the ratio at the trip from 91.8 % to 97.0 %. The
 row costs about 53 core-minutes in sign-off. It has not been run on the
 final design.
 
+The fault tracking_on_vss
+-------------------------
+
+The fault tracking_on_vss moves every tracking cell's pull-down source from
+its row ground to VSS, which turns the replica into an edge replica that a
+row-ground bounce does not slow. In ``signoff run --only faults`` at commit
+250c7c6 the patched copy failed the row trip_tracking at every corner, with
+74.3 % at tt and 60.8 % to 81.6 % over the corners, against the design's
+96.0 % to 99.2 %. The clean reference run that the same command starts
+holds the whole pattern and was stopped before it finished, so the command
+did not print its own verdict on the fault.
+
 Changes from the plan
 ---------------------
 

@@ -204,7 +204,7 @@ that review.
        each row-ground step polarity, and their smallest ratio. The project
        row trip_tracking holds that ratio at 90 % or more at every corner.
      - track; fault tracking_on_vss
-     - built: 96.0 to 99.2 % over the five corners (signoff sim by hand at f408094); the fault run is recorded in the design notes
+     - built: 96.0 to 99.2 % over the five corners (signoff sim by hand at f408094); the fault's patched copy failed the row at every corner, 60.8 to 81.6 % (design notes)
    * - L5
      - The extracted array will raise the cost of every whole-macro run.
      - medium
