@@ -268,9 +268,14 @@ In version b at tt the replica crossed half supply 1.04 ns after the clock,
 SAE rose at 1.15 to 1.22 ns and the wordline fell at 1.30 to 1.45 ns, when
 the low bitline had already reached 0.2 V. The kill line, with its 16 row
 gates and about 60 um of wire, took the detector's read energy from 0.186 pJ
-to 0.350 pJ (per-block split), more than the bitline saved. Both versions
-were dropped, and the macro keeps the detector and wordline path of the
-first macro. Their benefit returns only with a faster replica (see above).
+to 0.350 pJ (per-block split), more than the bitline saved. Two more variants were measured on the first macro's netlist (track and
+energy benches at tt, by hand). A NAND whose RD device is a wide footer, in
+place of the header, was no faster than the old NAND (120 ps against 118 ps
+from TRIP to SAE in a test circuit of the detector, row decoder and sense
+amplifiers), and at L = 0.13 um its driver leaked 19 nA more at fast.
+Wider row drivers brought the kill to about 330 ps after TRIP but added 3 to
+10 nA of idle leakage at fast. Both versions in the table were dropped, and
+the macro keeps the detector and wordline path of the first macro. Their benefit returns only with a faster replica (see above).
 The time from the trip to SAE is printed by the track bench at every corner
 (``trip_to_sae_ps``).
 
