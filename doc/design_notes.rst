@@ -442,8 +442,52 @@ whose sense amplifier and bitcell are those of the final design.
      - 117 mV
 
 Neither bench holds a kit passive, so the passive corner does not move them.
-The track and standby benches (second line of ``make crossings``) were not
-run at fast_low, slow_bcs and fast_wcs, and that stands in the pending list.
+The second line of ``make crossings`` ran the track and standby benches at
+fast_low, slow_bcs and fast_wcs (``signoff sim bench/crossings.toml track
+standby --corner fast_low,slow_bcs,fast_wcs --samples 0``, on the design of
+commit 72992d7). Every read of the track bench was correct and the ratio at
+the trip met the 90 % row at all three:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Split at the trip, no step
+     - Ratio at the trip
+     - Split at SAE, smallest
+     - Ratio at SAE
+     - Trip to SAE
+     - Standby
+   * - fast_low
+     - 307 mV
+     - 97.3 %
+     - 568 mV
+     - 85.5 %
+     - 200 ps
+     - 0.716 uA
+   * - slow_bcs
+     - 283 mV
+     - 95.5 %
+     - 586 mV
+     - 81.2 %
+     - 390 ps
+     - 0.010 uA
+   * - fast_wcs
+     - 348 mV
+     - 98.8 %
+     - 642 mV
+     - 91.9 %
+     - 138 ps
+     - 0.851 uA
+
+The first standby run at slow_bcs stopped with "timestep too small" on
+VSUB during the supply ramp, the same stall that the mismatch samples of the
+track bench met. The standby bench now gives VSUB the same 1 pF to ground as
+the track bench, and the three standby figures above are from that bench
+(run again with ``--corner fast_low,slow_bcs,fast_wcs``); the fast_low and
+fast_wcs figures did not move. Standby stays under the 1 uA row at every
+crossing, with 15 % of margin at fast_wcs.
+
 At the five named corners the track bench gave the ratios at the trip and at
 SAE below (``signoff sim`` at commit f408094), and standby at fast gave
 0.852 uA.

@@ -29,8 +29,10 @@ First review
      - The read bench prints the split of every step case and the tracking
        ratio, and the track bench holds the ratio to a 90 % project goal.
      - read, track; faults tracking_on_vss and ksel_slip
-     - open: the detector delay dominates the split (see the design notes),
-       and the faults are not built yet
+     - partly built: the project row trip_tracking holds the ratio at the
+       replica's trip (96.0 to 99.2 % over the five corners, signoff sim by
+       hand at f408094) and the fault tracking_on_vss fails it; the ratio at
+       SAE stays under its goal (L3), and ksel_slip is not built yet
    * - R2
      - SAE fired in writes and fell while the output latch was still open.
      - high
@@ -59,7 +61,9 @@ First review
      - The select is 0.75 um, where the replica delay is least. A select with a
        small overdrive would need 6 to 10 um and would break R9.
      - read (split of each step case at every corner)
-     - open: the overdrive is about 0.5 V
+     - open: the overdrive is about 0.5 V; with the strap reset to the row
+       ground (L2) the select conducts from the wordline's rise, and the split
+       at the trip is 316 mV at tt (L2)
    * - R6
      - The simulation cost was under-estimated.
      - medium
@@ -88,14 +92,17 @@ First review
      - Rows share select drains in pairs, the selects carry explicit junction
        areas, and RBL carries one precharge block and no other dummy.
      - read (split at tt, k = 2 and k = 8)
-     - open: the split at tt is far above 150 mV
+     - open: the split at the replica's trip is 316 mV at tt against the
+       100 to 200 mV goal (L2)
    * - R10
      - The faults reran whole-macro benches at every corner.
      - medium
      - The faults are to aim at the short track bench and the model, and CI's
        whole-macro runs are counted.
      - design notes
-     - faults not built yet
+     - built for tracking_on_vss, which runs the track bench alone (112 s in
+       the CI run on record); ksel_slip, layout_slip and march_slip are not
+       built yet
    * - R11
      - The offset budget used the area term alone.
      - medium
@@ -221,7 +228,7 @@ that review.
        split at sense enable over 16 fixed-seed mismatch samples of the track
        bench at sf to 90 mV.
      - make crossings (figures in the design notes); split_mismatch
-     - partly run: offset and snm at every crossing, track at the five corners, 16 mismatch samples at sf (smallest split 387 mV); track and standby at the three other crossings not run, in the pending list
+     - run: offset and snm at every crossing, track and standby at the five corners and at fast_low, slow_bcs and fast_wcs (ratio at the trip 95.5 % or more, standby 0.851 uA or less), 16 mismatch samples at sf in split_mismatch
 
 Review of the revised plan
 --------------------------

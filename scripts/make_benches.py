@@ -284,8 +284,10 @@ def standby(initial, length=400e-9, window=100e-9):
              "* Supply ramp",
              f"Vvdd VDD 0 pwl(0 0 {RAMP * 1e9:.3f}n {{vdd}})",
              "",
-             "* Substrate tied to ground through its tap resistance",
+             "* Substrate tied to ground through its tap resistance. Its capacitance to ground keeps",
+             "* VSUB from stalling ngspice during the ramp at slow, low-supply corners.",
              f"Rsubstrate VSUB 0 {SUBSTRATE_OHMS}",
+             f"Csubstrate VSUB 0 {SUBSTRATE_FARADS * 1e12:g}p",
              "",
              "* Inputs held low by their drivers"]
     for name in ["CLK", "EN", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(BITS)] + ["KSEL0", "KSEL1"]:
