@@ -168,7 +168,21 @@ Mismatch samples stalled on VSUB
    not step the substrate, so it now holds VSUB with 1 pF beside its 20 ohm
    tap, which stands for the substrate's own capacitance and changes no
    stimulus. With it all 16 samples at sf ran (``signoff sim`` at sf). The
-   benches that step the substrate are unchanged.
+   benches that step the substrate were left without it at first (see
+   below).
+
+The substrate node stalled a stepped pattern half again
+   With the design of commit 72992d7 the second pattern half at tt stopped
+   at 137.3 ns with "timestep too small, trouble with node vsub", in the
+   clean-clone CI run of that commit, while the other eight pattern runs
+   went through. It is the stall that the mismatch samples met, now in a
+   bench that steps the substrate. Every whole-macro bench now holds VSUB
+   with the same 1 pF beside its 20 ohm source, the track bench's cure.
+   Behind 20 ohm it adds a 20 ps time constant to the 100 ps step edge, a
+   tenth of what the same capacitance adds behind the plan's 200 ohm, and
+   the step's size is unchanged. The standby bench, which ties VSUB to
+   ground through 20 ohm, had stalled the same way during the supply ramp
+   at slow_bcs and holds the same capacitance.
 
 A zero-volt source in a logic supply stalled the power-up
    The first split of the energy by block put a zero-volt source in series

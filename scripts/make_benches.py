@@ -125,9 +125,9 @@ def ksel_sequence():
 class Deck:
     """PWL stimulus for a list of accesses, one clock period each."""
 
-    def __init__(self, title, accesses, period, steps=True, reltol="1e-4", substrate_farads=None):
+    def __init__(self, title, accesses, period, steps=True, reltol="1e-4"):
         self.title, self.accesses, self.period, self.steps, self.reltol = title, accesses, period, steps, reltol
-        self.substrate_farads, self.start = substrate_farads, START
+        self.start = START
 
     def clock_time(self, index):
         return self.start + index * self.period
@@ -198,11 +198,11 @@ class Deck:
                  "",
                  "* Substrate through its source impedance",
                  f"Vsubstrate SUBSTRATE 0 {self.step(lambda a: (0, 0, 1, -1)[a.condition] if self.steps and a.condition is not None else 0)}",
-                 f"Rsubstrate SUBSTRATE VSUB {SUBSTRATE_OHMS}"]
-        if self.substrate_farads:
-            lines += ["* The substrate is not stepped here. Its capacitance to ground keeps mismatch samples",
-                      "* from stalling on VSUB when the sense amplifiers fire.",
-                      f"Csubstrate VSUB 0 {self.substrate_farads * 1e12:g}p"]
+                 f"Rsubstrate SUBSTRATE VSUB {SUBSTRATE_OHMS}",
+                 "* The substrate's own capacitance keeps ngspice from stalling on VSUB when the sense",
+                 "* amplifiers fire. Behind 20 ohm it adds a 20 ps time constant to the 100 ps edge, a",
+                 "* tenth of what it would add behind the plan's 200 ohm.",
+                 f"Csubstrate VSUB 0 {SUBSTRATE_FARADS * 1e12:g}p"]
         lines += ["",
                   "* Row grounds through their source impedance"]
         for row in range(WORDS):
@@ -348,8 +348,7 @@ def main():
     write("read", deck, quantities + sense + calibration(deck),
           calibrate(deck, deck.accesses[0].word) + [tran(deck.end()), "wrdata read.txt " + " ".join(quantities + sense)])
 
-    deck = Deck("cuatracksram tracking ratio under row-ground steps", track_sequence(), period, reltol=reltol,
-                substrate_farads=SUBSTRATE_FARADS)
+    deck = Deck("cuatracksram tracking ratio under row-ground steps", track_sequence(), period, reltol=reltol)
     write("track", deck, quantities + sense + calibration(deck),
           calibrate(deck, deck.accesses[0].word) + [tran(deck.end()), "wrdata track.txt " + " ".join(quantities + sense)])
 
