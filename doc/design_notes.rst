@@ -366,7 +366,10 @@ Each attempt is listed with the energy bench's figure at tt.
      - Dropped, see "Read wordline and detector".
 
 With the strap reset and the KSEL bench change merged, the design of commit
-f408094 gave 2.174 pJ (read 2.547, write 1.801). The remaining large items
+f408094 gave 2.174 pJ (read 2.547, write 1.801) by hand. The final design,
+with the faster falling edge of the delay stage and the substrate's 1 pF in
+the bench, gave 2.194 pJ (read 2.568, write 1.820) in the clean-clone CI run
+of commit e9802c8. The remaining large items
 are the write's full-swing bitline restore (0.47 pJ), the read's bitline
 restore (0.58 pJ, which only a faster replica can cut), the PREB line
 (0.18 pJ in each access), the output latches with the Q pin loads, and the
@@ -552,12 +555,11 @@ Mismatch of the read timing
 The split at sense enable is smallest at sf, so the project row
 split_mismatch runs the track bench there over 16 fixed-seed mismatch
 samples and holds the smallest split over every sample and step case to
-90 mV. A run by hand (``signoff sim`` at sf, a design between commits
-44bb01e and 545ddfb, before the second energy round) gave 387 to 470 mV, the
-smallest in sample 14, with the ratio at the trip from 91.8 % to 97.0 %. The
-17 runs took about 15 minutes on 4 cores, about 3.3 CPU minutes each, so the
-row costs about 53 core-minutes in sign-off. It has not been run on the
-final design.
+90 mV. In the clean-clone CI run of commit e9802c8 the samples gave 364 to
+475 mV, the smallest in sample 9, and the ratio at the trip from 91.2 % to
+96.6 %. The 16 runs took 26.3 core-minutes there, 1.6 to 1.8 CPU minutes
+each. A run by hand before the second energy round (``signoff sim`` at sf,
+between commits 44bb01e and 545ddfb) had given 387 to 470 mV.
 
 The fault tracking_on_vss
 -------------------------
@@ -568,8 +570,9 @@ row-ground bounce does not slow. In ``signoff run --only faults`` at commit
 250c7c6 the patched copy failed the row trip_tracking at every corner, with
 74.3 % at tt and 60.8 % to 81.6 % over the corners, against the design's
 96.0 % to 99.2 %. The clean reference run that the same command starts
-holds the whole pattern and was stopped before it finished, so the command
-did not print its own verdict on the fault.
+holds the whole pattern and was stopped before it finished. The clean-clone
+CI run of commit e9802c8 then ran the fault whole and passed it (faults, 1 of
+1, 109 s): the patched copy failed trip_tracking.
 
 Changes from the plan
 ---------------------
@@ -630,47 +633,53 @@ Simulation cost
 ---------------
 
 The whole macro holds about 2,600 MOS devices. A half of the pattern runs 48
-accesses of 6 ns after a 16 ns calibration run and a 10 ns power-up. In the
-sign-off of commit 3f9f1e3 in CI a half used 19.2 to 19.6 CPU minutes at tt
-and 18.3 at the slow corner, so an access cycle costs about 24 s of one core
-at tt and 23 s at the slow corner on a machine that runs a simulation on every
-core. The figures were taken by reading the CPU time of every ngspice process
-of that run every 15 s, so each is short by up to 15 s.
+accesses of 6 ns after a 16 ns calibration run and a 10 ns power-up. The
+table gives the CPU time of every ngspice process of the clean-clone CI run
+of commit e9802c8, read from the process table every 10 s, so each figure is
+short by up to 10 s and runs shorter than that (offset and snm samples) are
+mostly missed. A half of the pattern took 10.6 to 13.1 CPU minutes, about
+14 s of one core per access cycle, against 19 to 21 minutes in the sign-off
+of commit 3f9f1e3. That run shared its cores with more read and pattern
+runs at once, and the cause of the difference was not separated.
 
 .. list-table::
    :header-rows: 1
 
-   * - Runs in that sign-off
+   * - Runs in that CI run
      - Count
      - Core-minutes
      - Longest, CPU minutes
    * - pattern, five corners, as halves
      - 10
-     - 192
-     - 21.4 (fast)
+     - 117.6
+     - 13.1 (fast)
    * - pattern at 0.96 V, as quarters with a 10 ns clock
      - 4
-     - 53
-     - 13.3
+     - 28.8
+     - 7.3
    * - read
      - 7
-     - 60
-     - 9.9
-   * - track
+     - 36.9
+     - 6.2 (fast)
+   * - track, five corners, and the fault tracking_on_vss at five
+     - 10
+     - 15.5
+     - 1.7
+   * - track, 16 mismatch samples at sf
+     - 16
+     - 26.3
+     - 1.8
+   * - ksel at slow and sf, cycle, energy, standby
      - 5
-     - 14
-     - 2.8
-   * - cycle, ksel, energy, standby
-     - 4
-     - 14
-     - 6.1
+     - 11.0
+     - 3.4 (ksel at sf)
 
-The whole-macro runs add up to 332 core-minutes against the plan's 200, and
-CI took 48 minutes against the specification's aim of 30. signoff runs every
-corner's pattern at once beside the read runs, so a half took 30 to 33
-minutes of wall time there against its 18 to 21 CPU minutes. The pattern
-alone takes 245 core-minutes, because each word's checkerboard and inverse
-must each be read under both polarities of one kind of step: 96 accesses at
-five corners and at 0.96 V. The plan's 64-access fallback would read each
-value under one polarity only, so CI keeps the 96 accesses and the miss
+The whole-macro runs add up to 236 core-minutes against the plan's 200, and
+the whole CI run took 36 minutes against the specification's aim of 30.
+signoff runs every corner's pattern at once beside the read runs, so the
+pattern at the slow corner sets most of the wall time. The pattern alone
+takes 146 core-minutes, because each word's checkerboard and inverse must
+each be read under both polarities of one kind of step: 96 accesses at five
+corners and at 0.96 V. The plan's 64-access fallback would read each value
+under one polarity only, so CI keeps the 96 accesses and the miss
 stands in the pending list.

@@ -31,7 +31,8 @@ First review
      - read, track; faults tracking_on_vss and ksel_slip
      - partly built: the project row trip_tracking holds the ratio at the
        replica's trip (96.0 to 99.2 % over the five corners, signoff sim by
-       hand at f408094) and the fault tracking_on_vss fails it; the ratio at
+       hand at f408094, 96.0 to 98.6 % in the clean-clone CI of commit
+       e9802c8) and the fault tracking_on_vss fails it; the ratio at
        SAE stays under its goal (L3), and ksel_slip is not built yet
    * - R2
      - SAE fired in writes and fell while the output latch was still open.
@@ -70,8 +71,8 @@ First review
      - Shorted dummy halves are left out of the trackcell, the whole-macro
        benches save only what they measure, and the cost per cycle is recorded.
      - design notes, CI wall time
-     - recorded: 332 whole-macro core-minutes against 200, in the pending
-       list
+     - recorded: 236 whole-macro core-minutes against 200 and 36 minutes of
+       CI (clean-clone CI of commit e9802c8), in the pending list
    * - R7
      - An inactive tracking cell's inner node floated between accesses.
      - medium
@@ -100,9 +101,9 @@ First review
      - The faults are to aim at the short track bench and the model, and CI's
        whole-macro runs are counted.
      - design notes
-     - built for tracking_on_vss, which runs the track bench alone (112 s in
-       the CI run on record); ksel_slip, layout_slip and march_slip are not
-       built yet
+     - built for tracking_on_vss, which runs the track bench alone (109 s in
+       the clean-clone CI of commit e9802c8); ksel_slip, layout_slip and
+       march_slip are not built yet
    * - R11
      - The offset budget used the area term alone.
      - medium
@@ -211,7 +212,7 @@ that review.
        each row-ground step polarity, and their smallest ratio. The project
        row trip_tracking holds that ratio at 90 % or more at every corner.
      - track; fault tracking_on_vss
-     - built: 96.0 to 99.2 % over the five corners (signoff sim by hand at f408094); the fault's patched copy failed the row at every corner, 60.8 to 81.6 % (design notes)
+     - built: 96.0 to 99.2 % over the five corners (signoff sim by hand at f408094); the fault's patched copy failed the row at every corner, 60.8 to 81.6 % (design notes); signoff caught the fault in the clean-clone CI of commit e9802c8
    * - L5
      - The extracted array will raise the cost of every whole-macro run.
      - medium
@@ -228,7 +229,7 @@ that review.
        split at sense enable over 16 fixed-seed mismatch samples of the track
        bench at sf to 90 mV.
      - make crossings (figures in the design notes); split_mismatch
-     - run: offset and snm at every crossing, track and standby at the five corners and at fast_low, slow_bcs and fast_wcs (ratio at the trip 95.5 % or more, standby 0.851 uA or less), 16 mismatch samples at sf in split_mismatch
+     - run: offset and snm at every crossing, track and standby at the five corners and at fast_low, slow_bcs and fast_wcs (ratio at the trip 95.5 % or more, standby 0.851 uA or less), 16 mismatch samples at sf in split_mismatch (smallest split 364 mV in the clean-clone CI of commit e9802c8)
 
 Review of the revised plan
 --------------------------
@@ -252,7 +253,7 @@ V1 to V5 come from that review.
      - high
      - Two rounds of cuts by block: narrower drivers on LATCH, WPULSE and the delay stages, a write pulse that ends with the wordline instead of fighting the precharge, a half-swing idle reset of the unselected TEN lines, a narrower output latch and narrower write drivers. The mean fell from 2.48 pJ to 2.17 pJ. The read wordline kill (L1) was a third attempt and raised it.
      - energy; the split by block in the design notes
-     - open: 2.17 pJ after three recorded attempts, in the pending list
+     - open: 2.194 pJ in the clean-clone CI of commit e9802c8 (2.174 pJ by hand at f408094) after three recorded attempts, in the pending list
    * - V2
      - A drawn array that let mirrored rows share one row ground would halve
        every row-ground step on the extracted array.
@@ -282,4 +283,4 @@ V1 to V5 come from that review.
      - medium
      - The write's wordline pulse is unchanged. The write driver's pulse now ends at the delayed DET with the wordline, instead of overlapping the precharge, so the ksel bench also runs at sf.
      - ksel
-     - ksel at slow and sf gave 0 errors (signoff sim by hand at f408094)
+     - ksel at slow and sf gave 0 errors (clean-clone CI of commit e9802c8)

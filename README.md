@@ -43,45 +43,35 @@ A, D, WE and EN are latched while CLK is low and the macro is ready, and capture
 
 ## Results
 
-The table gives each figure of the specification and of the project's own rows. Every value comes from `signoff run signoff/cuatracksram.toml` in continuous integration on 23 Dec 2026 at commit 3f9f1e3. Figures marked *schematic* come from the transistor netlist with estimated wire loads, because the array core is not drawn yet, and the specification asks for the extracted array there.
+The table gives each figure of the specification and of the project's own rows. Every value comes from the clean-clone CI run (`bash .ci/run`) of commit e9802c8 on 23 Dec 2026, whose verdict was SIGNOFF OPEN. Figures marked *schematic* come from the transistor netlist with estimated wire loads, because the array core is not drawn yet, and the specification asks for the extracted array there.
 
 | Figure | Limit | Value | Status |
 |---|---|---|---|
 | Pattern bit errors, 96 accesses under the steps, tt, slow, fast, sf and fs | 0 | 0 at every corner | met |
 | Pattern bit errors, tt | 0 | 0 | met |
-| Access time, slow corner at -40 and 85 C (schematic) | at most 5 ns | 3.147 ns (-40 C), 3.113 ns (85 C) | met on the schematic |
-| Bitline split at sense enable, every corner (schematic) | at least 90 mV | 588 mV at sf (tt 692, slow 627, fast 723, fs 664) | met on the schematic |
+| Access time, slow corner at -40 and 85 C (schematic) | at most 5 ns | 3.028 ns (-40 C), 2.993 ns (85 C) | met on the schematic |
+| Bitline split at sense enable, every corner (schematic) | at least 90 mV | 517 mV at sf (tt 631, slow 552, fast 671, fs 611) | met on the schematic |
 | Sense-amplifier offset sigma, 50 samples, tt | at most 15 mV | 7.84 mV | met |
 | Read SNM, mean minus 3 sigma at 1.08 V, 50 samples a corner | at least 60 mV | 110 mV at fs | met |
-| Standby current, fast, 1.32 V, 85 C | at most 1 uA | 0.948 uA | met |
-| Energy, mean of one read and one write, tt | at most 2 pJ | 2.48 pJ (read 2.83, write 2.14) | not met |
+| Standby current, fast, 1.32 V, 85 C | at most 1 uA | 0.852 uA | met |
+| Energy, mean of one read and one write, tt | at most 2 pJ | 2.194 pJ (read 2.568, write 1.820) | not met |
 | Model access time against the extracted transistors, tt | within 15 % | none | model not built |
 | March C- bench failures, reset unknowns, flow violations and slack | 0, 0, 0, no negative slack | none | engine not built |
 | Stretch: pattern bit errors at 0.96 V, slow and cold, 10 ns clock | 0 | 0 | met |
-| Stretch: access time, slow corner (schematic) | at most 3.5 ns | 3.147 ns | met on the schematic |
-| Project goal: tracking ratio under a row-ground step | at least 90 % | 88.4 % at tt, 84.2 to 92.1 % over the corners | not met |
-| Project: split at k = 2 and k = 8, tt | none | 998 mV and 649 mV | measured |
+| Stretch: access time, slow corner (schematic) | at most 3.5 ns | 3.028 ns | met on the schematic |
+| Project: tracking ratio at the replica's trip, smallest over both row-ground steps | at least 90 % | 96.0 % at slow (tt 98.1, fast 98.6, sf 97.1, fs 96.9) | met |
+| Project: smallest split at sense enable, 16 mismatch samples, sf | at least 90 mV | 364 mV (sample 9) | met |
 | Project: bit errors at the 6 ns minimum cycle, slow | 0 | 0 | met |
-| Project: bit errors at KSEL 01, 10 and 11, slow | 0 | 0 | met |
-| Project: least fall of the split from k = 2 to 4 and from 4 to 8, slow | above 0 mV | 159 mV | met |
+| Project: bit errors at KSEL 01, 10 and 11, slow and sf | 0 | 0 | met |
+| Project: least fall of the split from k = 2 to 4 and from 4 to 8, slow | above 0 mV | 118 mV | met |
+| Project goal: split at the replica's trip, k = 4, tt | 100 to 200 mV | 316 mV (275 to 360 mV over the corners) | not met |
+| Project goal: tracking ratio at sense enable | at least 90 % | 87.0 % at tt, 81.8 to 90.0 % over the corners | not met |
+| Project figure: time from the replica's trip to sense enable | none | 203 ps at tt, 132 to 405 ps over the corners | measured |
+| Project figure: lowest bitline voltage in a read, tt | none | -10 mV | measured |
+| Project figure: split at sense enable at k = 2 and k = 8, tt | none | 888 mV and 629 mV | measured |
+| Project figure: split at the trip and at sense enable for k = 2, 4 and 8, slow | none | 419, 275, 205 mV at the trip; 883, 674, 557 mV at sense enable | measured |
 
-The verdict of that run is SIGNOFF OPEN: everything that failed stands in `signoff/pending`. The run took 48 minutes on 8 cores, over the 30 minutes that CI aims at (see the simulation cost in the design notes).
-
-### Figures of the later design
-
-The table above is from the sign-off of commit 3f9f1e3. The replica, energy and timing work after it has not had a whole sign-off yet. Runs of single benches through `signoff sim` at commit f408094 gave these figures on the schematic:
-
-| Figure | Value |
-|---|---|
-| Split at the replica's trip, k = 4, no step | 316 mV at tt, 275 to 358 mV over the corners (goal 100 to 200 mV at tt, not met) |
-| Tracking ratio at the replica's trip, smallest over both row-ground steps | 96.0 to 99.2 % over the corners (project row, at least 90 %) |
-| Tracking ratio at SAE | 87.0 % at tt, 82.0 to 90.7 % over the corners (goal 90 %, not met) |
-| Energy, mean of one read and one write, tt | 2.17 pJ (read 2.547, write 1.801), limit 2 pJ, not met |
-| Standby current, fast | 0.852 uA |
-| Access time, slow corner | 3.02 ns at -40 C, 2.99 ns at 85 C (85 C at commit 2d2f85c) |
-| Bit errors at KSEL 01, 10 and 11, slow and sf | 0 |
-
-The design notes give the attempts on the split and the energy, the crossings and the mismatch run.
+Everything that failed stands in `signoff/pending`. The CI run took 36 minutes on 8 cores, over the 30 minutes that CI aims at (see the simulation cost in the design notes). The design notes give the attempts on the split and the energy, the crossings and the mismatch run.
 
 ## Commands
 
@@ -93,7 +83,7 @@ Run the tests of the measurement scripts:
 
     make test
 
-`make sim BENCH=read CORNER=slow` runs any testbench at one corner. `make signoff` runs the whole sign-off, which took 48 minutes on 8 cores.
+`make sim BENCH=read CORNER=slow` runs any testbench at one corner. `make signoff` runs the whole sign-off. The whole CI run, tests included, took 36 minutes on 8 cores.
 
 ## Sign-off
 
