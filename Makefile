@@ -1,8 +1,10 @@
 # cuatracksram
 PYTHON ?= python3
 CONFIG := signoff/cuatracksram.toml
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all generated test pattern sim crossings energy-split signoff clean
+.PHONY: all generated test pattern sim crossings energy-split signoff clean layout layout-png
 
 all: generated test
 
@@ -11,6 +13,14 @@ generated:
 	$(PYTHON) scripts/make_top.py
 	$(PYTHON) scripts/make_benches.py
 	$(PYTHON) tests/cases/measure/make_cases.py
+
+# Draw the array core (build/gds/array.gds, bitcell.gds, trackcell.gds)
+layout:
+	$(KLAYOUT) -zz -r scripts/draw_array.py
+
+# Picture of the drawn core for the README and datasheet
+layout-png: layout
+	$(KLAYOUT) -zz -r scripts/plot_layout.py
 
 # Run the unit tests of the measurements
 test:

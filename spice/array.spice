@@ -467,105 +467,4 @@ XB15_13 BL13 BLB13 WL15 VDD VSSR15 VSUB bitcell
 XB15_14 BL14 BLB14 WL15 VDD VSSR15 VSUB bitcell
 XB15_15 BL15 BLB15 WL15 VDD VSSR15 VSUB bitcell
 
-* Wire loads go to VSS, because a row-ground or substrate step must act
-* through the bodies and junctions alone, not through the wires.
-
-* bitline wire, 50 um at 0.25 fF/um
-XCBL0 BL0 VSS cparasitic c=12.5f
-XCBLB0 BLB0 VSS cparasitic c=12.5f
-XCBL1 BL1 VSS cparasitic c=12.5f
-XCBLB1 BLB1 VSS cparasitic c=12.5f
-XCBL2 BL2 VSS cparasitic c=12.5f
-XCBLB2 BLB2 VSS cparasitic c=12.5f
-XCBL3 BL3 VSS cparasitic c=12.5f
-XCBLB3 BLB3 VSS cparasitic c=12.5f
-XCBL4 BL4 VSS cparasitic c=12.5f
-XCBLB4 BLB4 VSS cparasitic c=12.5f
-XCBL5 BL5 VSS cparasitic c=12.5f
-XCBLB5 BLB5 VSS cparasitic c=12.5f
-XCBL6 BL6 VSS cparasitic c=12.5f
-XCBLB6 BLB6 VSS cparasitic c=12.5f
-XCBL7 BL7 VSS cparasitic c=12.5f
-XCBLB7 BLB7 VSS cparasitic c=12.5f
-XCBL8 BL8 VSS cparasitic c=12.5f
-XCBLB8 BLB8 VSS cparasitic c=12.5f
-XCBL9 BL9 VSS cparasitic c=12.5f
-XCBLB9 BLB9 VSS cparasitic c=12.5f
-XCBL10 BL10 VSS cparasitic c=12.5f
-XCBLB10 BLB10 VSS cparasitic c=12.5f
-XCBL11 BL11 VSS cparasitic c=12.5f
-XCBLB11 BLB11 VSS cparasitic c=12.5f
-XCBL12 BL12 VSS cparasitic c=12.5f
-XCBLB12 BLB12 VSS cparasitic c=12.5f
-XCBL13 BL13 VSS cparasitic c=12.5f
-XCBLB13 BLB13 VSS cparasitic c=12.5f
-XCBL14 BL14 VSS cparasitic c=12.5f
-XCBLB14 BLB14 VSS cparasitic c=12.5f
-XCBL15 BL15 VSS cparasitic c=12.5f
-XCBLB15 BLB15 VSS cparasitic c=12.5f
-
-* wordline and row ground wire, 100 um
-XCWL0 WL0 VSS cparasitic c=25f
-XCVSSR0 VSSR0 VSS cparasitic c=25f
-XCWL1 WL1 VSS cparasitic c=25f
-XCVSSR1 VSSR1 VSS cparasitic c=25f
-XCWL2 WL2 VSS cparasitic c=25f
-XCVSSR2 VSSR2 VSS cparasitic c=25f
-XCWL3 WL3 VSS cparasitic c=25f
-XCVSSR3 VSSR3 VSS cparasitic c=25f
-XCWL4 WL4 VSS cparasitic c=25f
-XCVSSR4 VSSR4 VSS cparasitic c=25f
-XCWL5 WL5 VSS cparasitic c=25f
-XCVSSR5 VSSR5 VSS cparasitic c=25f
-XCWL6 WL6 VSS cparasitic c=25f
-XCVSSR6 VSSR6 VSS cparasitic c=25f
-XCWL7 WL7 VSS cparasitic c=25f
-XCVSSR7 VSSR7 VSS cparasitic c=25f
-XCWL8 WL8 VSS cparasitic c=25f
-XCVSSR8 VSSR8 VSS cparasitic c=25f
-XCWL9 WL9 VSS cparasitic c=25f
-XCVSSR9 VSSR9 VSS cparasitic c=25f
-XCWL10 WL10 VSS cparasitic c=25f
-XCVSSR10 VSSR10 VSS cparasitic c=25f
-XCWL11 WL11 VSS cparasitic c=25f
-XCVSSR11 VSSR11 VSS cparasitic c=25f
-XCWL12 WL12 VSS cparasitic c=25f
-XCVSSR12 VSSR12 VSS cparasitic c=25f
-XCWL13 WL13 VSS cparasitic c=25f
-XCVSSR13 VSSR13 VSS cparasitic c=25f
-XCWL14 WL14 VSS cparasitic c=25f
-XCVSSR14 VSSR14 VSS cparasitic c=25f
-XCWL15 WL15 VSS cparasitic c=25f
-XCVSSR15 VSSR15 VSS cparasitic c=25f
-
-* TS straps across the tracking block, 20 um
-XCTS0 TS0 VSS cparasitic c=5f
-XCTS1 TS1 VSS cparasitic c=5f
-XCTS2 TS2 VSS cparasitic c=5f
-XCTS3 TS3 VSS cparasitic c=5f
-XCTS4 TS4 VSS cparasitic c=5f
-XCTS5 TS5 VSS cparasitic c=5f
-XCTS6 TS6 VSS cparasitic c=5f
-XCTS7 TS7 VSS cparasitic c=5f
-XCTS8 TS8 VSS cparasitic c=5f
-XCTS9 TS9 VSS cparasitic c=5f
-XCTS10 TS10 VSS cparasitic c=5f
-XCTS11 TS11 VSS cparasitic c=5f
-XCTS12 TS12 VSS cparasitic c=5f
-XCTS13 TS13 VSS cparasitic c=5f
-XCTS14 TS14 VSS cparasitic c=5f
-XCTS15 TS15 VSS cparasitic c=5f
-
-* TEN, RBL and IDLE wire, 50 um
-XCTEN0 TEN0 VSS cparasitic c=12.5f
-XCTEN1 TEN1 VSS cparasitic c=12.5f
-XCTEN2 TEN2 VSS cparasitic c=12.5f
-XCTEN3 TEN3 VSS cparasitic c=12.5f
-XCTEN4 TEN4 VSS cparasitic c=12.5f
-XCTEN5 TEN5 VSS cparasitic c=12.5f
-XCTEN6 TEN6 VSS cparasitic c=12.5f
-XCTEN7 TEN7 VSS cparasitic c=12.5f
-XCRBL RBL VSS cparasitic c=12.5f
-XCIDLE IDLE VSS cparasitic c=12.5f
-
 .ends array
