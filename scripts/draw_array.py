@@ -16,7 +16,8 @@ OUT = os.path.join(ROOT, "build", "gds")
 
 ROWS, COLS, TRACK = 16, 16, 8
 H = 2.95            # row pitch
-W = 3.24            # bitcell and tracking cell pitch (cell spans -0.105 .. 3.135)
+W = 3.60            # bitcell and tracking cell pitch (cell spans -0.105 .. 3.495)
+XE = W - 0.105      # right edge of a bitcell or tracking cell
 WT = 1.9            # tap strap width
 WR = 6.8            # select strap width
 
@@ -81,10 +82,12 @@ def core_half(cell, right):
     b("m1", 0.04, 1.00, 0.26, 1.45)           # bitline contact pad
 
 def core_common(cell):
-    box(cell, "m1", -0.105, 0.10, 3.135, 0.38)     # VSSR rail
-    box(cell, "m1", -0.105, 2.81, 3.135, 2.95)     # VDD rail (0.28 wide with its mirror)
-    box(cell, "nwell", -0.105, 2.03, 3.135, 2.95)
-    box(cell, "m3", -0.105, 0.55, 3.135, 0.85)     # WL
+    box(cell, "m1", -0.105, 0.10, XE, 0.38)        # VSSR rail
+    box(cell, "m1", -0.105, 2.81, XE, 2.95)        # VDD rail (0.28 wide with its mirror)
+    box(cell, "nwell", -0.105, 2.03, XE, 2.95)
+    box(cell, "m3", -0.105, 0.55, XE, 0.85)        # WL
+    box(cell, "m2", 3.205, 0.0, 3.425, H)          # VDD shield between this column and the next
+    via1(cell, 3.315, 2.95)
     box(cell, "psd", 0.36, 2.115, 2.67, 2.95)      # one pSD over both pull-ups and their mirror (pSD.b)
     # pad on polyL (x 0.91..1.04), track A, and on polyR, track B
     box(cell, "poly", 0.91, 1.46, 1.21, 1.76)
@@ -134,9 +137,9 @@ box(TRK, "m2", 1.20, 1.48, 2.99, 1.74)
 box(TRK, "m2", 2.77, 0.0, 2.99, H)
 # TS: c0 up to the M3 strap
 via1(TRK, 0.15, 1.15)
-box(TRK, "m2", 0.0, 0.95, 0.30, 1.55)
-via2(TRK, 0.15, 1.35)
-box(TRK, "m3", -0.105, 1.20, 3.135, 1.50)
+box(TRK, "m2", 0.045, 0.95, 0.30, 2.25)
+via2(TRK, 0.15, 2.05)
+box(TRK, "m3", -0.105, 1.90, XE, 2.20)        # TS, 1 um from WL
 
 # ------------------------------------------------------------- tap strap
 def tap_strap(name, spine):
@@ -149,6 +152,8 @@ def tap_strap(name, spine):
     box(c, "m1", 0.845, 0.95, 1.055, 1.40)
     via1(c, 0.95, 1.15)
     box(c, "m2", 0.84, 0.0, 1.06, H)            # VSUB
+    box(c, "m2", WT - 0.29, 0.0, WT - 0.07, H)  # VDD shield beside the next block's BL0 or BL8
+    via1(c, WT - 0.18, 2.95)
     if spine:
         via1(c, 0.26, 2.95)
         box(c, "m2", 0.15, 0.0, 0.37, H)        # VDD spine, away from BL0
@@ -167,7 +172,7 @@ def sb(layer, x1, y1, x2, y2):
     box(SEL, layer, x1 + D, y1, x2 + D, y2)
 box(SEL, "m1", 0, 0.10, WR, 0.38)               # VSSR
 box(SEL, "m3", 0, 0.55, WR, 0.85)               # WL
-box(SEL, "m3", 0, 1.20, D + 1.95, 1.50)         # TS end
+box(SEL, "m3", 0, 1.90, D + 1.95, 2.20)         # TS end
 box(SEL, "nwell", 0, 2.03, 1.6, 2.95)           # the tracking block's NWell and its ntap
 box(SEL, "nwell", D + 3.0, 2.03, WR, 2.95)      # the right block's NWell and its ntap
 box(SEL, "m1", 0, 2.81, D + 0.55, 2.95)         # VDD rail, left piece
@@ -201,12 +206,14 @@ sb("m1", 0.82, 0.80, 1.08, 1.20)
 via1(SEL, D + 0.95, 0.985)
 sb("m2", 0.84, 0.0, 1.06, H)                    # IDLE
 via1(SEL, D + 1.75, 1.75)                       # TS stack
-sb("m2", 1.65, 1.15, 1.85, 1.90)
-via2(SEL, D + 1.75, 1.35)
+sb("m2", 1.65, 1.15, 1.85, 2.25)
+via2(SEL, D + 1.75, 2.05)
 place(SEL, PTAP, D + 3.00, 1.00)
 sb("m1", 3.245, 0.95, 3.455, 1.40)
 via1(SEL, D + 3.35, 1.15)
 sb("m2", 3.24, 0.0, 3.46, H)                    # VSUB
+box(SEL, "m2", WR - 0.29, 0.0, WR - 0.07, H)    # VDD shield beside BL8
+via1(SEL, WR - 0.18, 2.95)
 
 # ------------------------------------------------------------------ array
 ARRAY = ly.create_cell("array")
@@ -286,16 +293,18 @@ def alone(name, core, ports):
     place(top, core, 0, 0)
     place(top, PTAP, 1.165, -0.90)              # substrate tie (VSUB) below the cell
     box(top, "m1", 1.41, -0.95, 1.62, -0.50)
-    box(top, "nwell", 3.135, 2.03, 4.70, 3.60)  # an ntap for the NWell at the right
+    box(top, "nwell", XE, 2.03, 4.70, 3.60)     # an ntap for the NWell at the right
     box(top, "m1", -0.105, 2.81, 4.50, 3.10)    # the VDD rail, as wide as with its mirror
     place(top, NTAP, 3.40, 2.65)
+    box(top, "m2", 3.205, 2.95, 3.425, 3.10)    # the shield's via, whole as with the mirror
+    via1(top, 3.315, 2.95)
     for layer, text, px, py in ports + [("m1t", "VSUB", 1.515, -0.70), ("m1t", "VDD", 3.9, 2.9),
                                        ("m1t", "VSSR", 1.515, 0.24), ("m3t", "WL", 1.515, 0.70)]:
         top.shapes(LAY[layer]).insert(pya.DText(text, pya.DTrans(pya.DVector(px, py))))
     return top
 
 BIT_ALONE = alone("bitcell", BIT, [("m2t", "BL", 0.15, 0.2), ("m2t", "BLB", 2.88, 0.2)])
-TRK_ALONE = alone("trackcell", TRK, [("m3t", "TS", 1.515, 1.35), ("m2t", "TEN", 2.88, 0.2)])
+TRK_ALONE = alone("trackcell", TRK, [("m3t", "TS", 1.515, 2.05), ("m2t", "TEN", 2.88, 0.2)])
 
 os.makedirs(OUT, exist_ok=True)
 for top in (ARRAY, BIT_ALONE, TRK_ALONE):
