@@ -93,6 +93,15 @@ Run the tests of the measurement scripts:
 
     make test
 
+Draw the array core (build/gds/array.gds, with bitcell.gds and trackcell.gds for their own checks) and its picture, doc/array_layout.png:
+
+    make layout
+    make layout-png
+
+`signoff run signoff/cuatracksram_array.toml --only drc,lvs` checks the drawn core with the kit's DRC and Magic and netgen, and `signoff extract signoff/cuatracksram_array.toml array` writes its extracted netlist to build/extracted/array.spice.
+
+![Drawn array core: left bit columns 0 to 7, tap strap, eight tracking columns, select strap, bit columns 8 to 15](doc/array_layout.png)
+
 `make sim BENCH=read CORNER=slow` runs any testbench at one corner. `make signoff` runs the whole sign-off, which took 48 minutes on 8 cores.
 
 ## Sign-off
