@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the whole-macro testbenches, from the waveforms that each deck writes."""
+"""Figures of the testbenches, from the waveforms that each deck writes."""
 import argparse
 import csv
 import math
@@ -211,6 +211,32 @@ def report_ksel(waves, accesses):
     print_figure("k8_difference_mv", abs(splits["k8"] - splits["k8b"]))
 
 
+def report_array(waves, accesses):
+    """Split at the replica's trip of each read of the array bench, and its ratio under the steps."""
+    vdd, results = supply(waves), []
+    for index, access in enumerate(accesses):
+        if access["kind"] != "R":
+            continue
+        word, end = int(access["expected"], 16), next_clock(accesses, index)
+        trip = crossing(waves, "rbl", vdd / 2, access["clock"], end, False)
+        if trip is None:
+            raise MeasureError(f"cycle {access['cycle']}: the replica bitline does not fall through half supply")
+        rise = crossing(waves, f"wl{access['word']}", vdd / 2, access["clock"], trip, True)
+        if rise is None:
+            raise MeasureError(f"cycle {access['cycle']}: the replica trips before wordline {access['word']} rises")
+        results.append({"access": access, "split_trip": split_at(waves, word, trip) * 1e3, "replica": trip - rise})
+        print(f"cycle {access['cycle']} word {access['word']} {access['case'] or 'read'}: "
+              f"{results[-1]['split_trip']:.1f} mV at the trip, {(trip - rise) * 1e12:.0f} ps from the wordline")
+    stepped = [result for result in results if result["access"]["condition"]]
+    if not stepped or len(stepped) == len(results):
+        raise MeasureError("the access table needs a read with no step and one under a step")
+    print_figure("split_trip_mv", min(result["split_trip"] for result in stepped))
+    print_figure("split_trip_nostep_mv", min(result["split_trip"] for result in results if not result["access"]["condition"]))
+    ratio = min(result["split_trip"] / baseline(results, result["access"]["word"], "split_trip") for result in stepped)
+    print_figure("trip_tracking_pct", 100 * ratio)
+    print_figure("replica_ps", max(result["replica"] for result in results) * 1e12)
+
+
 def cycle_energy(waves, accesses, case):
     """Energy drawn from VDD over the clock period of the access with this case."""
     start, stop = period(waves, accesses, case)
@@ -263,7 +289,7 @@ def report_standby(waves, window):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["pattern", "read", "ksel", "energy", "standby"])
+    parser.add_argument("kind", choices=["pattern", "read", "ksel", "energy", "standby", "array"])
     parser.add_argument("waves", help="wrdata file, relative to $SIGNOFF_DIR when that is set")
     parser.add_argument("accesses", nargs="?", help="access table written with the deck")
     parser.add_argument("--window-ns", type=float, default=10.0, help="standby averaging window")
@@ -288,6 +314,8 @@ def main(argv=None):
             report_read(waves, accesses)
         elif args.kind == "ksel":
             report_ksel(waves, accesses)
+        elif args.kind == "array":
+            report_array(waves, accesses)
         else:
             report_energy(waves, accesses)
     except MeasureError as error:

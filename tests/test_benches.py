@@ -70,5 +70,38 @@ class Split(unittest.TestCase):
             benches.split(benches.pattern(), 5)
 
 
+class ArrayBench(unittest.TestCase):
+    def setUp(self):
+        self.bench = benches.ArrayBench()
+        self.lines = self.bench.text().replace("\n+ ", " ").splitlines()
+
+    def test_array_takes_its_own_ports_with_vss_on_ground(self):
+        print("the array instance follows the .subckt line of spice/array.spice, VSS on node 0")
+        ports = benches.subcircuit_ports(ROOT / "spice" / "array.spice", "array")
+        instance = next(line.split()[1:-1] for line in self.lines if line.startswith("Xarray "))
+        self.assertEqual(instance, ["0" if port == "VSS" else port for port in ports])
+
+    def test_only_the_accessed_row_steps_up_before_its_stepped_read(self):
+        print("row 5 steps +100 mV in the idle time before the second read, and no other row has a source")
+        sources = [line for line in self.lines if line.startswith("Vrow")]
+        self.assertEqual([line.split()[0] for line in sources], [f"Vrow{benches.ArrayBench.WORD}"])
+        values = sources[0].split("pwl(")[1].rstrip(")").split()
+        points = [(float(time.rstrip("n")) * 1e-9, float(volts)) for time, volts in zip(values[::2], values[1::2])]
+        start = benches.ArrayBench.ACCESSES[1][0]
+        self.assertEqual(points[-1][1], 0.1)
+        self.assertLess(points[-1][0], start)
+        self.assertGreater(points[-2][0], benches.ArrayBench.ACCESSES[0][0] + benches.ArrayBench.WORDLINE
+                           + benches.ArrayBench.OPEN)
+
+    def test_accessed_row_holds_the_word_in_the_table(self):
+        print("the accessed row starts with the checkerboard that the table expects")
+        rows = self.bench.table()
+        self.assertEqual([row["condition"] for row in rows], ["", "+row"])
+        word = int(rows[0]["expected"], 16)
+        for bit in range(benches.BITS):
+            high, low = ("q", "qb") if (word >> bit) & 1 else ("qb", "q")
+            self.assertIn(f".ic v(xarray.xb5_{bit}.{high})=0.3 v(xarray.xb5_{bit}.{low})=0", self.lines)
+
+
 if __name__ == "__main__":
     unittest.main(verbosity=2)

@@ -79,6 +79,25 @@ class ReadFigures(unittest.TestCase):
         self.assertAlmostEqual(figures["k8_difference_mv"], 2.0, delta=0.1)
 
 
+class ArrayFigures(unittest.TestCase):
+    def test_smallest_split_at_the_trip_in_both_orders(self):
+        for case in ("array_weak_last", "array_weak_first"):
+            print(f"array bench figures of {case}")
+            status, figures = run("array", f"{case}.txt", str(CASES / f"{case}.csv"))
+            self.assertEqual(status, 0)
+            self.assertAlmostEqual(figures["split_trip_mv"], 282.0, delta=0.5)
+            self.assertAlmostEqual(figures["split_trip_nostep_mv"], 300.0, delta=0.5)
+            self.assertAlmostEqual(figures["trip_tracking_pct"], 94.0, delta=0.1)
+            self.assertAlmostEqual(figures["replica_ps"], 320.0, delta=1)
+
+    def test_a_bit_read_the_wrong_way_gives_a_negative_split(self):
+        print("array bench read with one bit split the wrong way under the step")
+        status, figures = run("array", "array_wrong.txt", str(CASES / "array_wrong.csv"))
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["split_trip_mv"], -40.0, delta=0.5)
+        self.assertLess(figures["trip_tracking_pct"], 0)
+
+
 class OtherFigures(unittest.TestCase):
     def test_energy_of_each_period_in_both_orders(self):
         for case in ("energy_write_first", "energy_read_first"):
@@ -114,7 +133,14 @@ class BadInputs(unittest.TestCase):
                      ("read", "standby.txt", str(CASES / "read_slow_last.csv")),
                      ("energy", "pattern.txt", str(CASES / "energy_read_first.csv")),
                      ("energy", "energy_no_bitlines.txt", str(CASES / "energy_read_first.csv")),
-                     ("ksel", "read_slow_last.txt", str(CASES / "read_slow_last.csv"))):
+                     ("ksel", "read_slow_last.txt", str(CASES / "read_slow_last.csv")),
+                     ("array", "absent.txt", str(CASES / "array_weak_last.csv")),
+                     ("array", "garbled.txt", str(CASES / "array_weak_last.csv")),
+                     ("array", "array_weak_last.txt", str(CASES / "not_a_table.csv")),
+                     ("array", "array_weak_last.txt"),
+                     ("array", "array_no_replica.txt", str(CASES / "array_no_replica.csv")),
+                     ("array", "array_no_trip.txt", str(CASES / "array_no_trip.csv")),
+                     ("array", "array_no_step.txt", str(CASES / "array_no_step.csv"))):
             print(f"must fail: {' '.join(argv)}")
             status, figures = run(*argv)
             self.assertEqual(status, 1, argv)

@@ -95,6 +95,48 @@ def read_case(name, reads, stop=51 * NS):
     table(HERE / f"{name}.csv", rows)
 
 
+def array_case(name, reads, replica_wave=True):
+    """reads: (data, condition, case, split of each bit in mV at the trip, wordline to trip in ps[, tripped]).
+
+    Wordline 5 crosses half supply 0.25 ns after each access start and the falling bitline of each column
+    falls linearly from then on, so the split is the given one when the replica bitline falls through half
+    supply, and twice that one replica time later. Once the wordline falls the replica recovers faster than
+    the bitlines, so its rising crossing meets another split.
+    """
+    waves, rows = Waves(), []
+    clocks = [1 * NS + 3 * NS * index for index in range(len(reads))]
+    stop = clocks[-1] + 3 * NS
+    wordline, replica = [(0, 0)], [(0, VDD)]
+    bitlines = {f"v({side}{bit})": [(0, VDD)] for side in ("bl", "blb") for bit in range(BITS)}
+    for clock, (data, condition, case, splits, picoseconds, *rest) in zip(clocks, reads):
+        rise, fall = clock + 0.25 * NS, clock + 1.25 * NS
+        trip = rise + picoseconds * 1e-12
+        wordline += [(rise - 0.05 * NS, 0), (rise + 0.05 * NS, VDD), (fall - 0.05 * NS, VDD), (fall + 0.05 * NS, 0)]
+        if rest and not rest[0]:
+            replica += [(rise, VDD), (fall, VDD * 0.6), (fall + 0.2 * NS, VDD)]
+        else:
+            replica += [(rise, VDD), (2 * trip - rise, 0), (fall, 0), (fall + 0.2 * NS, VDD)]
+        for bit in range(BITS):
+            falling = "blb" if (data >> bit) & 1 else "bl"
+            for side in ("bl", "blb"):
+                points = bitlines[f"v({side}{bit})"]
+                points.append((rise, VDD))
+                if side == falling:
+                    drop = splits[bit] * 1e-3
+                    points += [(2 * trip - rise, VDD - 2 * drop), (fall, VDD - 2 * drop)]
+                points.append((fall + 0.3 * NS, VDD))
+        rows.append({"kind": "R", "word": 5, "clock_ns": clock / NS, "sample_ns": clock / NS + 1.2,
+                     "expected": f"{data:04x}", "condition": condition, "case": case})
+    waves.add("v(vdd)", [(0, VDD), (stop, VDD)])
+    if replica_wave:
+        waves.add("v(rbl)", replica + [(stop, VDD)])
+    waves.add("v(wl5)", wordline + [(stop, 0)])
+    for node, points in bitlines.items():
+        waves.add(node, points + [(stop, VDD)])
+    waves.write(HERE / f"{name}.txt")
+    table(HERE / f"{name}.csv", rows)
+
+
 def splits(smallest_bit, smallest, rest=150.0):
     return [smallest if bit == smallest_bit else rest for bit in range(BITS)]
 
@@ -128,6 +170,21 @@ def main():
     read_case("ksel", [(9, data[inverse], "", f"{name}_{('checkerboard', 'inverse')[inverse]}",
                         splits(7, (first, second)[inverse], rest=250.0), crossings(0, 3.0), ksel, (trip, trip2)[inverse])
                        for name, ksel, first, second, trip, trip2 in pairs for inverse in (0, 1)], stop=91 * NS)
+
+    # Array bench: the smallest split at the trip is 282 mV (bit 0 or 12 of the +row read) against 300 mV with
+    # no step, 94.0 %, and the slowest replica takes 320 ps, with the reads and the weak bits in two orders
+    nostep = (0x5555, "", "nostep", splits(3, 300.0, rest=320.0), 250)
+    array_case("array_weak_last", [nostep, (0x5555, "+row", "+row_idle", splits(12, 282.0, rest=320.0), 320),
+                                   (0xAAAA, "-row", "-row_idle", splits(0, 294.0, rest=320.0), 280)])
+    array_case("array_weak_first", [(0xAAAA, "-row", "-row_idle", splits(15, 294.0, rest=320.0), 280),
+                                    (0x5555, "+row", "+row_idle", splits(0, 282.0, rest=320.0), 320), nostep])
+
+    # Array bench: a bit read the wrong way under the step, a replica that never reaches half supply,
+    # no replica saved, and no read under a step
+    array_case("array_wrong", [nostep, (0x5555, "+row", "+row_idle", splits(4, -40.0, rest=320.0), 300)])
+    array_case("array_no_trip", [nostep, (0x5555, "+row", "+row_idle", splits(4, 280.0), 300, False)])
+    array_case("array_no_replica", [nostep, (0x5555, "+row", "+row_idle", splits(4, 280.0), 300)], replica_wave=False)
+    array_case("array_no_step", [nostep, nostep])
 
     # Energy: 1 mA for 1 ns in the write period, 0.5 mA for 1 ns in the read period, a spike outside both.
     # Bitline 6 falls to 0.45 V in the read and bitline 11 to 0 V in the write, and a dip to 0.2 V
