@@ -1,12 +1,4 @@
-# Draw the cuatracksram array core (16 x 16 bitcells, 16 x 8 tracking cells,
-# straps) from IHP SG13G2 PCells and write build/gds/array.gds, plus the
-# bitcell and tracking cell alone (build/gds/bitcell.gds, trackcell.gds) for
-# their own DRC and LVS.
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/draw_array.py
-# Units are um. Each row is drawn in row coordinates: y = 0 at its VSSR edge,
-# y = H at its VDD edge. Odd rows are mirrored, so rows 2m and 2m+1 share the
-# VDD rail and NWell, and rows 2m+1 and 2m+2 meet at their ground edges, each
-# keeping its own VSSR rail.
+# Array core layout
 import os
 import pya
 
@@ -14,6 +6,9 @@ HERE = os.path.dirname(os.path.abspath(__file__)) if "__file__" in globals() els
 ROOT = os.path.dirname(HERE) if os.path.basename(HERE) == "scripts" else os.getcwd()
 OUT = os.path.join(ROOT, "build", "gds")
 
+# Units are um. A row is drawn with y = 0 at its VSSR edge and y = H at its
+# VDD edge. Odd rows are mirrored, so rows 2m and 2m+1 share the VDD rail and
+# NWell, and rows 2m+1 and 2m+2 meet at their ground edges with a VSSR rail each.
 ROWS, COLS, TRACK = 16, 16, 8
 H = 2.95            # row pitch
 W = 3.60            # bitcell and tracking cell pitch (cell spans -0.105 .. 3.495)
@@ -59,7 +54,7 @@ def polycon(cell, x, y):
 def mirror_x(x1, x2, c=3.03):
     return c - x2, c - x1
 
-# ---------------------------------------------------------------- bitcell half
+# Bitcell half
 # Nmos strip at y 1.0..1.3: BL | AXQ (WL) | Q | PDQ (QB) | VSSR, then the
 # mirrored half VSSR | PDQB (Q) | QB | AXQB (WL) | BLB, about x = 1.515.
 # Pmos at y 2.34..2.64: Q | PUQ (QB) | VDD and its mirror. Poly straight from
@@ -115,7 +110,7 @@ for x in (0.15, 2.88):                          # BL and BLB
     via1(BIT, x, 1.15)
     box(BIT, "m2", x - 0.11, 0.0, x + 0.11, H)
 
-# ---------------------------------------------------------- tracking cell
+# Tracking cell
 # Same devices, poly and contacts. Left half live: AXQ (TS, WL, Q), PDQ (Q,
 # TEN, VSSR), PUQ (Q, TEN, CUT): the pull-up source stays off the VDD rail.
 # Right half: every node on VSSR, so its three devices are shorted dummies.
@@ -141,7 +136,7 @@ box(TRK, "m2", 0.045, 0.95, 0.30, 2.25)
 via2(TRK, 0.15, 2.05)
 box(TRK, "m3", -0.105, 1.90, XE, 2.20)        # TS, 1 um from WL
 
-# ------------------------------------------------------------- tap strap
+# Tap strap
 def tap_strap(name, spine):
     c = ly.create_cell(name)
     box(c, "m1", 0, 0.10, WT, 0.38)
@@ -162,7 +157,7 @@ def tap_strap(name, spine):
 TAPE = tap_strap("strap_edge", True)
 TAPM = tap_strap("strap_tap", False)
 
-# ---------------------------------------------------------- select strap
+# Select strap
 # Select NMOS turned by 90 degrees, drain on the VDD edge, where the mirrored
 # row's select shares it; the reset NMOS below it; ptap, and the ntap of the
 # right block in the NWell at the right. VDD crosses on Metal3.
@@ -215,7 +210,7 @@ sb("m2", 3.24, 0.0, 3.46, H)                    # VSUB
 box(SEL, "m2", WR - 0.29, 0.0, WR - 0.07, H)    # VDD shield beside BL8
 via1(SEL, WR - 0.18, 2.95)
 
-# ------------------------------------------------------------------ array
+# Array
 ARRAY = ly.create_cell("array")
 columns = []                                    # (kind, x of the cell origin)
 x = 0.0
@@ -261,7 +256,7 @@ for xv in vsub_x:
     via2(ARRAY, xv, YMAX + 0.45)
 box(ARRAY, "m3", min(vsub_x) - 0.2, YMAX + 0.25, max(vsub_x) + 0.2, YMAX + 0.65)
 
-# ----------------------------------------------------------------- labels
+# Labels
 def label(layer, text, x, y):
     ARRAY.shapes(LAY[layer]).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
 
@@ -287,7 +282,7 @@ for i in range(ROWS):
 box(ARRAY, "m1", edge_x + 0.2, -0.80, edge_x + 0.6, -0.50)
 label("m1t", "VSS", edge_x + 0.4, -0.65)
 
-# ------------------------------------------------- cells checked on their own
+# Cells checked on their own
 def alone(name, core, ports):
     top = ly.create_cell(name)
     place(top, core, 0, 0)
