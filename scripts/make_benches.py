@@ -19,6 +19,11 @@ RAMP, SETTLE = 5e-9, 5e-9
 START = RAMP + SETTLE
 
 
+def cell_node(row, bit, node):
+    """A bitcell's inner node as the extracted array names it (xb0_0/q becomes xb0_0_q)."""
+    return f"xb{row}_{bit}_{node}"
+
+
 def checkerboard(word, inverse=False):
     value = sum(1 << bit for bit in range(BITS) if (word + bit) % 2)
     return value ^ 0xFFFF if inverse else value
@@ -224,7 +229,7 @@ class Deck:
             for row in range(WORDS):
                 for bit in range(BITS):
                     high, low = ("q", "qb") if (initial[row] >> bit) & 1 else ("qb", "q")
-                    lines.append(f".ic v(xdut.xarray.xb{row}_{bit}.{high})=0.3 v(xdut.xarray.xb{row}_{bit}.{low})=0")
+                    lines.append(f".ic v(xdut.xarray.{cell_node(row, bit, high)})=0.3 v(xdut.xarray.{cell_node(row, bit, low)})=0")
         if output is not None:
             lines += ["", "* Output latches holding the word read before this run"]
             for bit in range(BITS):
@@ -296,7 +301,7 @@ def standby(initial, length=400e-9, window=100e-9):
     lines += ["", "* Macro and pin loads", "Xdut " + " ".join(ports) + " cuatracksram"]
     lines += [f"Cq{i} Q{i} 0 10f" for i in range(BITS)]
     lines += ["", "* Power-up state of the cells and output latches, so that none starts balanced"]
-    lines += [f".ic v(xdut.xcore.xarray.xb{row}_{bit}.{'q' if (initial[row] >> bit) & 1 else 'qb'})=0.3"
+    lines += [f".ic v(xdut.xcore.xarray.{cell_node(row, bit, 'q' if (initial[row] >> bit) & 1 else 'qb')})=0.3"
               for row in range(WORDS) for bit in range(BITS)]
     lines += [f".ic v(xdut.xcore.xdatapath.xq{bit}.{OUTPUT_NODES[bit % 2]})=0.3" for bit in range(BITS)]
     save = ["v(vdd)", "i(vvdd)"]
