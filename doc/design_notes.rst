@@ -574,6 +574,134 @@ holds the whole pattern and was stopped before it finished. The clean-clone
 CI run of commit e9802c8 then ran the fault whole and passed it (faults, 1 of
 1, 109 s): the patched copy failed trip_tracking.
 
+Drawn array core
+----------------
+
+``scripts/draw_array.py`` draws the array core from the kit's nmos, pmos,
+ptap1 and ntap1 PCells and writes ``build/gds/array.gds`` (``make layout``),
+with the bitcell and the tracking cell alone beside it for their own checks.
+The core is 98.90 um by 47.20 um. The bitcell is 3.60 um by 2.95 um, a half
+cell mirrored about its centre, with its bitlines on Metal2, its wordline on
+Metal3 and the cross-coupling on two Metal1 tracks between the NMOS and PMOS.
+Odd rows are mirrored, so rows 2m and 2m+1 share the VDD rail and the NWell,
+and rows 2m+1 and 2m+2 meet at their ground edges with two VSSR rails
+0.2 um apart. No row is mirrored about its bitline contacts, so no bitline
+contact is shared. The tracking cell keeps the bitcell's devices, poly and
+contacts. Its pull-down and pull-up gate goes to a TEN line on Metal2, its
+pull-up source is a Metal1 piece of its own, and the other half is three
+dummies with every terminal on VSSR. The columns are, from the left: an edge
+tap strap, bit columns 0 to 7, a tap strap, the eight tracking columns, the
+select strap, bit columns 8 to 15 and a second edge strap. The straps hold
+the substrate taps (VSUB only) and the n-well taps (VDD). In the select strap
+each select NMOS is turned by 90 degrees with its drain on the VDD edge,
+where the mirrored row's select shares it, and the strap reset NMOS sits
+below it. A VDD line on Metal2 between neighbouring columns shields each
+bitline from the next column's BLB.
+
+The array's configuration, ``signoff/cuatracksram_array.toml``, runs the
+kit's DRC, LVS through Magic and netgen, the extraction (capacitance only)
+and the project row array_split_trip on ``bench/array_split.spice``: the
+array with one precharge, sense amplifier and write driver a column, the
+replica precharge and the detector, read at k = 4 with and without a
++100 mV step of the accessed row's ground. ``signoff run`` of that
+configuration by hand (commit 26091f1 with the row added) passed DRC on the three cells in 12 s (zero
+errors), LVS in 4 s (the array matches with 1952 devices and 77 ports, each
+VSSR line a port of its own), the extraction in 4 s, and the row at every
+corner: 244 mV at tt, 210 mV at slow, 275 mV at fast, 218 mV at sf and
+229 mV at fs against its 150 mV bound, the replica's design point. On the
+schematic with the estimated wire loads the same bench had given 279 to
+370 mV. The models configuration now simulates the extracted array in every
+whole-macro bench.
+
+Extracted capacitance
+   The extracted wire capacitance, read from the extracted netlist of the
+   track run at tt, against the estimates that ``spice/array.spice`` held
+   before the core was drawn:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Net
+        - Estimated
+        - Extracted wire
+      * - BL, BLB
+        - 12.5 fF
+        - 15.7 to 15.9 fF, with 16 access drains of 0.10 um2
+      * - RBL
+        - 12.5 fF
+        - 12.4 fF, with 8 shared select drains of 0.285 um2
+      * - TS (strap)
+        - 5 fF
+        - 8.0 fF, 1.4 fF of it to its wordline
+      * - WL
+        - 25 fF
+        - 26.7 to 28.2 fF
+      * - TEN
+        - 12.5 fF
+        - 23.1 fF
+      * - IDLE
+        - 12.5 fF
+        - 9.9 fF
+      * - VSSR
+        - 25 fF
+        - 27.1 to 43.0 fF
+
+   The whole capacitance of RBL and of one bitline in the array alone was
+   measured by hand with a 0.2 V/ns ramp on the node and every other port
+   held (ngspice at tt, wordlines low, on the extracted netlist and on the
+   schematic of commit e9802c8). RBL has 19.7 fF extracted against 21.0 fF
+   on the schematic, and a bitline 18.5 fF against 14.7 fF, so C_RBL / C_BL
+   fell from 1.43 to 1.06. The replica now reaches its trip earlier against
+   the bitlines, and the split at the trip fell by about a quarter.
+
+Cost of the extracted array
+   The track bench at tt (``signoff sim ... track --corner tt --samples 0
+   -j 1``, one core) took 132 s with the extracted array and 119 s with the
+   schematic, whose estimated wire loads were already removed, about 11 %
+   more for each access cycle.
+
+The extraction's dummy junction
+   Magic gives one shorted dummy of each row's tracking cells the whole
+   Metal1 area of that row's VSSR net as its source junction: about 49 um2
+   and 429 um of junction on each VSSR line in the extracted array, against
+   about 5 um2 for its real devices. It adds a junction of some tens of fF
+   from VSSR to VSUB, which the row-ground source's 20 ohm charges in about
+   a picosecond. It stands in the pending list as a tool item.
+
+Cell nodes in the benches
+   The first whole-macro run on the extracted array failed with "IC on
+   non-existent node" for every cell, because the flat extracted array names
+   a cell's node xb0_0_q where the schematic has xb0_0.q, and signoff does
+   not rename probes below the top level of a deck. The generator now writes
+   the extracted names, so a whole-macro bench run with ``--schematic`` no
+   longer finds its initial conditions.
+
+Layout failures met while drawing
+   The kit's DRC stopped the first drafts on these rules, each fixed as
+   stated: an ntap1 of 1 um by 0.3 um drew its nBuLay only 0.78 um tall
+   (NBL.a), so it is 1 um by 0.6 um and kept 1 um from unrelated N+ active
+   (NBL.e); a ptap1 of 0.3 um by 0.3 um was under the least active and pSD
+   areas (Act.d, pSD.k), so it is 0.7 um by 0.3 um; the pSD boxes of
+   mirrored pull-ups ended 0.17 um apart across the VDD edge (pSD.b), so one
+   pSD band covers both; a Via1 at the end of a Metal1 stub lacked its
+   end-cap (V1.c1); and the tracking block's NWell was tied only from a
+   strap more than 20 um away (LU.a), so the select strap has an ntap at its
+   start. With the columns 0.29 um apart, 8.3 fF of a bitline's 13.4 fF of
+   wire went to the next column's BLB. The VDD shield on Metal2 cut that to
+   0.35 fF for 0.36 um more column pitch, and the strap TS moved 1 um from
+   its wordline, which cut their coupling from 4.2 fF to 1.4 fF.
+
+Faults on the drawn core
+   layout_slip leaves out the via that joins each select gate to its
+   wordline, and the array's LVS fails on it. tracking_on_vss now patches the
+   array script as well as the schematic: each tracking cell's pull-down
+   source leaves the VSSR rail and climbs to a VSS line on Metal4. The
+   array's LVS still matches, and the patched copy is not DRC-clean (Metal2
+   and Metal3 spacing and area at the new via stack). In a copy patched by
+   hand, the track bench on the extracted array gave a ratio at the trip of
+   74.8 % at tt and 61.8 % at slow (``signoff sim`` at commit 4194f6b),
+   against the 90 % row.
+
 Changes from the plan
 ---------------------
 
@@ -589,8 +717,10 @@ The blocks follow the plan's table with these differences.
      - takes DB beside D
      - the block has no PMOS to make the complement, and the data latch has it
    * - array
-     - has a VSS port
-     - the estimated wire loads go to VSS, not to the substrate
+     - has a VSS port, which reaches no device and is kept on a labelled
+       piece of Metal1 in the drawn core
+     - the estimated wire loads went to VSS, not to the substrate, and the
+       fault tracking_on_vss moves the tracking cells' sources onto it
    * - control
      - has the output LOPEN, the input latch enable
      - the plan left the latch enable without a pin
@@ -625,8 +755,8 @@ The blocks follow the plan's table with these differences.
      - ends the write pulse at the delayed DET, with the wordline
      - the pulse fought the precharge
    * - testbenches
-     - the track bench holds its unstepped substrate with 1 pF, and the ksel
-       bench changes KSEL only across an idle cycle
+     - every whole-macro bench holds VSUB with 1 pF beside its 20 ohm, and
+       the ksel bench changes KSEL only across an idle cycle
      - see the note on mismatch samples, and KSEL is a static pin
 
 Simulation cost

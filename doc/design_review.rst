@@ -93,8 +93,9 @@ First review
      - Rows share select drains in pairs, the selects carry explicit junction
        areas, and RBL carries one precharge block and no other dummy.
      - read (split at tt, k = 2 and k = 8)
-     - open: the split at the replica's trip is 316 mV at tt against the
-       100 to 200 mV goal (L2)
+     - open: on the extracted array C_RBL / C_BL is 1.06 in the array alone
+       (1.43 on the schematic with its estimated loads), and the split at the
+       replica's trip is 234 mV at tt against the 100 to 200 mV goal (L2)
    * - R10
      - The faults reran whole-macro benches at every corner.
      - medium
@@ -216,10 +217,12 @@ that review.
    * - L5
      - The extracted array will raise the cost of every whole-macro run.
      - medium
-     - The cost per cycle of the extracted array is to be measured on the
-       track bench before it enters the models configuration.
+     - The cost per cycle of the extracted array was measured on the
+       track bench before it entered the models configuration.
      - design notes (cost table), CI wall time
-     - open: belongs to the drawn array, which is not built yet
+     - measured: the track bench at tt took 132 s on the extracted array
+       against 119 s on the schematic (design notes, cost of the extracted
+       array); the CI cost table is taken after the layout
    * - L6
      - No block had been run at the crossings of the specification's ranges,
        and the replica path had no mismatch run.
@@ -261,7 +264,9 @@ V1 to V5 come from that review.
      - One row ground for each row, two rails where mirrored rows meet, and
        bitline contacts shared only within a column.
      - the analog configuration's LVS against separate VSSR ports
-     - open: belongs to the drawn array, which is not built yet
+     - built: the array's LVS matches with each of the 16 VSSR lines a port
+       of its own, and rows that meet at their ground edges keep two rails
+       0.2 um apart
    * - V3
      - A shorter detector and the 150 mV design point do not make k = 8 a
        sharp screen, because the detector's share of the split stays.
@@ -274,10 +279,13 @@ V1 to V5 come from that review.
      - A fault that patches the drawing script would leave the old GDS in
        place, so LVS would still match.
      - medium
-     - Every fault that touches the drawing script is to rebuild the layout
+     - Every fault that touches the drawing script rebuilds the layout
        (build = "make layout").
-     - faults layout_slip and tracking_on_vss, once the array is drawn
-     - open: belongs to the drawn array, which is not built yet
+     - faults layout_slip and tracking_on_vss
+     - built: both patch the array script with build = "make layout";
+       layout_slip fails the array's LVS, and tracking_on_vss keeps LVS
+       matching and fails trip_tracking on the extracted array (74.8 % at
+       tt, 61.8 % at slow, by hand at commit 4194f6b)
    * - V5
      - A write pulse trimmed at the slow corner would be short at sf.
      - medium
