@@ -184,6 +184,18 @@ The substrate node stalled a stepped pattern half again
    ground through 20 ohm, had stalled the same way during the supply ramp
    at slow_bcs and holds the same capacitance.
 
+The substrate node stalled the read on the extracted array
+   With the extracted array in place, the read bench at tt stopped at
+   83.2 ns with "timestep too small, trouble with node vsub" in the
+   clean-clone CI run of commit 49aa8ee, while the other six read runs went
+   through. The same deck was run by hand with one change at a time. Gear
+   integration and a 25 ps step limit had not finished when the choice was
+   made; xmu = 0.3 and 2 pF on VSUB in place of 1 pF both ran through, with
+   0 errors and splits of 484 mV and 497 mV. Every whole-macro bench now
+   holds VSUB with 2 pF, a change of the circuit's substrate and not of the
+   integration, which adds a 40 ps time constant to the step's 100 ps edge
+   behind its 20 ohm.
+
 A zero-volt source in a logic supply stalled the power-up
    The first split of the energy by block put a zero-volt source in series
    with each block's VDD. The run went from 67 s to more than 17 minutes of

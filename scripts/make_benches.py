@@ -13,7 +13,7 @@ TIMINGS = ("clk", "wl", "det")
 # its node stalled ngspice, and the stiffer source only brings the step on faster.
 ROW_OHMS, SUBSTRATE_OHMS, INPUT_OHMS = 20, 20, 100
 STEP_VOLTS, EDGE = 0.1, 50e-12
-SUBSTRATE_FARADS = 1e-12
+SUBSTRATE_FARADS = 2e-12
 OUTPUT_NODES = ("qi", "qb")
 RAMP, SETTLE = 5e-9, 5e-9
 START = RAMP + SETTLE
@@ -206,7 +206,7 @@ class Deck:
                  f"Vsubstrate SUBSTRATE 0 {self.step(lambda a: (0, 0, 1, -1)[a.condition] if self.steps and a.condition is not None else 0)}",
                  f"Rsubstrate SUBSTRATE VSUB {SUBSTRATE_OHMS}",
                  "* The substrate's own capacitance keeps ngspice from stalling on VSUB when the sense",
-                 "* amplifiers fire. Behind 20 ohm it adds a 20 ps time constant to the 100 ps edge, a",
+                 "* amplifiers fire. Behind 20 ohm it adds a 40 ps time constant to the 100 ps edge, a",
                  "* tenth of what it would add behind the plan's 200 ohm.",
                  f"Csubstrate VSUB 0 {SUBSTRATE_FARADS * 1e12:g}p"]
         lines += ["",
