@@ -4,7 +4,7 @@ CONFIG := signoff/cuatracksram.toml
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all generated test pattern sim crossings energy-split signoff clean layout layout-png
+.PHONY: all generated test pattern sim crossings energy-split signoff clean layout layout-png bist flow
 
 all: generated test
 
@@ -25,6 +25,14 @@ layout-png: layout
 # Run the unit tests of the measurements
 test:
 	$(PYTHON) -m unittest discover -s tests -v
+
+# Run the March C- engine's testbench and reset test around the macro model
+bist:
+	$(PYTHON) scripts/bist.py
+
+# Run the stock ORFS flow on the March C- engine (build/flow)
+flow:
+	$(PYTHON) scripts/flow.py
 
 # Run the pattern at the typical corner, the main job
 pattern:
