@@ -1,9 +1,10 @@
 # ORFS configuration of the March C- engine
-# FLOW_ROOT is the project's root, set by scripts/flow.py.
 export DESIGN_NAME = cuatracksram_bist
 export DESIGN_NICKNAME = cuatracksram_bist
 export PLATFORM = ihp-sg13g2
 
+# Sources
+# FLOW_ROOT is the project's root, which scripts/flow.py passes to make.
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(FLOW_ROOT)/rtl/cuatracksram_bist.sv
 export SDC_FILE = $(FLOW_ROOT)/flow/constraint.sdc

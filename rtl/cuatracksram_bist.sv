@@ -81,8 +81,7 @@ module cuatracksram_bist #(
   assign next_element = element + 3'd1;
 
   always_comb begin
-    next_address = address;
-    if (!writing && element_writes(element) && element_reads(element))
+    if (!writing && element_writes(element))
       next_address = address;
     else if (!last_address)
       next_address = element_down(element) ? address - 1'b1 : address + 1'b1;

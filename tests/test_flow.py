@@ -1,12 +1,18 @@
 """Figures of the engine's flow from its timing report and routing metrics."""
+import contextlib
+import io
+import os
 import pathlib
 import sys
+import tempfile
 import unittest
+from unittest import mock
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "flow"
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import flow  # noqa: E402
 from flow import FlowError, parse_figure, parse_slacks, route_violations  # noqa: E402
 
 
@@ -81,6 +87,15 @@ class Violations(unittest.TestCase):
         print("no metrics file")
         with self.assertRaises(FlowError):
             route_violations(CASES / "none.json")
+
+
+class Command(unittest.TestCase):
+    def test_flow_that_cannot_run_fails(self):
+        print("flow with no ORFS installation")
+        with tempfile.TemporaryDirectory() as work, mock.patch.dict(os.environ, {"FLOW_HOME": work + "/none"}), \
+                contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
+            status = flow.main(["--work", work + "/flow"])
+        self.assertNotEqual(status, 0)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,10 @@
 // Behavioural stand-in for the cuatracksram model
-// Used only by the March C- testbench until the real-number model lands. It keeps the pin timing
-// that the engine depends on: inputs captured at the rising edge of CLK, Q unknown from shortly
-// after a read's edge until the access time, then held until the next read.
 
 `timescale 1ns / 1ps
+
+// Test input of the March C- testbench only, in place of the real-number model. Q goes unknown
+// shortly after a read's edge and settles at the access time, so an engine that compares too
+// early fails.
 
 module cuatracksram #(
     parameter real HOLD_NS = 0.5,
