@@ -12,6 +12,7 @@ all: generated test
 generated:
 	$(PYTHON) scripts/make_top.py
 	$(PYTHON) scripts/make_benches.py
+	$(PYTHON) scripts/make_variant.py
 	$(PYTHON) tests/cases/measure/make_cases.py
 
 # Draw the array core (build/gds/array.gds, bitcell.gds, trackcell.gds)

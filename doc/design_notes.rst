@@ -702,6 +702,111 @@ Faults on the drawn core
    74.8 % at tt and 61.8 % at slow (``signoff sim`` at commit 4194f6b),
    against the 90 % row.
 
+64-column variant
+-----------------
+
+The variant ``sram16x64`` is simulated as its critical row, the accessed row
+with all 64 cells on its wordline and its own ground line. You can rebuild
+it with ``make generated`` (``scripts/make_variant.py``) and run it with
+``signoff sim signoff/cuatracksram.toml variant --corner slow``. Every
+figure below comes from the schematics of the blocks, not from the drawn
+array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Netlist
+     - Content
+   * - row
+     - ``spice/sram16x64_segment.spice`` (x8), ``spice/sram16x64_track.spice``
+     - eight columns each, and the tracking block mid-row with its eight
+       tracking cells, select and strap reset, on wordline and row-ground
+       rails with one node a cell
+   * - wordline driver
+     - ``spice/wldriver64.spice``
+     - a taper of three stages (output 20/6 um) for about 150 fF, behind a
+       64 um header
+   * - detector
+     - ``spice/detector64.spice``
+     - the 16-column trip inverter, so RBL keeps its load and trip point,
+       with the SAE gate and driver sized for 64 sense amplifiers
+   * - full columns
+     - in the bench
+     - columns 0, 31, 32 and 63 (both ends and both neighbours of the
+       tracking block) with 15 idle cells, precharge, sense amplifier and
+       write driver
+   * - other columns
+     - in the bench
+     - the accessed cell, precharge and write driver, with 8 fF lumped for
+       the idle cells' drains and the sense amplifier's isolation
+
+The rails are wire estimates from the drawn 16-column core: Metal3 0.30 um
+wide for the wordline, Metal1 0.28 um wide for the row ground, 3.6 um a
+cell, at the worst-case sheet resistance of the extraction deck (103 and
+135 mohm/sq). The row ground then has 131 ohm end to end, and both rails are
+fed from the decoder edge. The lumped load was set by matching column 1 to
+the full column 0 at the trip (326.5 against 330.9 mV at slow); with 4 fF
+column 1 read 386 mV.
+
+The bench reads the checkerboard with no step and under each of the four
+steps, writes the inverse through the write drivers, and reads it the same
+way. The steps land near the wordline's rise. ``scripts/measure.py row``
+prints the figures, with ``wordline_to_data_ns`` taken from the wordline
+driver's input edge to the slowest full column's sense-amplifier output,
+because the critical row has no clock or output latch. At the slow corner
+(one run, 50 s of one core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+   * - wordline to data, worst (+row)
+     - 1.474 ns
+   * - smallest split at SAE (+row)
+     - 428 mV
+   * - smallest split at the trip, no step
+     - 217 mV
+   * - smallest split at the trip under a step (-sub)
+     - 197 mV
+   * - tracking ratio at the trip
+     - 95.6 %
+   * - tracking ratio at SAE
+     - 89.3 %
+   * - trip to SAE, worst (+row)
+     - 519 ps
+   * - rise of the row's own ground in a read, far end and tracking block
+     - 101 mV and 80 mV
+   * - sense-amplifier outputs read wrong
+     - 0
+
+The row keeps eight tracking cells and k = 4. Its 64 cells raise their own
+ground line by 101 mV at the far end and by 80 mV under the tracking block,
+and the tracking cells slow with that bounce, so the ratio at the trip stays
+at 95.6 % under the row-ground steps. Sixteen cells would not follow the far
+end any better, and at the same k they would only add load to the strap.
+The bitline and RBL are as long as in the 16-column macro, so the replica's
+design point does not move. The longer wordline costs little, because its
+Metal3 rail has 93 ohm: the far end crosses half supply 5 ps after the
+driver's output, which itself follows the driver's input by 180 ps.
+
+The far column still gets the least split: 224 mV at the trip against
+331 mV at column 0 in the first read, because the row ground rises along
+the line. A wider or strapped row ground, or a second feed at the far
+edge, would remove most of that difference, and the variant has neither
+yet. The split at SAE is large (428 mV or more), because the detector's
+delay at slow (376 to 519 ps from the trip) is longer than the bitlines
+need.
+
+A first bench put the whole row in one subcircuit with 142 ports. Every
+cell of the row then read a split of a few mV, because ngspice gave the
+row's VDD port (the 141st node of the call) the name ``{vdd}`` inside the
+subcircuit, which left every cell of the row without a supply. This is the
+same fault as the datapath's supply past the 99th node. It appears only
+with more than one parameter in the deck, as with signoff's. The row is
+now cut into 8-column segments of 22 ports each.
+
 Changes from the plan
 ---------------------
 

@@ -114,10 +114,10 @@ def next_clock(accesses, index):
     return accesses[index + 1]["clock"] if index + 1 < len(accesses) else accesses[index]["sample"]
 
 
-def split_at(waves, word, time):
+def split_at(waves, word, time, bits=BITS):
     """Smallest bitline split over the columns at a time, positive where it favours the stored data."""
     return min(((value_at(waves, f"bl{bit}", time) - value_at(waves, f"blb{bit}", time))
-                * (1 if (word >> bit) & 1 else -1)) for bit in range(BITS))
+                * (1 if (word >> bit) & 1 else -1)) for bit in range(bits))
 
 
 def read_figures(waves, accesses):
@@ -237,6 +237,77 @@ def report_array(waves, accesses):
     print_figure("replica_ps", max(result["replica"] for result in results) * 1e12)
 
 
+def ground_rise(waves, name, clock, start, stop):
+    """Highest rise of a ground node between two times above its value at the access start."""
+    times, values = waves["time"], wave(waves, name)
+    inside = (times >= start) & (times <= stop)
+    peak = max(float(numpy.max(values[inside])) if inside.any() else -math.inf,
+               value_at(waves, name, start), value_at(waves, name, stop))
+    return peak - value_at(waves, name, clock)
+
+
+def report_row(waves, accesses, bits, grounds):
+    """Figures of the critical-row bench: wordline to data, splits at SAE and at the trip, and their ratios."""
+    vdd, results = supply(waves), []
+    full = sorted(int(name[3:]) for name in waves if name.startswith("out") and name[3:].isdigit())
+    if not full:
+        raise MeasureError("the waveforms have no sense-amplifier output")
+    for index, access in enumerate(accesses):
+        if access["kind"] != "R":
+            continue
+        word, end = int(access["expected"], 16), next_clock(accesses, index)
+        select = crossing(waves, "selectb", vdd / 2, access["clock"], end, False)
+        sense = crossing(waves, "sae", vdd / 2, access["clock"], end, True)
+        if select is None or sense is None:
+            raise MeasureError(f"cycle {access['cycle']}: no {'wordline select' if select is None else 'sense enable'} edge")
+        trip = crossing(waves, "rbl", vdd / 2, select, sense, False)
+        if trip is None:
+            raise MeasureError(f"cycle {access['cycle']}: the replica bitline does not fall through half supply before sense enable")
+        data, wrong = [], []
+        for column in full:
+            one = bool((word >> column) & 1)
+            falling = f"outb{column}" if one else f"out{column}"
+            data.append(crossing(waves, falling, vdd / 2, sense, end, False))
+            high, low = (f"out{column}", f"outb{column}") if one else (f"outb{column}", f"out{column}")
+            if not (value_at(waves, high, access["sample"]) > 0.7 * vdd and value_at(waves, low, access["sample"]) < 0.3 * vdd):
+                wrong.append(column)
+        result = {"access": access, "split": split_at(waves, word, sense, bits) * 1e3,
+                  "split_trip": split_at(waves, word, trip, bits) * 1e3, "trip_to_sense": sense - trip,
+                  "data": math.inf if None in data else max(data) - select, "wrong": wrong,
+                  "rise": {label: ground_rise(waves, name, access["clock"], select, sense) for label, name in grounds}}
+        results.append(result)
+        text = (f"cycle {access['cycle']} {access['case'] or 'read'}: split {result['split']:.1f} mV,"
+                f" {result['split_trip']:.1f} mV at the trip, {result['trip_to_sense'] * 1e12:.0f} ps from the trip to SAE,"
+                f" data {result['data'] * 1e9:.3f} ns after the wordline select")
+        if wrong:
+            text += f", columns {wrong} wrong"
+        print(text)
+    quiet = [result for result in results if not result["access"]["condition"]]
+    rows = [result for result in results if result["access"]["condition"].endswith("row")]
+    if not quiet or not rows:
+        raise MeasureError("the access table needs reads with no step and reads under a row-ground step")
+
+    def baseline(result, key):
+        for other in quiet:
+            if other["access"]["expected"] == result["access"]["expected"]:
+                return other[key]
+        raise MeasureError(f"no read of {result['access']['expected']} without a step")
+    print_figure("errors", sum(len(result["wrong"]) for result in results))
+    print_figure("split_mv", min(result["split"] for result in results))
+    print_figure("split_trip_mv", min(result["split_trip"] for result in quiet))
+    print_figure("trip_to_sae_ps", max(result["trip_to_sense"] for result in results) * 1e12)
+    print_figure("wordline_to_data_ns", max(result["data"] for result in results) * 1e9)
+    print_figure("tracking_pct", 100 * min(result["split"] / baseline(result, "split") for result in rows))
+    print_figure("trip_tracking_pct", 100 * min(result["split_trip"] / baseline(result, "split_trip") for result in rows))
+    for label, _ in grounds:
+        print_figure(f"ground_{label}_mv", max(result["rise"][label] for result in quiet) * 1e3)
+    for result in results:
+        if result["access"]["condition"]:
+            case = result["access"]["case"].replace("+", "plus").replace("-", "minus")
+            print_figure(f"split_{case}_mv", result["split"])
+            print_figure(f"split_trip_{case}_mv", result["split_trip"])
+
+
 def cycle_energy(waves, accesses, case):
     """Energy drawn from VDD over the clock period of the access with this case."""
     start, stop = period(waves, accesses, case)
@@ -289,10 +360,13 @@ def report_standby(waves, window):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["pattern", "read", "ksel", "energy", "standby", "array"])
+    parser.add_argument("kind", choices=["pattern", "read", "ksel", "energy", "standby", "array", "row"])
     parser.add_argument("waves", help="wrdata file, relative to $SIGNOFF_DIR when that is set")
     parser.add_argument("accesses", nargs="?", help="access table written with the deck")
     parser.add_argument("--window-ns", type=float, default=10.0, help="standby averaging window")
+    parser.add_argument("--bits", type=int, default=BITS, help="columns of the row bench")
+    parser.add_argument("--ground", action="append", default=[], metavar="LABEL=WAVE",
+                        help="row-ground node whose rise the row bench prints")
     args = parser.parse_args(argv)
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -316,6 +390,11 @@ def main(argv=None):
             report_ksel(waves, accesses)
         elif args.kind == "array":
             report_array(waves, accesses)
+        elif args.kind == "row":
+            grounds = [item.partition("=")[::2] for item in args.ground]
+            if any(not label or not name for label, name in grounds):
+                raise MeasureError(f"a ground is not LABEL=WAVE: {args.ground}")
+            report_row(waves, accesses, args.bits, grounds)
         else:
             report_energy(waves, accesses)
     except MeasureError as error:

@@ -1,6 +1,7 @@
 """Known answers of the whole-macro measurements."""
 import contextlib
 import io
+import math
 import os
 import pathlib
 import sys
@@ -98,6 +99,35 @@ class ArrayFigures(unittest.TestCase):
         self.assertLess(figures["trip_tracking_pct"], 0)
 
 
+class RowFigures(unittest.TestCase):
+    def row(self, case, *extra):
+        return run("row", f"{case}.txt", str(CASES / f"{case}.csv"), "--bits", "4", "--ground", "far=far", *extra)
+
+    def test_worst_of_the_critical_row_in_both_orders(self):
+        for case in ("row_weak_last", "row_weak_first"):
+            print(f"critical-row figures of {case}")
+            status, figures = self.row(case)
+            self.assertEqual(status, 0)
+            self.assertEqual(figures["errors"], 0)
+            self.assertAlmostEqual(figures["split_mv"], 240.0, delta=0.5)
+            self.assertAlmostEqual(figures["split_trip_mv"], 200.0, delta=0.5)
+            self.assertAlmostEqual(figures["trip_to_sae_ps"], 450.0, delta=2)
+            self.assertAlmostEqual(figures["wordline_to_data_ns"], 1.4, delta=0.01)
+            self.assertAlmostEqual(figures["tracking_pct"], 83.125, delta=0.1)
+            self.assertAlmostEqual(figures["trip_tracking_pct"], 95.0, delta=0.1)
+            self.assertAlmostEqual(figures["ground_far_mv"], 100.0, delta=0.5)
+            self.assertAlmostEqual(figures["split_trip_inverse_minusrow_mv"], 230.0, delta=0.5)
+            self.assertAlmostEqual(figures["split_checkerboard_plussub_mv"], 240.0, delta=0.5)
+
+    def test_a_column_read_the_wrong_way_counts_and_splits_negative(self):
+        print("critical row with column 0 split and read the wrong way")
+        status, figures = self.row("row_wrong")
+        self.assertEqual(status, 0)
+        self.assertEqual(figures["errors"], 1)
+        self.assertAlmostEqual(figures["split_mv"], -64.0, delta=0.5)
+        self.assertTrue(math.isnan(figures["wordline_to_data_ns"]))
+
+
 class OtherFigures(unittest.TestCase):
     def test_energy_of_each_period_in_both_orders(self):
         for case in ("energy_write_first", "energy_read_first"):
@@ -140,7 +170,17 @@ class BadInputs(unittest.TestCase):
                      ("array", "array_weak_last.txt"),
                      ("array", "array_no_replica.txt", str(CASES / "array_no_replica.csv")),
                      ("array", "array_no_trip.txt", str(CASES / "array_no_trip.csv")),
-                     ("array", "array_no_step.txt", str(CASES / "array_no_step.csv"))):
+                     ("array", "array_no_step.txt", str(CASES / "array_no_step.csv")),
+                     ("row", "absent.txt", str(CASES / "row_weak_last.csv"), "--bits", "4"),
+                     ("row", "garbled.txt", str(CASES / "row_weak_last.csv"), "--bits", "4"),
+                     ("row", "row_weak_last.txt", str(CASES / "not_a_table.csv"), "--bits", "4"),
+                     ("row", "row_weak_last.txt", "--bits", "4"),
+                     ("row", "row_weak_last.txt", str(CASES / "row_weak_last.csv"), "--bits", "5"),
+                     ("row", "row_weak_last.txt", str(CASES / "row_weak_last.csv"), "--bits", "4", "--ground", "far"),
+                     ("row", "row_weak_last.txt", str(CASES / "row_weak_last.csv"), "--bits", "4", "--ground", "far=absent"),
+                     ("row", "read_slow_last.txt", str(CASES / "read_slow_last.csv"), "--bits", "4"),
+                     ("row", "row_late_trip.txt", str(CASES / "row_late_trip.csv"), "--bits", "4"),
+                     ("row", "row_no_step.txt", str(CASES / "row_no_step.csv"), "--bits", "4")):
             print(f"must fail: {' '.join(argv)}")
             status, figures = run(*argv)
             self.assertEqual(status, 1, argv)

@@ -137,6 +137,59 @@ def array_case(name, reads, replica_wave=True):
     table(HERE / f"{name}.csv", rows)
 
 
+def row_case(name, reads, full=(0, 3), columns=4, replica_late=False):
+    """reads: (data, condition, case, split of each column in mV at the trip, trip to SAE in ns, data in ns, far ground in mV).
+
+    The wordline select falls through half supply 0.2 ns after each access start. The falling bitline of
+    each column falls linearly from 0.3 ns, and the replica bitline crosses half supply at 0.8 ns, so the
+    split at SAE is the split at the trip times (0.5 + trip to SAE) / 0.5. The losing output of each full
+    column crosses half supply at the data time after the access start, and the far ground peaks at
+    0.6 ns.
+    """
+    waves, rows = Waves(), []
+    clocks = [1 * NS + 3 * NS * index for index in range(len(reads))]
+    stop = clocks[-1] + 3 * NS
+    select, replica, sense, ground = [(0, VDD)], [(0, VDD)], [(0, 0)], [(0, 0)]
+    bitlines = {f"v({side}{bit})": [(0, VDD)] for side in ("bl", "blb") for bit in range(columns)}
+    outputs = {f"v({side}{bit})": [(0, VDD)] for side in ("out", "outb") for bit in full}
+    for clock, (data, condition, case, splits, trip_to_sae, data_ns, far) in zip(clocks, reads):
+        start, trip = clock + 0.3 * NS, clock + (1.8 if replica_late else 0.8) * NS
+        enable = clock + (0.8 + trip_to_sae) * NS
+        select += [(clock + 0.15 * NS, VDD), (clock + 0.25 * NS, 0), (clock + 2.2 * NS, 0), (clock + 2.3 * NS, VDD)]
+        replica += [(start, VDD), (2 * trip - start, 0), (clock + 2.4 * NS, 0), (clock + 2.6 * NS, VDD)]
+        sense += [(enable - 0.025 * NS, 0), (enable + 0.025 * NS, VDD), (clock + 2.4 * NS, VDD), (clock + 2.45 * NS, 0)]
+        ground += [(clock + 0.3 * NS, 0), (clock + 0.6 * NS, far * 1e-3), (clock + 1.2 * NS, 0)]
+        for bit in range(columns):
+            falling = "blb" if (data >> bit) & 1 else "bl"
+            slope = splits[bit] * 1e-3 / (0.5 * NS)
+            for side in ("bl", "blb"):
+                points = bitlines[f"v({side}{bit})"]
+                points.append((start, VDD))
+                if side == falling:
+                    points.append((clock + 2.2 * NS, VDD - slope * 1.9 * NS))
+                points.append((clock + 2.5 * NS, VDD))
+        for bit in full:
+            # a column split the wrong way resolves the wrong way
+            losing = "outb" if bool((data >> bit) & 1) == (splits[bit] > 0) else "out"
+            for side in ("out", "outb"):
+                points = outputs[f"v({side}{bit})"]
+                points.append((clock + data_ns * NS - 0.05 * NS, VDD))
+                if side == losing:
+                    points += [(clock + data_ns * NS + 0.05 * NS, 0), (clock + 2.45 * NS, 0)]
+                points.append((clock + 2.55 * NS, VDD))
+        rows.append({"kind": "R", "word": 5, "clock_ns": clock / NS, "sample_ns": clock / NS + 2.2,
+                     "expected": f"{data:016x}", "condition": condition, "case": case})
+    waves.add("v(vdd)", [(0, VDD), (stop, VDD)])
+    waves.add("v(selectb)", select + [(stop, VDD)])
+    waves.add("v(rbl)", replica + [(stop, VDD)])
+    waves.add("v(sae)", sense + [(stop, 0)])
+    waves.add("v(far)", ground + [(stop, 0)])
+    for node, points in list(bitlines.items()) + list(outputs.items()):
+        waves.add(node, points + [(stop, VDD)])
+    waves.write(HERE / f"{name}.txt")
+    table(HERE / f"{name}.csv", rows)
+
+
 def splits(smallest_bit, smallest, rest=150.0):
     return [smallest if bit == smallest_bit else rest for bit in range(BITS)]
 
@@ -185,6 +238,24 @@ def main():
     array_case("array_no_trip", [nostep, (0x5555, "+row", "+row_idle", splits(4, 280.0), 300, False)])
     array_case("array_no_replica", [nostep, (0x5555, "+row", "+row_idle", splits(4, 280.0), 300)], replica_wave=False)
     array_case("array_no_step", [nostep, nostep])
+
+    # Row bench: with no step 200 mV at the trip (320 mV at SAE) and 220 mV (352 mV); under +row 190 mV at
+    # the trip (95.0 %) and 266 mV at SAE (83.1 %); under -row 230 mV and 437 mV after 450 ps; under +sub
+    # 150 mV and 240 mV, the smallest split at SAE, with the data 1.6 ns after the access start (1.4 ns
+    # after the select). The far ground rises by 100 mV at most with no step. Both orders.
+    quiet = [(0x5, "", "checkerboard", [200.0] * 4, 0.3, 1.3, 100.0),
+             (0xA, "", "inverse", [220.0] * 4, 0.3, 1.3, 60.0)]
+    stepped = [(0x5, "+row", "checkerboard_+row", [200.0, 200.0, 190.0, 200.0], 0.2, 1.3, 150.0),
+               (0xA, "-row", "inverse_-row", [230.0] * 4, 0.45, 1.4, 20.0),
+               (0x5, "+sub", "checkerboard_+sub", [200.0, 150.0, 200.0, 200.0], 0.3, 1.6, 110.0)]
+    row_case("row_weak_last", quiet + stepped)
+    row_case("row_weak_first", stepped[::-1] + quiet[::-1])
+
+    # Row bench: column 0 read the wrong way, a replica that trips after SAE, and no read under a row step
+    wrong = (0xA, "", "inverse", [-40.0, 220.0, 220.0, 220.0], 0.3, 1.3, 60.0)
+    row_case("row_wrong", [quiet[0], wrong, stepped[0]])
+    row_case("row_late_trip", quiet + stepped, replica_late=True)
+    row_case("row_no_step", quiet + [stepped[2]])
 
     # Energy: 1 mA for 1 ns in the write period, 0.5 mA for 1 ns in the read period, a spike outside both.
     # Bitline 6 falls to 0.45 V in the read and bitline 11 to 0 V in the write, and a dip to 0.2 V

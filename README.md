@@ -92,6 +92,12 @@ Draw the array core (build/gds/array.gds, with bitcell.gds and trackcell.gds for
 
 ![Drawn array core: left bit columns 0 to 7, tap strap, eight tracking columns, select strap, bit columns 8 to 15](doc/array_layout.png)
 
+Run the 64-column variant, simulated as its critical row from the schematics of the blocks, at the slow corner (about 50 s of one core):
+
+    make sim BENCH=variant CORNER=slow
+
+On the design of its first commit it read both data values under all four steps with no error, with 1.474 ns from the wordline driver's input to data, 428 mV at sense enable, 197 mV at the replica's trip and a tracking ratio of 95.6 % at the trip (design notes, 64-column variant).
+
 `make sim BENCH=read CORNER=slow` runs any testbench at one corner. `make signoff` runs the whole sign-off. The whole CI run, tests included, took 36 minutes on 8 cores.
 
 ## Sign-off
