@@ -807,6 +807,12 @@ same fault as the datapath's supply past the 99th node. It appears only
 with more than one parameter in the deck, as with signoff's. The row is
 now cut into 8-column segments of 22 ports each.
 
+With a 1.6 ns wordline window and the 16-column detector on the whole SAE
+load, the reads under +100 mV on the row ground fired SAE 1.53 ns after
+the access start, and the full columns' outputs had not resolved when they
+were sampled. The window is now 2.0 ns, and ``detector64`` cut the trip to
+SAE at +row from 565 ps to 519 ps.
+
 Changes from the plan
 ---------------------
 
