@@ -43,35 +43,35 @@ A, D, WE and EN are latched while CLK is low and the macro is ready, and capture
 
 ## Results
 
-The table gives each figure of the specification and of the project's own rows. Every value comes from the clean-clone CI run (`bash .ci/run`) of commit e9802c8 on 23 Dec 2026, whose verdict was SIGNOFF OPEN. Figures marked *schematic* come from the transistor netlist with estimated wire loads, because the array core is not drawn yet, and the specification asks for the extracted array there.
+The table gives each figure of the specification and of the project's own rows. Every value comes from the clean-clone CI run (`bash .ci/run`) of commit 49aa8ee on 23 Dec 2026, the first with the drawn array. The column *Netlist* says where a figure comes from: *extracted* figures simulate the drawn array core extracted with its wire capacitance and the periphery as schematics, and *schematic* figures come from the transistor netlists of blocks that hold no array. That run's read at tt stopped on a simulator stall (design notes, the substrate node stalled the read on the extracted array), so the split at sense enable has no tt value there.
 
-| Figure | Limit | Value | Status |
-|---|---|---|---|
-| Pattern bit errors, 96 accesses under the steps, tt, slow, fast, sf and fs | 0 | 0 at every corner | met |
-| Pattern bit errors, tt | 0 | 0 | met |
-| Access time, slow corner at -40 and 85 C (schematic) | at most 5 ns | 3.028 ns (-40 C), 2.993 ns (85 C) | met on the schematic |
-| Bitline split at sense enable, every corner (schematic) | at least 90 mV | 517 mV at sf (tt 631, slow 552, fast 671, fs 611) | met on the schematic |
-| Sense-amplifier offset sigma, 50 samples, tt | at most 15 mV | 7.84 mV | met |
-| Read SNM, mean minus 3 sigma at 1.08 V, 50 samples a corner | at least 60 mV | 110 mV at fs | met |
-| Standby current, fast, 1.32 V, 85 C | at most 1 uA | 0.852 uA | met |
-| Energy, mean of one read and one write, tt | at most 2 pJ | 2.194 pJ (read 2.568, write 1.820) | not met |
-| Model access time against the extracted transistors, tt | within 15 % | none | model not built |
-| March C- bench failures, reset unknowns, flow violations and slack | 0, 0, 0, no negative slack | none | engine not built |
-| Stretch: pattern bit errors at 0.96 V, slow and cold, 10 ns clock | 0 | 0 | met |
-| Stretch: access time, slow corner (schematic) | at most 3.5 ns | 3.028 ns | met on the schematic |
-| Project: tracking ratio at the replica's trip, smallest over both row-ground steps | at least 90 % | 96.0 % at slow (tt 98.1, fast 98.6, sf 97.1, fs 96.9) | met |
-| Project: smallest split at sense enable, 16 mismatch samples, sf | at least 90 mV | 364 mV (sample 9) | met |
-| Project: bit errors at the 6 ns minimum cycle, slow | 0 | 0 | met |
-| Project: bit errors at KSEL 01, 10 and 11, slow and sf | 0 | 0 | met |
-| Project: least fall of the split from k = 2 to 4 and from 4 to 8, slow | above 0 mV | 118 mV | met |
-| Project goal: split at the replica's trip, k = 4, tt | 100 to 200 mV | 316 mV (275 to 360 mV over the corners) | not met |
-| Project goal: tracking ratio at sense enable | at least 90 % | 87.0 % at tt, 81.8 to 90.0 % over the corners | not met |
-| Project figure: time from the replica's trip to sense enable | none | 203 ps at tt, 132 to 405 ps over the corners | measured |
-| Project figure: lowest bitline voltage in a read, tt | none | -10 mV | measured |
-| Project figure: split at sense enable at k = 2 and k = 8, tt | none | 888 mV and 629 mV | measured |
-| Project figure: split at the trip and at sense enable for k = 2, 4 and 8, slow | none | 419, 275, 205 mV at the trip; 883, 674, 557 mV at sense enable | measured |
+| Figure | Limit | Value | Netlist | Status |
+|---|---|---|---|---|
+| Pattern bit errors, 96 accesses under the steps, tt, slow, fast, sf and fs | 0 | 0 at every corner | extracted | met |
+| Pattern bit errors, tt | 0 | 0 | extracted | met |
+| Access time, slow corner at -40 and 85 C | at most 5 ns | 2.941 ns (-40 C), 2.920 ns (85 C) | extracted | met |
+| Bitline split at sense enable | at least 90 mV | 402 mV at sf (slow 439, fast 524, fs 488; tt stalled) | extracted | met at four corners, tt not measured |
+| Sense-amplifier offset sigma, 50 samples, tt | at most 15 mV | 7.84 mV | schematic | met |
+| Read SNM, mean minus 3 sigma at 1.08 V, 50 samples a corner | at least 60 mV | 110 mV at fs | schematic | met |
+| Standby current, fast, 1.32 V, 85 C | at most 1 uA | 0.847 uA | extracted | met |
+| Energy, mean of one read and one write, tt | at most 2 pJ | 2.307 pJ (read 2.657, write 1.957) | extracted | not met |
+| Model access time against the extracted transistors, tt | within 15 % | none | | model not built |
+| March C- bench failures, reset unknowns, flow violations and slack | 0, 0, 0, no negative slack | none in that run | | built after that run, see below |
+| Stretch: pattern bit errors at 0.96 V, slow and cold, 10 ns clock | 0 | 0 | extracted | met |
+| Stretch: access time, slow corner | at most 3.5 ns | 2.941 ns | extracted | met |
+| Project: tracking ratio at the replica's trip, smallest over both row-ground steps | at least 90 % | 95.5 % at slow (tt 97.0, fast 98.4, sf 96.7, fs 97.0) | extracted | met |
+| Project: smallest split at sense enable, 16 mismatch samples, sf | at least 90 mV | 289 mV (sample 3) | extracted | met |
+| Project: split at the replica's trip under a +100 mV row-ground step, array alone | at least 150 mV | 210 mV at slow (tt 244, fast 275, sf 218, fs 229) | extracted | met |
+| Project: bit errors at the 6 ns minimum cycle, slow | 0 | 0 | extracted | met |
+| Project: bit errors at KSEL 01, 10 and 11, slow and sf | 0 | 0 | extracted | met |
+| Project: least fall of the split from k = 2 to 4 and from 4 to 8, slow | above 0 mV | 81 mV | extracted | met |
+| Project goal: split at the replica's trip, k = 4, tt | 100 to 200 mV | 234 mV (206 to 262 mV over the corners) | extracted | not met |
+| Project goal: tracking ratio at sense enable | at least 90 % | 86.5 % at tt, 80.9 to 90.5 % over the corners | extracted | not met |
+| Project figure: time from the replica's trip to sense enable | none | 201 ps at tt, 134 to 390 ps over the corners | extracted | measured |
+| Project figure: lowest bitline voltage in a read, tt | none | 1.5 mV | extracted | measured |
+| Project figure: split at the trip and at sense enable for k = 2, 4 and 8, slow | none | 295, 204, 157 mV at the trip; 695, 537, 453 mV at sense enable | extracted | measured |
 
-Everything that failed stands in `signoff/pending`. The CI run took 36 minutes on 8 cores, over the 30 minutes that CI aims at (see the simulation cost in the design notes). The design notes give the attempts on the split and the energy, the crossings and the mismatch run.
+The array's own configuration (`signoff/cuatracksram_array.toml`) passed whole in that run: the kit's DRC with zero errors on the array, the bitcell and the tracking cell, LVS, extraction, its row and the fault layout_slip. The macro's configuration ended in SIGNOFF FAIL on the stalled read alone, which the bench change after that run addresses; everything else that failed stands in `signoff/pending`. The CI run took 44 minutes on 8 cores, over the 30 minutes that CI aims at (see the simulation cost in the design notes). The design notes give the attempts on the split and the energy, the crossings and the mismatch run.
 
 ## Commands
 
@@ -96,9 +96,16 @@ Run the 64-column variant, simulated as its critical row from the schematics of 
 
     make sim BENCH=variant CORNER=slow
 
+Run the March C- self-test engine (`rtl/cuatracksram_bist.sv`) in its self-checking Icarus testbench with the reset test, and the kit's stock OpenROAD flow on it:
+
+    make bist
+    make flow
+
+Run by hand through `signoff sim` on branch commit 3d299b6, the testbench gave 0 failures and 0 unknown outputs after reset, and the flow routed 240 cells (3453 um2) with no violation, 2.958 ns of worst setup slack and 0.108 ns of worst hold slack at a 10 ns clock with a 5 % derate. The testbench ran around a behavioural stand-in of the macro kept in `tests/cases/bist`, not yet around the real-number model.
+
 On the design of its first commit it read both data values under all four steps with no error, with 1.474 ns from the wordline driver's input to data, 428 mV at sense enable, 197 mV at the replica's trip and a tracking ratio of 95.6 % at the trip (design notes, 64-column variant).
 
-`make sim BENCH=read CORNER=slow` runs any testbench at one corner. `make signoff` runs the whole sign-off. The whole CI run, tests included, took 36 minutes on 8 cores.
+`make sim BENCH=read CORNER=slow` runs any testbench at one corner. `make signoff` runs the whole sign-off. The whole CI run, tests included, took 44 minutes in the run of commit 49aa8ee on 8 cores.
 
 ## Sign-off
 
