@@ -927,7 +927,15 @@ runs at once, and the cause of the difference was not separated.
      - 11.0
      - 3.4 (ksel at sf)
 
-The whole-macro runs add up to 236 core-minutes against the plan's 200, and
+The first CI run on the extracted array (commit 49aa8ee, read the same way)
+took 44 minutes and 293 whole-macro core-minutes: the pattern 143.9 at five
+corners and 37.8 at 0.96 V, the read 42.8, the track bench 10.8 and its 16
+mismatch samples 34.3, the fault's five track runs 8.8, and ksel, cycle,
+energy and standby 14.2. A half of the pattern took 12.6 to 16.3 CPU
+minutes, about 22 % more than on the schematic. The array's own
+configuration added about a minute.
+
+In the run of commit e9802c8 the whole-macro runs add up to 236 core-minutes against the plan's 200, and
 the whole CI run took 36 minutes against the specification's aim of 30.
 signoff runs every corner's pattern at once beside the read runs, so the
 pattern at the slow corner sets most of the wall time. The pattern alone
