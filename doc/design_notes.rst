@@ -931,7 +931,7 @@ The first CI run on the extracted array (commit 49aa8ee, read the same way)
 took 44 minutes and 293 whole-macro core-minutes: the pattern 143.9 at five
 corners and 37.8 at 0.96 V, the read 42.8, the track bench 10.8 and its 16
 mismatch samples 34.3, the fault's five track runs 8.8, and ksel, cycle,
-energy and standby 14.2. A half of the pattern took 12.6 to 16.3 CPU
+energy and standby 14.2. A half of the pattern took 13.1 to 16.3 CPU
 minutes, about 22 % more than on the schematic. The array's own
 configuration added about a minute.
 
