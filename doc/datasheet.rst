@@ -1,0 +1,257 @@
+cuatracksram datasheet
+======================
+
+cuatracksram is a 16-word by 16-bit single-port 6T SRAM hard macro for IHP
+SG13G2 at 1.2 V (1.08 to 1.32 V, -40 to 85 C), built from the kit's sg13_lv
+devices. Every access is self-timed. The sense amplifiers fire when a replica
+bitline, discharged by k tracking cells on the accessed row's own wordline and
+own ground line, crosses the detector's trip at about half supply. A bounce of
+that row's ground or of the substrate slows the accessed cells and the replica
+together, so the bitline split at sense enable holds without fixed delay
+padding.
+
+Unless a row says otherwise, every figure below comes from the clean-clone CI
+run of commit 49aa8ee (``bash .ci/run``), with the drawn array core extracted
+with its wire capacitance and the periphery as schematics.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - An access starts at the rising edge
+   * - EN
+     - input
+     - Access enable, latched with the address
+   * - WE
+     - input
+     - 1 writes D to word A, 0 reads word A to Q
+   * - A[3:0]
+     - input
+     - Word address
+   * - D[15:0]
+     - input
+     - Write data
+   * - Q[15:0]
+     - output
+     - Read data, held until the next read
+   * - KSEL[1:0]
+     - static input
+     - Tracking strength: 00 gives k = 4, 01 gives k = 2, 10 and 11 give
+       k = 8
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+   * - VSUB
+     - bias
+     - Substrate and NMOS bodies, tied to VSS at chip level
+
+The level ``sram16x16`` has the same pins and the row grounds VSSR[15:0]; the
+level ``cuatracksram`` joins them to VSS.
+
+Timing
+------
+
+A, D, WE and EN are latched while CLK is low and the macro is ready, and are
+captured at the rising edge of CLK. The testbenches change them a quarter
+period after each rising edge (1.5 ns into a 6 ns cycle), while CLK is still
+high, so they are stable for the whole low phase and 1.5 ns past the next
+rising edge. Set-up and hold times were not characterised beyond that, and
+you should keep to that window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Condition and source
+   * - Clock to Q, read
+     - 2.94 ns at most
+     - slow corner, -40 C (2.92 ns at 85 C), under the steps
+   * - Clock to Q, read
+     - 1.33 ns at most
+     - fast corner
+   * - Minimum clock period
+     - 6 ns, 50 % duty
+     - from 1.08 V up; back-to-back reads and writes at the slow corner gave
+       no error (cycle bench)
+   * - Clock period at 0.96 V
+     - 10 ns
+     - the full pattern at 0.96 V, slow and cold, gave no error
+
+A rising edge that arrives before the previous access has finished its
+precharge is ignored.
+
+Specification and project rows
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Value
+     - Corner
+     - Source
+   * - Pattern bit errors, 96 accesses under the steps
+     - 0
+     - 0
+     - tt, slow, fast, sf, fs
+     - extracted
+   * - Access time
+     - at most 5 ns
+     - 2.941 ns
+     - slow, -40 C
+     - extracted
+   * - Bitline split at sense enable
+     - at least 90 mV
+     - 402 mV (tt run stalled in that CI run)
+     - sf
+     - extracted
+   * - Sense-amplifier offset sigma, 50 samples
+     - at most 15 mV
+     - 7.84 mV
+     - tt
+     - schematic
+   * - Read SNM, mean minus 3 sigma at 1.08 V
+     - at least 60 mV
+     - 110 mV
+     - fs
+     - schematic
+   * - Standby current
+     - at most 1 uA
+     - 0.847 uA
+     - fast, 1.32 V, 85 C
+     - extracted
+   * - Energy, mean of one read and one write
+     - at most 2 pJ
+     - 2.307 pJ, not met
+     - tt
+     - extracted
+   * - Model access time against the transistors
+     - within 15 %
+     - not built
+     - tt
+     - model
+   * - Pattern at 0.96 V (stretch)
+     - 0
+     - 0
+     - slow, 0.96 V
+     - extracted
+   * - Access time (stretch)
+     - at most 3.5 ns
+     - 2.941 ns
+     - slow
+     - extracted
+   * - Tracking ratio at the replica's trip (project)
+     - at least 90 %
+     - 95.5 %
+     - slow
+     - extracted
+   * - Split at sense enable, 16 mismatch samples (project)
+     - at least 90 mV
+     - 289 mV
+     - sf
+     - extracted
+   * - Split at the replica's trip, array alone, +100 mV row step (project)
+     - at least 150 mV
+     - 210 mV
+     - slow
+     - extracted
+   * - Bit errors at KSEL 01, 10 and 11 (project)
+     - 0
+     - 0
+     - slow, sf
+     - extracted
+
+Energy and standby
+------------------
+
+A read takes 2.657 pJ and a write 1.957 pJ at tt, 1.2 V and 27 C, a mean of
+2.307 pJ against the specification's 2 pJ. Most of a read goes into restoring
+bitlines that swing nearly full, because the read wordline is ended through
+the control's delayed DET rather than at the detector's trip (design notes,
+energy). Standby current with the clock stopped is 0.847 uA at the fast
+corner, 1.32 V and 85 C.
+
+Ground and substrate steps
+--------------------------
+
+The testbenches step the accessed row's ground by +100 mV or -100 mV through
+20 ohm with a 100 ps edge, at the clock edge, at the wordline's rise or at the
+detector's trip. Separately they step VSUB by the same amounts through 20 ohm,
+with 2 pF of substrate capacitance. Every other row ground returns to ground
+through its own 20 ohm.
+
+The replica slows with the accessed row. Under a +100 mV row step the split at
+the replica's trip keeps 95.5 % to 98.4 % of its unstepped value over the
+corners. With the tracking cells' sources moved to VSS, which makes the
+replica an edge replica that the row's ground never reaches, the same ratio
+falls to 74.8 % at tt and 61.8 % at slow (fault tracking_on_vss, ``signoff
+sim`` by hand at commit 4194f6b).
+
+Start-up
+--------
+
+The macro holds no feedback amplifier, reference or self-biased block. The
+standby bench ramps the supply from 0 to 1.32 V in 5 ns with every input held
+low and averages the supply current over the last 100 ns of 400 ns. The
+macro then sits in idle with no access pending, and the standby current
+above is that average.
+
+Tester procedure for sense timing
+---------------------------------
+
+KSEL sets how many tracking cells discharge the replica, and so how much split
+the bitlines build before sense enable. Run March C- with the self-test engine
+(``rtl/cuatracksram_bist.sv``) at two settings:
+
+1. KSEL = 10 (k = 8) screens for weak sense margin. The replica is twice as
+   strong as at k = 4, so the sense amplifiers fire on a smaller split. A part
+   that passes at k = 4 and fails here has little margin.
+2. KSEL = 01 (k = 2) confirms a failure as sense timing. The replica is half
+   as strong, so a failure that was sense timing disappears here, while a
+   stuck or coupling fault stays.
+
+Change KSEL only while the macro is idle. The split that each k gives at the
+slow corner (ksel bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - KSEL
+     - k
+     - Split at the replica's trip
+     - Split at sense enable
+   * - 01
+     - 2
+     - 295 mV
+     - 695 mV
+   * - 00
+     - 4
+     - 204 mV
+     - 537 mV
+   * - 10
+     - 8
+     - 157 mV
+     - 453 mV
+
+Going from k = 4 to k = 8 removes 84 mV, 16 % of the split at sense enable.
+The detector's fixed delay from the trip to sense enable (390 ps at the slow
+corner) keeps most of the split at any k, so k = 8 is a mild screen: it finds
+parts whose margin is short by tens of millivolts, not by hundreds.
+
+Layout
+------
+
+The array core is 98.90 um by 47.20 um, drawn by ``scripts/draw_array.py``
+(``make layout``), and passes the kit's DRC and LVS.
+
+.. image:: array_layout.png
+   :alt: Drawn array core
