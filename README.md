@@ -41,6 +41,8 @@ The level `sram16x16` has the same pins and the row grounds VSSR[15:0]. The leve
 
 A, D, WE and EN are latched while CLK is low and the macro is ready, and captured at the rising edge of CLK. The minimum clock period is 6 ns with a 50 % duty cycle from 1.08 V up, checked at the slow corner by the `cycle` testbench. At 0.96 V the macro is run with a 10 ns clock. A rising clock edge that arrives before the previous access has finished its precharge is ignored.
 
+The [datasheet](doc/datasheet.rst) gives the pins, timing, every row with its source, energy, the step impedances and the tester procedure for k = 2 and k = 8. The 64-column variant `sram16x64` is simulated as its critical row (below).
+
 ## Results
 
 The table gives each figure of the specification and of the project's own rows. Every value comes from the clean-clone CI run (`bash .ci/run`) of commit 49aa8ee on 23 Dec 2026, the first with the drawn array. The column *Netlist* says where a figure comes from: *extracted* figures simulate the drawn array core extracted with its wire capacitance and the periphery as schematics, and *schematic* figures come from the transistor netlists of blocks that hold no array. That run's read at tt stopped on a simulator stall (design notes, the substrate node stalled the read on the extracted array), so the split at sense enable has no tt value there.
