@@ -666,6 +666,23 @@ Extracted capacitance
    fell from 1.43 to 1.06. The replica now reaches its trip earlier against
    the bitlines, and the split at the trip fell by about a quarter.
 
+Figures that moved by more than 5 %
+   Between the clean-clone CI runs of commit e9802c8 (schematic with the
+   estimated wire loads) and commit 49aa8ee (extracted array), these
+   figures moved by more than 5 %: the split at the replica's trip at tt
+   from 316 mV to 234 mV, and over the corners from 275 to 360 mV to 206 to
+   262 mV; the smallest split at sense enable from 517 mV to 402 mV (sf);
+   the smallest mismatch sample's split at sense enable from 364 mV to
+   289 mV; the splits of the ksel bench at the slow corner, at the trip from
+   419, 275 and 205 mV to 295, 204 and 157 mV for k = 2, 4 and 8, and at
+   sense enable from 883, 674 and 557 mV to 695, 537 and 453 mV; the
+   array bench's split at the trip from 279 to 370 mV to 210 to 275 mV; the
+   read energy from 2.568 pJ to 2.657 pJ and the write from 1.820 pJ to
+   1.957 pJ (mean 2.194 to 2.307 pJ, 5.1 %); and the lowest read bitline
+   voltage from -10 mV to 1.5 mV. The access time at the slow corner moved
+   from 3.028 ns to 2.941 ns (2.9 %), the ratios at the trip by less than
+   1.5 points and the standby current by 0.5 %.
+
 Cost of the extracted array
    The track bench at tt (``signoff sim ... track --corner tt --samples 0
    -j 1``, one core) took 132 s with the extracted array and 119 s with the
