@@ -13,6 +13,7 @@ generated:
 	$(PYTHON) scripts/make_top.py
 	$(PYTHON) scripts/make_benches.py
 	$(PYTHON) tests/cases/measure/make_cases.py
+	$(PYTHON) tests/cases/model/make_cases.py
 
 # Draw the array core (build/gds/array.gds, bitcell.gds, trackcell.gds)
 layout:

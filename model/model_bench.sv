@@ -1,0 +1,157 @@
+// cuatracksram model testbench
+`timescale 1ps/1fs
+
+module model_bench;
+
+    real period = 6e-9;
+    real supply = 1.2;
+    real row_ground [0:15];
+    real substrate = 0.0;
+    integer errors = 0;
+    real worst_access = 0.0;
+
+    logic clk = 1'b0, en = 1'b0, we = 1'b0;
+    logic [3:0] address = 4'd0;
+    logic [15:0] data = 16'h0000;
+    logic [1:0] ksel = 2'b00;
+    wire [15:0] q;
+
+    sram16x16 dut (
+        .CLK(clk), .EN(en), .WE(we), .A(address), .D(data), .Q(q), .KSEL(ksel),
+        .VDD(supply), .VSS(0.0), .VSUB(substrate),
+        .VSSR0(row_ground[0]), .VSSR1(row_ground[1]), .VSSR2(row_ground[2]), .VSSR3(row_ground[3]),
+        .VSSR4(row_ground[4]), .VSSR5(row_ground[5]), .VSSR6(row_ground[6]), .VSSR7(row_ground[7]),
+        .VSSR8(row_ground[8]), .VSSR9(row_ground[9]), .VSSR10(row_ground[10]), .VSSR11(row_ground[11]),
+        .VSSR12(row_ground[12]), .VSSR13(row_ground[13]), .VSSR14(row_ground[14]), .VSSR15(row_ground[15])
+    );
+
+    // Drive one clock period, inputs set a quarter period before the edge
+    task automatic cycle(input logic enable, input logic write, input logic [3:0] word, input logic [15:0] value);
+        #(period * 0.25e12);
+        en = enable;
+        we = write;
+        address = word;
+        data = value;
+        #(period * 0.25e12);
+        clk = 1'b1;
+        #(period * 0.5e12);
+        clk = 1'b0;
+    endtask
+
+    // Time every change of Q
+    real last_change = 0.0;
+    always @(q)
+        last_change = $realtime;
+
+    // Read a word, and time Q from the clock edge when it moves
+    task automatic read(input logic [3:0] word, input logic [15:0] expected, input string label);
+        real edge_time, access;
+        edge_time = $realtime + period * 0.5e12;
+        cycle(1'b1, 1'b0, word, 16'h0000);
+        #(period * 0.5e12);
+        if (q !== expected) begin
+            errors = errors + 1;
+            $display("%s: word %0d reads %h, expected %h", label, word, q, expected);
+        end
+        if (last_change > edge_time) begin
+            access = (last_change - edge_time) * 1e-3;
+            if (access > worst_access)
+                worst_access = access;
+            $display("%s: word %0d access %.4f ns, replica %.1f ps, split %.1f mV at the trip, %.1f mV at SAE",
+                     label, word, access, dut.replica_time * 1e12, dut.split_trip * 1e3, dut.split_sense * 1e3);
+        end else
+            $display("%s: word %0d held at %h, replica %.1f ps, split %.1f mV at the trip, %.1f mV at SAE",
+                     label, word, q, dut.replica_time * 1e12, dut.split_trip * 1e3, dut.split_sense * 1e3);
+    endtask
+
+    task automatic check(input logic condition, input string message);
+        if (!condition) begin
+            errors = errors + 1;
+            $display("check failed: %s", message);
+        end
+    endtask
+
+    initial begin : stimulus
+        real nominal_split, stepped_split, k_low, k_high;
+        logic [15:0] held;
+        integer row;
+
+        void'($value$plusargs("PERIOD=%g", period));
+        void'($value$plusargs("VDD=%g", supply));
+        for (row = 0; row < 16; row = row + 1)
+            row_ground[row] = 0.0;
+
+        // Write the far and near rows, then read them as the transistor read does
+        cycle(1'b1, 1'b1, 4'd15, 16'haaaa);
+        cycle(1'b1, 1'b1, 4'd0, 16'h5555);
+        check(q === 16'hxxxx, "Q moved during a write before any read");
+        read(4'd15, 16'haaaa, "far");
+        read(4'd0, 16'h5555, "near");
+        $display("model_access_ns = %.6g", worst_access);
+        check(worst_access > 0.0, "Q never moved in a read");
+        nominal_split = dut.split_sense;
+
+        // Hold Q through a write and an idle cycle
+        held = q;
+        cycle(1'b1, 1'b1, 4'd3, 16'h1234);
+        cycle(1'b0, 1'b0, 4'd0, 16'h0000);
+        check(q === held, "Q changed without a read");
+        read(4'd3, 16'h1234, "written");
+
+        // Ignore an edge that arrives while the macro is busy
+        fork
+            cycle(1'b1, 1'b0, 4'd15, 16'h0000);
+            begin
+                @(posedge clk);
+                #(0.5e3);
+                address = 4'd0;
+                clk = 1'b0;
+                #(0.2e3);
+                clk = 1'b1;
+                #(0.2e3);
+                clk = 1'b1;
+            end
+        join
+        #(period * 1e12);
+        check(q === 16'haaaa, "an edge during an access started a second one");
+
+        // Decode every KSEL code, weakest at 01 and equal at 10 and 11
+        ksel = 2'b01;
+        read(4'd15, 16'haaaa, "k2");
+        k_low = dut.strength;
+        ksel = 2'b10;
+        read(4'd0, 16'h5555, "k8");
+        k_high = dut.strength;
+        ksel = 2'b11;
+        read(4'd15, 16'haaaa, "k8b");
+        check(dut.strength > 0.99 * k_high && dut.strength < 1.01 * k_high, "KSEL 11 and 10 give different strengths");
+        ksel = 2'b00;
+        read(4'd0, 16'h5555, "k4");
+        check(k_low < dut.strength && dut.strength < k_high, "KSEL 00 is not between KSEL 01 and 10");
+        $display("model_k_ksel00 = %.6g", dut.strength);
+
+        // Step the accessed row's ground and the substrate in both polarities
+        row_ground[15] = 0.1;
+        read(4'd15, 16'haaaa, "+row");
+        stepped_split = dut.split_trip;
+        row_ground[15] = -0.1;
+        read(4'd15, 16'haaaa, "-row");
+        row_ground[15] = 0.0;
+        substrate = 0.1;
+        read(4'd15, 16'haaaa, "+sub");
+        substrate = -0.1;
+        read(4'd15, 16'haaaa, "-sub");
+        substrate = 0.0;
+        check(stepped_split > 0.0, "no split under a row-ground step");
+
+        // Lose the data when the split at SAE falls short
+        dut.split_min = 10.0;
+        read(4'd0, 16'hxxxx, "short split");
+        dut.split_min = 0.045;
+
+        $display("model_split_sae_mv = %.6g", nominal_split * 1e3);
+        $display("model_errors = %0d", errors);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,475 @@
+#!/usr/bin/env python3
+"""Characterise the real-number model from block simulations and hold it to one whole-macro read."""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import make_benches
+import measure
+import model_figures
+import pattern
+from make_benches import Access, Deck, EDGE, INPUT_OHMS, RAMP, ROW_OHMS, SUBSTRATE_FARADS, SUBSTRATE_OHMS
+from measure import MeasureError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+WORDS, BITS = 16, 16
+PERIOD = 6e-9
+FAR, NEAR = 15, 0
+FAR_WORD, NEAR_WORD = make_benches.checkerboard(FAR, True), make_benches.checkerboard(NEAR, True)
+
+# Offsets of the cell simulations: none, then each row-ground and substrate step
+STEP = 0.1
+OFFSETS = ((0.0, 0.0), (STEP, 0.0), (-STEP, 0.0), (0.0, STEP), (0.0, -STEP))
+CODES = ("00", "01", "10", "11")
+
+# Cell deck timing: currents read once settled, then a slow fall on the detector's input
+SETTLED, TRIP_START, TRIP_RAMP = 3e-9, 3e-9, 50e-9
+
+# Load deck timing: a bitline dip while idle, then the replica line held until the
+# wordline is up and pulled through half supply
+DIP_START, DIP_TIME, DIP_VOLTS = 7.0e-9, 0.5e-9, 0.2
+REPLICA_HOLD, REPLICA_RAMP = 2.5e-9, 0.3e-9
+
+FAILURE = pattern.FAILURE
+MODEL_FILES = ("model/cuatracksram.sv", "model/model_bench.sv")
+
+
+def macro_lines():
+    """Instance lines of the characterisation level, keyed by instance name, with VSS as ground."""
+    text = (ROOT / "spice" / "cuatracksram.spice").read_text().replace("\n+", " ")
+    body = re.search(r"(?ims)^\.subckt\s+sram16x16\b.*?$(.*?)^\.ends", text)
+    if not body:
+        raise MeasureError("spice/cuatracksram.spice defines no sram16x16")
+    lines = {}
+    for line in body[1].splitlines():
+        tokens = line.split()
+        if tokens and tokens[0][0] in "xX":
+            lines[tokens[0]] = ["0" if token == "VSS" else token for token in tokens]
+    return lines
+
+
+def instances(names, renames=None):
+    lines, renames = macro_lines(), renames or {}
+    text = []
+    for name in names:
+        if name not in lines:
+            raise MeasureError(f"the macro has no instance {name}")
+        tokens = [renames.get(name, {}).get(token, token) for token in lines[name]]
+        text.append(" ".join(tokens))
+    return text
+
+
+def pwl(points):
+    return Deck.pwl(points)
+
+
+def ramped(value):
+    """A source that follows the supply ramp to its value."""
+    return pwl([(0, 0), (RAMP, value)])
+
+
+def header_lines(title, header, netlist):
+    return [title, f'.include "{header}"', f'.include "{netlist}"', ""]
+
+
+def input_sources(deck):
+    """Clock and inputs through a driver's impedance, as the whole-macro testbenches drive them."""
+    lines = [f"Vclk CLKIN 0 {deck.clock()}", f"Rclk CLKIN CLK {INPUT_OHMS}"]
+    inputs = [("EN", lambda a: a.kind in "RW"), ("WE", lambda a: a.kind == "W")]
+    inputs += [(f"A{i}", lambda a, i=i: (a.word >> i) & 1) for i in range(4)]
+    inputs += [(f"D{i}", lambda a, i=i: a.kind == "W" and (a.data >> i) & 1) for i in range(BITS)]
+    for name, value_of in inputs:
+        lines += [f"V{name.lower()} {name}IN 0 {deck.logic(value_of)}", f"R{name.lower()} {name}IN {name} {INPUT_OHMS}"]
+    return lines
+
+
+def grounds():
+    lines = [f"Rsubstrate VSUB 0 {SUBSTRATE_OHMS}", f"Csubstrate VSUB 0 {SUBSTRATE_FARADS * 1e12:g}p"]
+    lines += [f"Rrow{row} VSSR{row} 0 {ROW_OHMS}" for row in range(WORDS)]
+    return lines
+
+
+def control(save, end, output):
+    return ["", ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(save),
+            make_benches.tran(end), f"wrdata {output} " + " ".join(save), ".endc", ".end", ""]
+
+
+def cells_deck(header, netlist, supply):
+    """Cell and tracking currents at their row ground, tracking strength per KSEL code, detector trip."""
+    lines = header_lines("cuatracksram model cells, tracking strength and detector trip", header, netlist)
+    lines += [".option reltol=1e-4", "", "* Supply, wordline and a selected TEN line",
+              "Vvdd VDD 0 {vdd}", "Vwl WL 0 {vdd}", "Vten TEN 0 {vdd}"]
+    save = []
+
+    # Add a bitcell and a tracking cell at each offset
+    lines += ["", "* Bitcell and tracking cell at each row-ground and substrate offset, bitlines held high"]
+    for case, (row, substrate) in enumerate(OFFSETS):
+        lines += [f"Vrow{case} VSSR{case} 0 {row}", f"Vsub{case} VSUB{case} 0 {substrate}",
+                  f"Vbl{case} BL{case} 0 {{vdd}}", f"Vblb{case} BLB{case} 0 {{vdd}}",
+                  f"Xcell{case} BL{case} BLB{case} WL VDD VSSR{case} VSUB{case} bitcell",
+                  f".ic v(xcell{case}.q)=0 v(xcell{case}.qb)={supply}",
+                  f"Vts{case} TS{case} 0 {{vdd}}",
+                  f"Xtrack{case} TS{case} WL TEN VDD VSSR{case} VSUB{case} trackcell",
+                  f".ic v(xtrack{case}.q)=0"]
+        save += [f"i(vbl{case})", f"i(vts{case})"]
+
+    # Add one row of tracking cells behind kdecode for each code
+    lines += ["", "* One row of tracking cells on the TEN lines of kdecode at each KSEL code, IDLE released",
+              f"Vidle IDLE 0 {pwl([(0, '{vdd}'), (1e-9, '{vdd}'), (1e-9 + EDGE, 0)])}"]
+    for code in CODES:
+        ksel = [int(code[1]), int(code[0])]
+        tens = " ".join(f"TEN{code}_{line}" for line in range(8))
+        for bit in range(2):
+            lines += [f"Vksel{code}_{bit} KSEL{code}_{bit}IN 0 {'{vdd}' if ksel[bit] else 0}",
+                      f"Rksel{code}_{bit} KSEL{code}_{bit}IN KSEL{code}_{bit} {INPUT_OHMS}"]
+        lines += [f"Xkdecode{code} KSEL{code}_0 KSEL{code}_1 IDLE {tens} VDD 0 0 kdecode",
+                  f"Vstrap{code} STRAP{code} 0 {{vdd}}"]
+        for line in range(8):
+            lines += [f"Xstrength{code}_{line} STRAP{code} WL TEN{code}_{line} VDD 0 0 trackcell",
+                      f".ic v(xstrength{code}_{line}.q)=0"]
+        save.append(f"i(vstrap{code})")
+
+    # Add the detector on a slow fall
+    lines += ["", "* Detector on a slow replica fall, RD high",
+              f"Vrbl RBL 0 {pwl([(0, '{vdd}'), (TRIP_START, '{vdd}'), (TRIP_START + TRIP_RAMP, 0)])}",
+              "Xdetector RBL VDD SAE DET VDD 0 0 detector"]
+    save += ["v(rbl)", "v(det)"]
+
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(save),
+              f"tran 10p {(TRIP_START + TRIP_RAMP) * 1e9:.3f}n 0 0.1n uic",
+              "wrdata cells.txt " + " ".join(save), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def loads_deck(header, netlist, supply):
+    """Clock to wordline with the extracted array as the load, and the capacitance of BL0 and RBL."""
+    deck = Deck("", [Access("R", FAR, FAR_WORD)], PERIOD)
+    clock = deck.clock_time(0)
+    lines = header_lines("cuatracksram model wordline delay and bitline loads", header, netlist)
+    lines += [".option reltol=5e-4", ".option klu", "", "* Supply ramp", f"Vvdd VDD 0 {ramped('{vdd}')}",
+              "", "* Substrate and row grounds through their source impedance"] + grounds()
+    lines += ["", "* Clock and inputs"] + input_sources(deck)
+
+    # Hold every bitline, BL0 dipping once while idle
+    lines += ["", "* Bitlines held high, BL0 dipped while idle"]
+    dip = [(0, 0), (RAMP, "{vdd}"), (DIP_START, "{vdd}"), (DIP_START + DIP_TIME, f"{{vdd-{DIP_VOLTS}}}"),
+           (DIP_START + 2 * DIP_TIME, f"{{vdd-{DIP_VOLTS}}}"), (DIP_START + 3 * DIP_TIME, "{vdd}")]
+    lines.append(f"Vbl0 BL0 0 {pwl(dip)}")
+    lines += [f"Vbl{bit} BL{bit} 0 {ramped('{vdd}')}" for bit in range(1, BITS)]
+    lines += [f"Vblb{bit} BLB{bit} 0 {ramped('{vdd}')}" for bit in range(BITS)]
+
+    # Hold the replica line until the wordline is up, then pull it through half supply
+    hold = clock + REPLICA_HOLD
+    lines += ["", "* Replica line held high through the wordline rise, then pulled to half supply",
+              f"Vrbl RBL 0 {replica(pwl([(0, 0), (RAMP, '{vdd}'), (hold, '{vdd}'), (hold + REPLICA_RAMP, '{vdd/2}')]))}",
+              "* Tracking cells off, so the replica line carries no cell current",
+              "Vten TENOFF 0 0",
+              "Vpreboff PREBOFF 0 " + ramped("{vdd}")]
+
+    # Place the blocks, column 0 with its precharge held off
+    tens = {f"TEN{line}": "TENOFF" for line in range(8)}
+    names = ["Xdatapath", "Xcontrol", "Xrowdec", "Xarray", "Xprecharge_replica", "Xdetector", "Xwritedriver0"]
+    names += [f"Xsenseamp{bit}" for bit in range(BITS)] + [f"Xprecharge{bit}" for bit in range(BITS)]
+    lines += ["", "* Blocks"] + instances(names, {"Xarray": tens, "Xprecharge0": {"PREB": "PREBOFF"}})
+    lines += [f"Cq{bit} Q{bit} 0 10f" for bit in range(BITS)]
+    lines += ["", "* Power-up state of the cells"] + cell_states("", supply)
+
+    save = ["v(vdd)", "v(clk)", f"v(wl{FAR})", "v(bl0)", "v(rbl)", "i(vbl0)", "i(vrbl)"]
+    return "\n".join(lines + control(save, hold + REPLICA_RAMP + 0.3e-9, "loads.txt"))
+
+
+def replica_deck(header, netlist, supply):
+    """Clock to wordline, replica discharge and detector with kdecode at KSEL = 00 and the extracted array."""
+    deck = Deck("", [Access("R", FAR, FAR_WORD)], PERIOD)
+    clock = deck.clock_time(0)
+    lines = header_lines("cuatracksram model wordline, replica and detector delays", header, netlist)
+    lines += [".option reltol=5e-4", ".option klu", "", "* Supply ramp", f"Vvdd VDD 0 {ramped('{vdd}')}",
+              "", "* Substrate and row grounds through their source impedance"] + grounds()
+    lines += ["", "* Clock and inputs, KSEL = 00"] + input_sources(deck)
+    lines += [f"Vksel{bit} KSEL{bit}IN 0 0" for bit in range(2)]
+    lines += [f"Rksel{bit} KSEL{bit}IN KSEL{bit} {INPUT_OHMS}" for bit in range(2)]
+
+    # Hold the bitlines, each low side 100 mV down so that no sense amplifier is balanced
+    lines += ["", "* Bitlines held, the low side of the far word 100 mV down"]
+    for bit in range(BITS):
+        one = (FAR_WORD >> bit) & 1
+        high, low = ramped("{vdd}"), ramped("{vdd-0.1}")
+        lines += [f"Vbl{bit} BL{bit} 0 {high if one else low}", f"Vblb{bit} BLB{bit} 0 {low if one else high}"]
+
+    names = ["Xdatapath", "Xcontrol", "Xrowdec", "Xkdecode", "Xarray", "Xprecharge_replica", "Xdetector"]
+    names += [f"X{block}{bit}" for bit in range(BITS) for block in ("senseamp", "precharge", "writedriver")]
+    lines += ["", "* Blocks, the replica line free"] + instances(names)
+    lines += [f"Cq{bit} Q{bit} 0 10f" for bit in range(BITS)]
+    lines += ["", "* Power-up state of the cells"] + cell_states("", supply)
+
+    save = ["v(vdd)", "v(clk)", f"v(wl{FAR})", "v(rbl)", "v(sae)"]
+    return "\n".join(lines + control(save, clock + 4e-9, "replica.txt"))
+
+
+def replica(text):
+    """Hold a replica line source low through the supply ramp and let it rise after.
+
+    With the replica line held high from the start, a spurious access at power-up would
+    never see DET and the macro would stay busy. Held low, DET keeps the busy latch reset.
+    """
+    return text.replace(f"pwl(0.0000n 0 {RAMP * 1e9:.4f}n {{vdd}}",
+                        f"pwl(0.0000n 0 {RAMP * 1e9:.4f}n 0 {(RAMP + 0.5e-9) * 1e9:.4f}n {{vdd}}", 1)
+
+
+def cell_states(prefix, supply):
+    initial = [make_benches.checkerboard(word, True) for word in range(WORDS)]
+    lines = []
+    for row in range(WORDS):
+        for bit in range(BITS):
+            high, low = ("q", "qb") if (initial[row] >> bit) & 1 else ("qb", "q")
+            lines.append(f".ic v({prefix}xarray.{make_benches.cell_node(row, bit, high)})=0.3"
+                         f" v({prefix}xarray.{make_benches.cell_node(row, bit, low)})=0")
+    return lines
+
+
+def periphery_deck(header, netlist, supply, wordline, bitline_rate, replica_rate):
+    """Detector and output delays, the bitlines and replica line falling at their characterised rates."""
+    deck = Deck("", [Access("R", FAR, FAR_WORD)], PERIOD)
+    clock = deck.clock_time(0)
+    start = clock + wordline
+    lines = header_lines("cuatracksram model detector and output delays", header, netlist)
+    lines += [".option reltol=5e-4", ".option klu", "", "* Supply ramp", f"Vvdd VDD 0 {ramped('{vdd}')}",
+              "", "* Substrate and row grounds through their source impedance"] + grounds()
+    lines += ["", "* Clock and inputs"] + input_sources(deck)
+
+    # Fall from the wordline's rise, as the accessed cells and the tracking cells pull
+    def falling(rate):
+        return pwl([(0, 0), (RAMP, "{vdd}"), (start, "{vdd}"), (start + supply / rate, 0)])
+
+    lines += ["", f"* Bitlines and replica line falling from the wordline rise at {start * 1e9:.3f} ns"]
+    for bit in range(BITS):
+        one = (FAR_WORD >> bit) & 1
+        lines += [f"Vbl{bit} BL{bit} 0 {ramped('{vdd}') if one else falling(bitline_rate)}",
+                  f"Vblb{bit} BLB{bit} 0 {falling(bitline_rate) if one else ramped('{vdd}')}"]
+    lines.append(f"Vrbl RBL 0 {replica(falling(replica_rate))}")
+
+    # Place the periphery, with Q last holding the near word
+    names = ["Xdatapath", "Xcontrol", "Xrowdec", "Xprecharge_replica", "Xdetector"]
+    names += [f"X{block}{bit}" for bit in range(BITS) for block in ("senseamp", "precharge", "writedriver")]
+    lines += ["", "* Blocks, the array left out"] + instances(names)
+    lines += [f"Cq{bit} Q{bit} 0 10f" for bit in range(BITS)]
+    lines += ["", "* Output latches holding the near word"]
+    for bit in range(BITS):
+        high, low = make_benches.OUTPUT_NODES if (NEAR_WORD >> bit) & 1 else make_benches.OUTPUT_NODES[::-1]
+        lines.append(f".ic v(xdatapath.xq{bit}.{high})=0.3 v(xdatapath.xq{bit}.{low})=0")
+
+    save = ["v(vdd)", "v(clk)", "v(rbl)", "v(sae)"] + [f"v(q{bit})" for bit in range(BITS)]
+    return "\n".join(lines + control(save, clock + PERIOD, "periphery.txt"))
+
+
+def read_deck(header, netlist):
+    """The whole macro reading the far word and then the near word, every bit of Q toggling each time."""
+    deck = Deck("cuatracksram model comparison read", [Access("R", FAR, FAR_WORD), Access("R", NEAR, NEAR_WORD)],
+                PERIOD, steps=False, reltol="5e-4")
+    quantities = ["v(vdd)", "v(clk)"] + [f"v(q{bit})" for bit in range(BITS)]
+    inner = [f"v(xdut.wl{FAR})", f"v(xdut.wl{NEAR})", "v(xdut.rbl)", "v(xdut.sae)", "v(xdut.det)"]
+    inner += [f"v(xdut.bl{bit})" for bit in range(BITS)] + [f"v(xdut.blb{bit})" for bit in range(BITS)]
+    text = deck.text(quantities + inner, [make_benches.tran(deck.end()), "wrdata read.txt " + " ".join(quantities + inner)],
+                     [make_benches.checkerboard(word, True) for word in range(WORDS)], NEAR_WORD)
+    body = text.splitlines()
+    kept = [line for line in body[1:]
+            if not line.lower().startswith(".include") and not re.match(r"(?i)\.param\s+vdd\s*=", line)]
+    lines = header_lines(body[0], header, netlist) + [pattern.top_levels()] + kept
+    reads = [(deck.clock_time(index), deck.clock_time(index + 1), access.data)
+             for index, access in enumerate(deck.accesses)]
+    return "\n".join(lines) + "\n", reads
+
+
+class Run:
+    """One ngspice run in its own folder under the bench's folder."""
+
+    def __init__(self, folder, name, text):
+        self.name, self.place = name, folder / name
+        self.place.mkdir(exist_ok=True)
+        (self.place / "run.sp").write_text(text)
+        print(f"starting {name} in {self.place}", flush=True)
+        self.process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=self.place,
+                                        stdout=open(self.place / "run.log", "w"), stderr=subprocess.STDOUT)
+
+    def waves(self):
+        status = self.process.wait()
+        log = (self.place / "run.log").read_text(errors="replace")
+        problem = FAILURE.search(log)
+        if status or problem:
+            raise MeasureError(f"{self.name} failed ({problem[0].strip() if problem else f'exit {status}'})")
+        print(f"{self.name} ended", flush=True)
+        return measure.read_waves(self.place / f"{self.name}.txt")
+
+
+def cell_figures(waves, supply):
+    """Currents, their offset sensitivities, the strength of each code and the detector trip."""
+    currents = {}
+    for kind, source in (("cell", "vbl"), ("track", "vts")):
+        currents[kind] = [model_figures.current_at(waves, f"i({source}{case})", SETTLED) for case in range(len(OFFSETS))]
+    figures = {"i_cell": currents["cell"][0], "i_track": currents["track"][0]}
+    for kind in ("cell", "track"):
+        nominal, row_plus, row_minus, sub_plus, sub_minus = currents[kind]
+        figures[f"{kind}_row"] = model_figures.sensitivity(nominal, row_plus, row_minus, STEP)
+        figures[f"{kind}_sub"] = model_figures.sensitivity(nominal, sub_plus, sub_minus, STEP)
+    for code in CODES:
+        total = model_figures.current_at(waves, f"i(vstrap{code})", SETTLED)
+        figures[f"k{code}"] = model_figures.strength(total, figures["i_track"])
+    figures["v_trip"] = model_figures.trip_point(waves, "rbl", "det", supply / 2, TRIP_START)
+    return figures
+
+
+def load_figures(waves, supply):
+    clock = START_CLOCK
+    figures = {}
+    figures["c_bl"] = model_figures.capacitance(waves, "bl0", "i(vbl0)", DIP_START - 0.1e-9,
+                                                DIP_START + DIP_TIME + 0.1e-9)
+    hold = clock + REPLICA_HOLD
+    figures["c_rbl"] = model_figures.capacitance(waves, "rbl", "i(vrbl)", clock, hold + REPLICA_RAMP + 0.1e-9)
+    return figures
+
+
+START_CLOCK = make_benches.START
+
+
+def replica_figures(waves, supply, v_trip):
+    clock = START_CLOCK
+    stop = clock + 4e-9
+    return {"t_wl": model_figures.delay(waves, "clk", supply / 2, True, f"wl{FAR}", supply / 2, True,
+                                        clock - 0.5e-9, stop),
+            "t_rep": model_figures.delay(waves, f"wl{FAR}", supply / 2, True, "rbl", v_trip, False, clock, stop),
+            "t_det": model_figures.delay(waves, "rbl", v_trip, False, "sae", supply / 2, True, clock, stop)}
+
+
+def periphery_figures(waves, supply, v_trip):
+    clock = START_CLOCK
+    figures = {}
+    sense = measure.crossing(waves, "sae", supply / 2, clock, clock + PERIOD, True)
+    if sense is None:
+        raise MeasureError("sense enable does not rise in the periphery run")
+    times = model_figures.access_times(waves, [(clock, clock + PERIOD, FAR_WORD)], NEAR_WORD, supply)
+    clock_edge = measure.crossing(waves, "clk", supply / 2, clock - 0.5e-9, clock + PERIOD, True)
+    figures["t_out"] = clock_edge + times[0] - sense
+    return figures
+
+
+def read_breakdown(waves, reads, supply, v_trip):
+    """Wordline, replica, detector and output shares of the whole macro's first read."""
+    clock_edge, stop, _ = reads[0]
+    clock = measure.crossing(waves, "clk", supply / 2, clock_edge - 0.5e-9, stop, True)
+    wordline = measure.crossing(waves, f"wl{FAR}", supply / 2, clock, stop, True)
+    trip = measure.crossing(waves, "rbl", v_trip, clock, stop, False)
+    sense = measure.crossing(waves, "sae", supply / 2, clock, stop, True)
+    if None in (clock, wordline, trip, sense):
+        raise MeasureError("the first read lacks a clock, wordline, replica or sense enable edge")
+    split_trip = measure.split_at(waves, FAR_WORD, trip)
+    split_sense = measure.split_at(waves, FAR_WORD, sense)
+    return {"wl": wordline - clock, "replica": trip - wordline, "det": sense - trip,
+            "split_trip": split_trip, "split_sense": split_sense}
+
+
+def run_model(folder, parameters):
+    """Compile the model and its testbench in Icarus and run them with the characterised parameters."""
+    place = folder / "model"
+    place.mkdir(exist_ok=True)
+    binary = place / "model_bench.vvp"
+    compile_command = ["iverilog", "-g2012", "-o", str(binary)] + [str(ROOT / name) for name in MODEL_FILES]
+    print(" ".join(compile_command), flush=True)
+    built = subprocess.run(compile_command, capture_output=True, text=True)
+    if built.returncode:
+        raise MeasureError(f"iverilog failed: {built.stderr.strip()}")
+    command = ["vvp", "-n", str(binary)] + [f"+{name}={value:.6e}" for name, value in parameters.items()]
+    print(" ".join(command), flush=True)
+    ran = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    (place / "model.log").write_text(ran.stdout + ran.stderr)
+    print(ran.stdout.replace(" = ", ": "), flush=True)
+    if ran.returncode:
+        raise MeasureError(f"vvp failed: {ran.stderr.strip()}")
+    return model_figures.read_figures(ran.stdout, ["model_access_ns", "model_split_sae_mv", "model_errors"])
+
+
+def main():
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"model_bench: {missing} is not set; run this through signoff", file=sys.stderr)
+        return 1
+    try:
+        supply = pattern.supply(header)
+        print(f"supply {supply:g} V", flush=True)
+
+        # Start the whole read and the cell deck, two runs at a time
+        text, reads = read_deck(header, netlist)
+        whole = Run(folder, "read", text)
+        cells = cell_figures(Run(folder, "cells", cells_deck(header, netlist, supply)).waves(), supply)
+        for code in CODES:
+            print(f"KSEL {code}: k = {cells[f'k{code}']:.3f}")
+        print(f"cell {cells['i_cell'] * 1e6:.2f} uA, tracking cell {cells['i_track'] * 1e6:.2f} uA,"
+              f" trip {cells['v_trip']:.3f} V", flush=True)
+
+        # Characterise the loads, the replica path, then the output on the replica's own rate
+        loads = load_figures(Run(folder, "loads", loads_deck(header, netlist, supply)).waves(), supply)
+        print(f"C_BL {loads['c_bl'] * 1e15:.2f} fF, C_RBL {loads['c_rbl'] * 1e15:.2f} fF", flush=True)
+        path = replica_figures(Run(folder, "replica", replica_deck(header, netlist, supply)).waves(), supply,
+                               cells["v_trip"])
+        print(f"clock to wordline {path['t_wl'] * 1e12:.0f} ps, wordline to trip {path['t_rep'] * 1e12:.0f} ps,"
+              f" trip to SAE {path['t_det'] * 1e12:.0f} ps", flush=True)
+        swing = supply - cells["v_trip"]
+        replica_current = loads["c_rbl"] * swing / path["t_rep"]
+        delivered = replica_current / cells["k00"]
+        print(f"replica current {replica_current * 1e6:.2f} uA, {delivered * 1e6:.2f} uA a tracking cell"
+              f" against {cells['i_track'] * 1e6:.2f} uA at the strap held high", flush=True)
+        periphery = periphery_figures(
+            Run(folder, "periphery", periphery_deck(header, netlist, supply, path["t_wl"],
+                                                    cells["i_cell"] / loads["c_bl"], swing / path["t_rep"])).waves(),
+            supply, cells["v_trip"])
+        print(f"SAE to Q {periphery['t_out'] * 1e12:.0f} ps", flush=True)
+
+        # Measure the whole macro
+        waves = whole.waves()
+        times = model_figures.access_times(waves, reads, NEAR_WORD, supply)
+        breakdown = read_breakdown(waves, reads, supply, cells["v_trip"])
+        for (clock, _, word), time in zip(reads, times):
+            print(f"transistor read of {word:04x} at {clock * 1e9:.1f} ns: access {time * 1e9:.4f} ns")
+
+        # Run the model on the block figures
+        parameters = {"VDD": supply, "PERIOD": PERIOD, "I_CELL": cells["i_cell"], "I_TRACK": delivered,
+                      "C_BL": loads["c_bl"], "C_RBL": loads["c_rbl"], "TRIP_RATIO": cells["v_trip"] / supply,
+                      "T_WL": path["t_wl"], "T_DET": path["t_det"], "T_OUT": periphery["t_out"],
+                      "CELL_ROW_SLOPE": cells["cell_row"][0], "CELL_ROW_CURVE": cells["cell_row"][1],
+                      "CELL_SUB_SLOPE": cells["cell_sub"][0], "CELL_SUB_CURVE": cells["cell_sub"][1],
+                      "TRACK_ROW_SLOPE": cells["track_row"][0], "TRACK_ROW_CURVE": cells["track_row"][1],
+                      "TRACK_SUB_SLOPE": cells["track_sub"][0], "TRACK_SUB_CURVE": cells["track_sub"][1]}
+        parameters.update({f"K{code}": cells[f"k{code}"] for code in CODES})
+        model = run_model(folder, parameters)
+        transistor = max(times)
+        error = model_figures.error_pct(model["model_access_ns"] * 1e-9, transistor)
+    except (MeasureError, ValueError, OSError, subprocess.SubprocessError) as problem:
+        print(f"model_bench: {problem}", file=sys.stderr)
+        return 1
+
+    # Print the figures
+    for code in CODES:
+        measure.print_figure(f"k_ksel{code}", cells[f"k{code}"])
+    for name, value in (("i_cell_ua", cells["i_cell"] * 1e6), ("i_track_ua", cells["i_track"] * 1e6),
+                        ("c_bl_ff", loads["c_bl"] * 1e15), ("c_rbl_ff", loads["c_rbl"] * 1e15),
+                        ("i_track_delivered_ua", delivered * 1e6),
+                        ("v_trip_v", cells["v_trip"]), ("t_wl_ns", path["t_wl"] * 1e9), ("t_rep_ns", path["t_rep"] * 1e9),
+                        ("t_det_ns", path["t_det"] * 1e9), ("t_out_ns", periphery["t_out"] * 1e9),
+                        ("transistor_wl_ns", breakdown["wl"] * 1e9),
+                        ("transistor_replica_ns", breakdown["replica"] * 1e9),
+                        ("transistor_det_ns", breakdown["det"] * 1e9),
+                        ("transistor_split_trip_mv", breakdown["split_trip"] * 1e3),
+                        ("transistor_split_sae_mv", breakdown["split_sense"] * 1e3),
+                        ("model_split_sae_mv", model["model_split_sae_mv"]),
+                        ("transistor_access_ns", transistor * 1e9), ("model_access_ns", model["model_access_ns"]),
+                        ("model_errors", model["model_errors"]),
+                        ("access_error_pct", error)):
+        measure.print_figure(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
