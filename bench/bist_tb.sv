@@ -44,7 +44,7 @@ module bist_tb;
 
   cuatracksram macro (
       .CLK(clk), .EN(mem_en), .WE(mem_we), .A(mem_address), .D(macro_data), .Q(mem_q),
-      .KSEL(2'b00)
+      .KSEL(2'b00), .VDD(1.2), .VSS(0.0), .VSUB(0.0)
   );
 
   // Bench fault on the stored word

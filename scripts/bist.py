@@ -10,7 +10,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # Macro model that the testbench runs the engine around
-MACRO = "tests/cases/bist/cuatracksram_standin.sv"
+MACRO = "model/cuatracksram.sv"
 
 SOURCES = ["bench/bist_tb.sv", "rtl/cuatracksram_bist.sv"]
 TESTS = {"march": ("failures",), "reset": ("failures", "reset_unknowns")}

@@ -103,7 +103,7 @@ Run the March C- self-test engine (`rtl/cuatracksram_bist.sv`) in its self-check
     make bist
     make flow
 
-Run by hand through `signoff sim` on branch commit 3d299b6, the testbench gave 0 failures and 0 unknown outputs after reset, and the flow routed 240 cells (3453 um2) with no violation, 2.958 ns of worst setup slack and 0.108 ns of worst hold slack at a 10 ns clock with a 5 % derate. The testbench ran around a behavioural stand-in of the macro kept in `tests/cases/bist`, not yet around the real-number model.
+The testbench runs the engine around the real-number model (`model/cuatracksram.sv`, see [the model's guide](doc/model.rst)). Run by hand, it gave 0 failures and 0 unknown outputs after reset, and the flow (through `signoff sim` at branch commit 3d299b6) routed 240 cells (3453 um2) with no violation, 2.958 ns of worst setup slack and 0.108 ns of worst hold slack at a 10 ns clock with a 5 % derate.
 
 On the design of its first commit it read both data values under all four steps with no error, with 1.474 ns from the wordline driver's input to data, 428 mV at sense enable, 197 mV at the replica's trip and a tracking ratio of 95.6 % at the trip (design notes, 64-column variant).
 
