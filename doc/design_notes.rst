@@ -731,6 +731,81 @@ Faults on the drawn core
    74.8 % at tt and 61.8 % at slow (``signoff sim`` at commit 4194f6b),
    against the 90 % row.
 
+Real-number model
+-----------------
+
+``model/cuatracksram.sv`` holds ``sram16x16`` and ``cuatracksram`` (see the
+model's guide). The model bench (``scripts/model_bench.py``) measures its
+parameters from block decks and one two-read deck on the extracted array at
+the corner it is given, then runs the model in Icarus. At tt, through
+``signoff sim`` on the model's branch commit d15033b, the model's access
+time was 1.776 ns against 1.780 ns for the transistors, an error of 0.27 %,
+and the tracking strength from kdecode driving one row of tracking cells was
+4.00, 2.00, 8.00 and 8.00 at KSEL 00, 01, 10 and 11. The bench took 2 min
+19 s of CPU. The model's splits are 23 to 38 % above the transistors',
+because it starts the bitline discharge at the full cell current when the
+wordline crosses half supply, and no row holds them. Its write, ready and
+least-split parameters keep their defaults and are not compared with the
+cycle bench. The fault ksel_slip swaps the polarity of KSEL1 in kdecode's
+outer columns, so KSEL = 00 enables eight cells. In a patched copy the bench
+gave k = 8.00 at KSEL = 00, which fails model_k_nominal.
+
+Failures met while building the model:
+
+Replica time four times too short
+   The first cut took the tracking current from one tracking cell with its
+   strap held at VDD, which gave 41 ps from the wordline to the trip against
+   the transistors' 159 ps and a 9.7 % access error. A replica deck with
+   kdecode at KSEL = 00 on the extracted array now measures the wordline to
+   trip time, and the model takes the current that each cell delivers to
+   RBL, C_RBL (VDD - V_trip) / (k t_rep). That is about a quarter of the
+   cell's own 53.8 uA, because the select works as a source follower.
+
+Icarus limits
+   ``sequence``, ``strong`` and ``weak`` are SystemVerilog keywords and were
+   renamed. ``$value$plusargs`` cannot write an element of a real array, so
+   the strengths are scalar reals. The model's testbench waited on a change
+   of Q in a read that leaves Q unchanged and hung; it now takes the time of
+   Q's last change within the cycle.
+
+Unconnected supplies in the self-test testbench
+   The self-test testbench first ran the engine around a behavioural
+   stand-in. Switched to the model, it left the model's real supply inputs
+   unconnected, so VDD read 0 and the replica timed nothing, while every
+   check still passed. The testbench now ties VDD to 1.2 V and VSS and VSUB
+   to 0 V.
+
+March C- engine and its flow
+----------------------------
+
+``rtl/cuatracksram_bist.sv`` runs March C- (up w0; up r0 w1; up r1 w0; down
+r0 w1; down r1 w0; down r0) on a solid or checkerboard background and
+reports done, pass or fail, the first failing address and element. The
+testbench ``bench/bist_tb.sv`` checks every access against its own reference
+sequence, corrupts the data pins to force a stuck bit and, one run for each
+element, a single flipped bit that must be reported at its address, and a
+reset test fails on any unknown output after reset. ``scripts/flow.py`` runs
+the kit's stock OpenROAD flow with the slow and fast corners and a 5 %
+derate. Through ``signoff sim`` on the engine's branch commit 3d299b6 the
+flow routed 240 cells in 3453 um2 with no violation, with 2.958 ns of
+worst setup slack (slow) and 0.108 ns of worst hold slack (fast) at a 10 ns
+clock, in 82 s of wall time on 2 threads. The fault march_slip drops the
+read of the fourth element, and the testbench around the model then counts
+28 failures.
+
+Failures met while building the engine:
+
+Slack by corner
+   ``sta::worst_slack_corner`` does not exist in this OpenROAD, which works
+   in scenes. The report takes ``sta::worst_slack -corner NAME -max`` and
+   ``-min`` instead.
+
+Unknowns before reset
+   The testbench's pin monitor reported an unknown EN at the first edge,
+   because reset started released with the registers still unknown. The
+   testbench now starts with reset asserted, and the monitor's access count
+   is cleared during a reset in the middle of a run.
+
 64-column variant
 -----------------
 
