@@ -57,8 +57,8 @@ The table gives each figure of the specification and of the project's own rows. 
 | Read SNM, mean minus 3 sigma at 1.08 V, 50 samples a corner | at least 60 mV | 110 mV at fs | schematic | met |
 | Standby current, fast, 1.32 V, 85 C | at most 1 uA | 0.847 uA | extracted | met |
 | Energy, mean of one read and one write, tt | at most 2 pJ | 2.307 pJ (read 2.657, write 1.957) | extracted | not met |
-| Model access time against the extracted transistors, tt | within 15 % | none | | model not built |
-| March C- bench failures, reset unknowns, flow violations and slack | 0, 0, 0, no negative slack | none in that run | | built after that run, see below |
+| Model access time against the extracted transistors, tt | within 15 % | none in that run; 0.27 % by hand at commit d15033b | model | built after that run |
+| March C- bench failures, reset unknowns, flow violations and slack | 0, 0, 0, no negative slack | none in that run; 0, 0, 0, 2.958 ns and 0.108 ns by hand | RTL and flow | built after that run, see below |
 | Stretch: pattern bit errors at 0.96 V, slow and cold, 10 ns clock | 0 | 0 | extracted | met |
 | Stretch: access time, slow corner | at most 3.5 ns | 2.941 ns | extracted | met |
 | Project: tracking ratio at the replica's trip, smallest over both row-ground steps | at least 90 % | 95.5 % at slow (tt 97.0, fast 98.4, sf 96.7, fs 97.0) | extracted | met |
