@@ -45,35 +45,36 @@ The [datasheet](doc/datasheet.rst) gives the pins, timing, every row with its so
 
 ## Results
 
-The table gives each figure of the specification and of the project's own rows. Every value comes from the clean-clone CI run (`bash .ci/run`) of commit 49aa8ee on 23 Dec 2026, the first with the drawn array. The column *Netlist* says where a figure comes from: *extracted* figures simulate the drawn array core extracted with its wire capacitance and the periphery as schematics, and *schematic* figures come from the transistor netlists of blocks that hold no array. That run's read at tt stopped on a simulator stall (design notes, the substrate node stalled the read on the extracted array), so the split at sense enable has no tt value there.
+The table gives each figure of the specification and of the project's own rows. Every value comes from the clean-clone CI run (`bash .ci/run`) of commit 137ccc7 on 23 Dec 2026, whose verdicts were SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn array, unless a row names another run. The column *Netlist* says where a figure comes from: *extracted* figures simulate the drawn array core extracted with its wire capacitance and the periphery as schematics, and *schematic* figures come from the transistor netlists of blocks that hold no array.
 
 | Figure | Limit | Value | Netlist | Status |
 |---|---|---|---|---|
 | Pattern bit errors, 96 accesses under the steps, tt, slow, fast, sf and fs | 0 | 0 at every corner | extracted | met |
 | Pattern bit errors, tt | 0 | 0 | extracted | met |
-| Access time, slow corner at -40 and 85 C | at most 5 ns | 2.941 ns (-40 C), 2.920 ns (85 C) | extracted | met |
-| Bitline split at sense enable | at least 90 mV | 402 mV at sf (slow 439, fast 524, fs 488; tt stalled) | extracted | met at four corners, tt not measured |
+| Access time, slow corner at -40 and 85 C | at most 5 ns | 2.940 ns (-40 C), 2.919 ns (85 C) | extracted | met |
+| Bitline split at sense enable | at least 90 mV | 402 mV at sf (tt 497, slow 439, fast 526, fs 488) | extracted | met |
 | Sense-amplifier offset sigma, 50 samples, tt | at most 15 mV | 7.84 mV | schematic | met |
 | Read SNM, mean minus 3 sigma at 1.08 V, 50 samples a corner | at least 60 mV | 110 mV at fs | schematic | met |
-| Standby current, fast, 1.32 V, 85 C | at most 1 uA | 0.847 uA | extracted | met |
-| Energy, mean of one read and one write, tt | at most 2 pJ | 2.307 pJ (read 2.657, write 1.957) | extracted | not met |
+| Standby current, fast, 1.32 V, 85 C | at most 1 uA | 0.848 uA | extracted | met |
+| Energy, mean of one read and one write, tt | at most 2 pJ | 2.308 pJ (read 2.657, write 1.958) | extracted | not met |
 | Model access time against the extracted transistors, tt | within 15 % | none in that run; 0.27 % by hand at commit d15033b | model | built after that run |
-| March C- bench failures, reset unknowns, flow violations and slack | 0, 0, 0, no negative slack | none in that run; 0, 0, 0, 2.958 ns and 0.108 ns by hand | RTL and flow | built after that run, see below |
+| March C- bench failures, reset unknowns, flow violations and slack | 0, 0, 0, no negative slack | 0, 0, 0, 2.958 ns setup and 0.108 ns hold | RTL and flow | met; that run's testbench still ran around a stand-in of the macro, and runs around the model since |
 | Stretch: pattern bit errors at 0.96 V, slow and cold, 10 ns clock | 0 | 0 | extracted | met |
-| Stretch: access time, slow corner | at most 3.5 ns | 2.941 ns | extracted | met |
-| Project: tracking ratio at the replica's trip, smallest over both row-ground steps | at least 90 % | 95.5 % at slow (tt 97.0, fast 98.4, sf 96.7, fs 97.0) | extracted | met |
-| Project: smallest split at sense enable, 16 mismatch samples, sf | at least 90 mV | 289 mV (sample 3) | extracted | met |
-| Project: split at the replica's trip under a +100 mV row-ground step, array alone | at least 150 mV | 210 mV at slow (tt 244, fast 275, sf 218, fs 229) | extracted | met |
+| Stretch: access time, slow corner | at most 3.5 ns | 2.940 ns | extracted | met |
+| Project: tracking ratio at the replica's trip, smallest over both row-ground steps | at least 90 % | 95.6 % at slow (tt 97.1, fast 98.6, sf 96.7, fs 96.9) | extracted | met |
+| Project: smallest split at sense enable, 16 mismatch samples, sf | at least 90 mV | 288 mV (sample 3) | extracted | met |
+| Project: split at the replica's trip under a +100 mV row-ground step, array alone | at least 150 mV | 210 mV at slow (tt 245, fast 274, sf 218, fs 229) | extracted | met |
+| Project figures: 64-column critical row, slow | none | 1.474 ns wordline to data, 428 mV at sense enable, 217 mV at the trip, 95.6 % ratio at the trip, 0 errors | schematic | measured |
 | Project: bit errors at the 6 ns minimum cycle, slow | 0 | 0 | extracted | met |
 | Project: bit errors at KSEL 01, 10 and 11, slow and sf | 0 | 0 | extracted | met |
 | Project: least fall of the split from k = 2 to 4 and from 4 to 8, slow | above 0 mV | 81 mV | extracted | met |
-| Project goal: split at the replica's trip, k = 4, tt | 100 to 200 mV | 234 mV (206 to 262 mV over the corners) | extracted | not met |
-| Project goal: tracking ratio at sense enable | at least 90 % | 86.5 % at tt, 80.9 to 90.5 % over the corners | extracted | not met |
+| Project goal: split at the replica's trip, k = 4, tt | 100 to 200 mV | 234 mV (206 to 260 mV over the corners) | extracted | not met |
+| Project goal: tracking ratio at sense enable | at least 90 % | 86.7 % at tt, 80.9 to 90.7 % over the corners | extracted | not met |
 | Project figure: time from the replica's trip to sense enable | none | 201 ps at tt, 134 to 390 ps over the corners | extracted | measured |
-| Project figure: lowest bitline voltage in a read, tt | none | 1.5 mV | extracted | measured |
-| Project figure: split at the trip and at sense enable for k = 2, 4 and 8, slow | none | 295, 204, 157 mV at the trip; 695, 537, 453 mV at sense enable | extracted | measured |
+| Project figure: lowest bitline voltage in a read, tt | none | 4.1 mV | extracted | measured |
+| Project figure: split at the trip and at sense enable for k = 2, 4 and 8, slow | none | 295, 204, 157 mV at the trip; 696, 537, 453 mV at sense enable | extracted | measured |
 
-The array's own configuration (`signoff/cuatracksram_array.toml`) passed whole in that run: the kit's DRC with zero errors on the array, the bitcell and the tracking cell, LVS, extraction, its row and the fault layout_slip. The macro's configuration ended in SIGNOFF FAIL on the stalled read alone, which the bench change after that run addresses; everything else that failed stands in `signoff/pending`. The CI run took 44 minutes on 8 cores, over the 30 minutes that CI aims at (see the simulation cost in the design notes). The design notes give the attempts on the split and the energy, the crossings and the mismatch run.
+The array's own configuration (`signoff/cuatracksram_array.toml`) passed whole in that run: the kit's DRC with zero errors on the array, the bitcell and the tracking cell, LVS, extraction, its row and the fault layout_slip. Everything that failed stands in `signoff/pending`. The CI run took 64 minutes on 8 cores while a second CI run shared the machine (44 minutes alone for commit 49aa8ee), over the 30 minutes that CI aims at (see the simulation cost in the design notes). The design notes give the attempts on the split and the energy, the crossings and the mismatch run.
 
 ## Commands
 
