@@ -136,7 +136,7 @@ Specification and project rows
      - extracted
    * - Model access time against the transistors
      - within 15 %
-     - 0.27 % (``signoff sim`` by hand at commit d15033b)
+     - 0.05 % (clean-clone CI of commit db041dc)
      - tt
      - model
    * - Pattern at 0.96 V (stretch)

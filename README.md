@@ -45,7 +45,7 @@ The [datasheet](doc/datasheet.rst) gives the pins, timing, every row with its so
 
 ## Results
 
-The table gives each figure of the specification and of the project's own rows. Every value comes from the clean-clone CI run (`bash .ci/run`) of commit 137ccc7 on 23 Dec 2026, whose verdicts were SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn array, unless a row names another run. The column *Netlist* says where a figure comes from: *extracted* figures simulate the drawn array core extracted with its wire capacitance and the periphery as schematics, and *schematic* figures come from the transistor netlists of blocks that hold no array.
+The table gives each figure of the specification and of the project's own rows. Every value comes from the clean-clone CI run (`bash .ci/run`) of commit db041dc on 23 Dec 2026, whose verdicts were SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn array, unless a row names another run. The column *Netlist* says where a figure comes from: *extracted* figures simulate the drawn array core extracted with its wire capacitance and the periphery as schematics, and *schematic* figures come from the transistor netlists of blocks that hold no array.
 
 | Figure | Limit | Value | Netlist | Status |
 |---|---|---|---|---|
@@ -57,8 +57,9 @@ The table gives each figure of the specification and of the project's own rows. 
 | Read SNM, mean minus 3 sigma at 1.08 V, 50 samples a corner | at least 60 mV | 110 mV at fs | schematic | met |
 | Standby current, fast, 1.32 V, 85 C | at most 1 uA | 0.848 uA | extracted | met |
 | Energy, mean of one read and one write, tt | at most 2 pJ | 2.308 pJ (read 2.657, write 1.958) | extracted | not met |
-| Model access time against the extracted transistors, tt | within 15 % | none in that run; 0.27 % by hand at commit d15033b | model | built after that run |
-| March C- bench failures, reset unknowns, flow violations and slack | 0, 0, 0, no negative slack | 0, 0, 0, 2.958 ns setup and 0.108 ns hold | RTL and flow | met; that run's testbench still ran around a stand-in of the macro, and runs around the model since |
+| Model access time against the extracted transistors, tt | within 15 % | 0.05 % | model against extracted | met |
+| Project: tracking strength k at KSEL = 00, from block simulations | 3.5 to 4.5 | 4.00 | schematic | met |
+| March C- bench failures, reset unknowns, flow violations and slack | 0, 0, 0, no negative slack | 0, 0, 0, 2.958 ns setup and 0.108 ns hold | RTL around the model, and flow | met |
 | Stretch: pattern bit errors at 0.96 V, slow and cold, 10 ns clock | 0 | 0 | extracted | met |
 | Stretch: access time, slow corner | at most 3.5 ns | 2.940 ns | extracted | met |
 | Project: tracking ratio at the replica's trip, smallest over both row-ground steps | at least 90 % | 95.6 % at slow (tt 97.1, fast 98.6, sf 96.7, fs 96.9) | extracted | met |
@@ -74,7 +75,7 @@ The table gives each figure of the specification and of the project's own rows. 
 | Project figure: lowest bitline voltage in a read, tt | none | 4.1 mV | extracted | measured |
 | Project figure: split at the trip and at sense enable for k = 2, 4 and 8, slow | none | 295, 204, 157 mV at the trip; 696, 537, 453 mV at sense enable | extracted | measured |
 
-The array's own configuration (`signoff/cuatracksram_array.toml`) passed whole in that run: the kit's DRC with zero errors on the array, the bitcell and the tracking cell, LVS, extraction, its row and the fault layout_slip. Everything that failed stands in `signoff/pending`. The CI run took 64 minutes on 8 cores while a second CI run shared the machine (44 minutes alone for commit 49aa8ee), over the 30 minutes that CI aims at (see the simulation cost in the design notes). The design notes give the attempts on the split and the energy, the crossings and the mismatch run.
+The array's own configuration (`signoff/cuatracksram_array.toml`) passed whole in that run: the kit's DRC with zero errors on the array, the bitcell and the tracking cell, LVS, extraction, its row and the fault layout_slip. Everything that failed stands in `signoff/pending`. The CI run took 59 minutes on 8 cores while a second CI run shared the machine for its first 20 minutes (44 minutes alone for commit 49aa8ee), over the 30 minutes that CI aims at (see the simulation cost in the design notes). The design notes give the attempts on the split and the energy, the crossings and the mismatch run.
 
 ## Commands
 
