@@ -11,7 +11,7 @@ together, so the bitline split at sense enable holds without fixed delay
 padding.
 
 Unless a row says otherwise, every figure below comes from the clean-clone CI
-run of commit 49aa8ee (``bash .ci/run``), with the drawn array core extracted
+run of commit db041dc (``bash .ci/run``), with the drawn array core extracted
 with its wire capacitance and the periphery as schematics.
 
 Pins
@@ -106,12 +106,12 @@ Specification and project rows
      - extracted
    * - Access time
      - at most 5 ns
-     - 2.941 ns
+     - 2.940 ns
      - slow, -40 C
      - extracted
    * - Bitline split at sense enable
      - at least 90 mV
-     - 402 mV (tt run stalled in that CI run)
+     - 402 mV
      - sf
      - extracted
    * - Sense-amplifier offset sigma, 50 samples
@@ -126,12 +126,12 @@ Specification and project rows
      - schematic
    * - Standby current
      - at most 1 uA
-     - 0.847 uA
+     - 0.848 uA
      - fast, 1.32 V, 85 C
      - extracted
    * - Energy, mean of one read and one write
      - at most 2 pJ
-     - 2.307 pJ, not met
+     - 2.308 pJ, not met
      - tt
      - extracted
    * - Model access time against the transistors
@@ -146,17 +146,17 @@ Specification and project rows
      - extracted
    * - Access time (stretch)
      - at most 3.5 ns
-     - 2.941 ns
+     - 2.940 ns
      - slow
      - extracted
    * - Tracking ratio at the replica's trip (project)
      - at least 90 %
-     - 95.5 %
+     - 95.6 %
      - slow
      - extracted
    * - Split at sense enable, 16 mismatch samples (project)
      - at least 90 mV
-     - 289 mV
+     - 288 mV
      - sf
      - extracted
    * - Split at the replica's trip, array alone, +100 mV row step (project)
@@ -173,11 +173,11 @@ Specification and project rows
 Energy and standby
 ------------------
 
-A read takes 2.657 pJ and a write 1.957 pJ at tt, 1.2 V and 27 C, a mean of
-2.307 pJ against the specification's 2 pJ. Most of a read goes into restoring
+A read takes 2.657 pJ and a write 1.958 pJ at tt, 1.2 V and 27 C, a mean of
+2.308 pJ against the specification's 2 pJ. Most of a read goes into restoring
 bitlines that swing nearly full, because the read wordline is ended through
 the control's delayed DET rather than at the detector's trip (design notes,
-energy). Standby current with the clock stopped is 0.847 uA at the fast
+energy). Standby current with the clock stopped is 0.848 uA at the fast
 corner, 1.32 V and 85 C.
 
 Ground and substrate steps
@@ -190,7 +190,7 @@ with 2 pF of substrate capacitance. Every other row ground returns to ground
 through its own 20 ohm.
 
 The replica slows with the accessed row. Under a +100 mV row step the split at
-the replica's trip keeps 95.5 % to 98.4 % of its unstepped value over the
+the replica's trip keeps 95.6 % to 98.6 % of its unstepped value over the
 corners. With the tracking cells' sources moved to VSS, which makes the
 replica an edge replica that the row's ground never reaches, the same ratio
 falls to 74.8 % at tt and 61.8 % at slow (fault tracking_on_vss, ``signoff
@@ -232,7 +232,7 @@ slow corner (ksel bench):
    * - 01
      - 2
      - 295 mV
-     - 695 mV
+     - 696 mV
    * - 00
      - 4
      - 204 mV
