@@ -917,6 +917,13 @@ the access start, and the full columns' outputs had not resolved when they
 were sampled. The window is now 2.0 ns, and ``detector64`` cut the trip to
 SAE at +row from 565 ps to 519 ps.
 
+The variant's generator first kept its own copies of the benches' stimulus
+constants and PWL writer, and its substrate capacitance stayed at 1 pF after
+the other benches moved to 2 pF. It now takes them from
+``scripts/make_benches.py``. At the slow corner (``signoff sim`` by hand
+after the change) the figures moved by under 0.3 mV and 0.2 points: 428 mV
+at sense enable, 216 mV at the trip and a trip ratio of 95.7 %.
+
 Changes from the plan
 ---------------------
 

@@ -3,6 +3,8 @@
 import csv
 import pathlib
 
+from make_benches import Deck, EDGE, INPUT_OHMS, RAMP, ROW_OHMS, STEP_VOLTS, SUBSTRATE_FARADS, SUBSTRATE_OHMS
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 COLUMNS, WORDS, TRACK, SEGMENT = 64, 16, 8, 8
 WORD = 5
@@ -31,8 +33,6 @@ SAE_LOAD_FF = 60 * 2.5
 # Other rows' tracking pull-down gates and the wire of each TEN line
 TEN_FF = 20.0
 
-ROW_OHMS, SUBSTRATE_OHMS, INPUT_OHMS = 20, 20, 100
-STEP_VOLTS, EDGE, RAMP = 0.1, 50e-12, 5e-9
 CONDITIONS = ("", "+row", "-row", "+sub", "-sub")
 
 # Access timing from the access start (PREB rises, IDLE falls)
@@ -104,16 +104,6 @@ def track_text():
     return "\n".join(lines)
 
 
-def pwl(points):
-    text, last = [], None
-    for time, value in points:
-        if last is not None and time <= last:
-            time = last + 1e-12
-        text.append(f"{time * 1e9:.4f}n {value}")
-        last = time
-    return "pwl(" + " ".join(text) + ")"
-
-
 def accesses():
     """Reads of the checkerboard under every condition, a write of the inverse, and its reads."""
     sequence = [("R", False, condition) for condition in CONDITIONS]
@@ -132,7 +122,7 @@ def window(level_idle, level_access, chosen=lambda access: True, start_offset=0.
         stop = start + length
         points += [(start - EDGE / 2, level_idle), (start + EDGE / 2, level_access),
                    (stop - EDGE / 2, level_access), (stop + EDGE / 2, level_idle)]
-    return pwl(points)
+    return Deck.pwl(points)
 
 
 def data_wave(even):
@@ -146,7 +136,7 @@ def data_wave(even):
             change = start - 0.75 * PERIOD
             points += [(change - EDGE / 2, state), (change + EDGE / 2, value)]
         state = value
-    return pwl(points)
+    return Deck.pwl(points)
 
 
 def step_wave(kind):
@@ -158,7 +148,7 @@ def step_wave(kind):
         edge = start + WORDLINE + STEP_DELAY
         back = start + WORDLINE + OPEN + RELEASE + 0.3e-9
         points += [(edge - EDGE, 0), (edge + EDGE, value), (back, value), (back + 2 * EDGE, 0)]
-    return pwl(points)
+    return Deck.pwl(points)
 
 
 def cell_name(column):
@@ -190,7 +180,7 @@ def bench_text():
               "* Substrate through its tap resistance, with its own capacitance",
               f"Vsubstrate SUBSTRATE 0 {step_wave('sub')}",
               f"Rsubstrate SUBSTRATE VSUB {SUBSTRATE_OHMS}",
-              "Csubstrate VSUB 0 1p",
+              f"Csubstrate VSUB 0 {SUBSTRATE_FARADS * 1e12:g}p",
               "",
               "* Accessed row's ground through its source impedance, stepped as the wordline rises",
               f"Vrow ROW 0 {step_wave('row')}",
