@@ -4,7 +4,7 @@ CONFIG := signoff/cuatracksram.toml
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all generated test pattern sim crossings energy-split signoff clean layout layout-png bist flow
+.PHONY: all generated test pattern sim crossings energy-split signoff clean layout layout-png bist flow plots
 
 all: generated test
 
@@ -23,6 +23,10 @@ layout:
 # Picture of the drawn core for the README and datasheet
 layout-png: layout
 	$(KLAYOUT) -zz -r scripts/plot_layout.py
+
+# Datasheet plots (build/plots) from the whole sign-off run's folders, after make signoff
+plots:
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/cuatracksram --out build/plots
 
 # Run the unit tests of the measurements
 test:

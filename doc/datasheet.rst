@@ -88,6 +88,13 @@ you should keep to that window.
 A rising edge that arrives before the previous access has finished its
 precharge is ignored.
 
+.. figure:: access_corners.png
+   :alt: Access time and split at sense enable over the corners
+
+   Access time and the smallest split at sense enable of the read bench at
+   each corner, under the steps (``make plots`` in the clean-clone CI run of
+   commit CI_COMMIT).
+
 Specification and project rows
 -------------------------------
 
@@ -196,6 +203,15 @@ replica an edge replica that the row's ground never reaches, the same ratio
 falls to 74.8 % at tt and 61.8 % at slow (fault tracking_on_vss, ``signoff
 sim`` by hand at commit 4194f6b).
 
+.. figure:: read_waveforms.png
+   :alt: A read at tt with and without a row-ground step
+
+   A read of word 5 at tt with no step and with the row ground stepped by
+   +100 mV at the wordline's rise. BLB0 is the falling bitline of column 0.
+   The step slows the cells and the replica together, so the trip and SAE
+   come later (track bench, ``make plots`` in the
+   clean-clone CI run of commit CI_COMMIT).
+
 Start-up
 --------
 
@@ -246,6 +262,14 @@ Going from k = 4 to k = 8 removes 84 mV, 16 % of the split at sense enable.
 The detector's fixed delay from the trip to sense enable (390 ps at the slow
 corner) keeps most of the split at any k, so k = 8 is a mild screen: it finds
 parts whose margin is short by tens of millivolts, not by hundreds.
+
+.. figure:: ksel_split.png
+   :alt: Bitline split against time at k = 2, 4 and 8
+
+   The smallest bitline split of a read at the slow corner for each k. Every
+   k sees the same bitline slope, and k only moves the trip and, with it,
+   sense enable (ksel bench, ``make plots`` in the clean-clone CI run of
+   commit CI_COMMIT).
 
 Layout
 ------

@@ -509,9 +509,11 @@ def main():
     write("read", deck, quantities + sense + calibration(deck),
           calibrate(deck, deck.accesses[0].word) + [tran(deck.end()), "wrdata read.txt " + " ".join(quantities + sense)])
 
+    # Keep the wordline, detector and row ground of the tracked read for the datasheet's plot
     deck = Deck("cuatracksram tracking ratio under row-ground steps", track_sequence(), period, reltol=reltol)
-    write("track", deck, quantities + sense + calibration(deck),
-          calibrate(deck, deck.accesses[0].word) + [tran(deck.end()), "wrdata track.txt " + " ".join(quantities + sense)])
+    plotted = calibration(deck) + [f"v(vssr{deck.accesses[0].word})"]
+    write("track", deck, quantities + sense + plotted,
+          calibrate(deck, deck.accesses[0].word) + [tran(deck.end()), "wrdata track.txt " + " ".join(quantities + sense + plotted)])
 
     standby([checkerboard(word) for word in range(WORDS)])
 

@@ -96,6 +96,12 @@ Draw the array core (build/gds/array.gds, with bitcell.gds and trackcell.gds for
 
 ![Drawn array core: left bit columns 0 to 7, tap strap, eight tracking columns, select strap, bit columns 8 to 15](doc/array_layout.png)
 
+After a whole sign-off run (`make signoff`, which CI runs too), draw the datasheet's plots of a read with and without a row-ground step, of access time over the corners and of the split at k = 2, 4 and 8 into build/plots:
+
+    make plots
+
+The copies in doc/ come from the CI run that the datasheet names.
+
 Run the 64-column variant, simulated as its critical row from the schematics of the blocks, at the slow corner (about 50 s of one core):
 
     make sim BENCH=variant CORNER=slow
