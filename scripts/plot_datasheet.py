@@ -4,6 +4,7 @@ import argparse
 import pathlib
 import re
 import sys
+import tomllib
 
 import numpy
 
@@ -15,6 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 ACCESS_LIMIT_NS = 5.0
 SPLIT_LIMIT_MV = 90.0
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+LIMITS = ROOT / "signoff" / "cuatracksram.limits.toml"
 
 
 def bench_runs(roots, bench):
@@ -45,6 +47,28 @@ def read_figures_log(path):
     if not figures:
         raise MeasureError(f"{path}: no figures")
     return figures
+
+
+def corner_temperatures(path=LIMITS):
+    """Each corner's own temperature, from the specification's limits."""
+    with open(path, "rb") as stream:
+        corners = tomllib.load(stream).get("corner", [])
+    if not corners:
+        raise MeasureError(f"{path}: no corners")
+    return {corner["name"]: corner["temp"] for corner in corners}
+
+
+def corner_labels(runs, temperatures):
+    """A label with its temperature for each run; a run at a corner's own temperature is dropped as a repeat."""
+    labels = {}
+    for name in runs:
+        corner, marker, temperature = name.partition("_temp_")
+        if corner not in temperatures:
+            raise MeasureError(f"run {name}: {corner} is not a corner of the specification")
+        if marker and float(temperature) == temperatures[corner] and corner in runs:
+            continue
+        labels[name] = f"{corner} {float(temperature if marker else temperatures[corner]):g} C"
+    return labels
 
 
 def corner_figures(runs, names):
@@ -113,8 +137,9 @@ def plot_read(plt, folder, table, path):
 
 
 def plot_corners(plt, runs, path):
-    table = corner_figures(runs, ["access_ns", "split_mv"])
-    corners = [corner.replace("_temp_", " ") + (" C" if "_temp_" in corner else "") for corner in table]
+    labels = corner_labels(runs, corner_temperatures())
+    table = corner_figures({name: runs[name] for name in labels}, ["access_ns", "split_mv"])
+    corners = [labels[name] for name in table]
     access = [values[0] for values in table.values()]
     split = [values[1] for values in table.values()]
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.4))

@@ -31,6 +31,22 @@ class CornerFigures(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             plot_datasheet.pick(runs, "slow")
 
+    def test_labels_drop_a_repeat_of_the_corner_temperature(self):
+        print("labels of slow at its own -40 C and at 85 C, in both orders")
+        temperatures = plot_datasheet.corner_temperatures()
+        self.assertEqual((temperatures["slow"], temperatures["fast"]), (-40, 85))
+        for names in (["slow", "slow_temp_-40", "slow_temp_85"], ["slow_temp_85", "slow_temp_-40", "slow"]):
+            labels = plot_datasheet.corner_labels(dict.fromkeys(names), temperatures)
+            self.assertEqual(labels, {"slow": "slow -40 C", "slow_temp_85": "slow 85 C"})
+        labels = plot_datasheet.corner_labels(dict.fromkeys(["slow_temp_-40"]), temperatures)
+        self.assertEqual(labels, {"slow_temp_-40": "slow -40 C"})
+        print("a run at a corner that the specification does not name")
+        with self.assertRaises(measure.MeasureError):
+            plot_datasheet.corner_labels(dict.fromkeys(["hot_temp_85"]), temperatures)
+        print("limits with no corners")
+        with self.assertRaises(measure.MeasureError):
+            plot_datasheet.corner_temperatures(CASES / "limits" / "no_corners.toml")
+
     def test_missing_or_garbled_inputs_fail(self):
         for case in ("garbled", "no_access", "no_log"):
             print(f"read figures of {case}")

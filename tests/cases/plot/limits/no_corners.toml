@@ -1,0 +1,3 @@
+kind = "models"
+[[block]]
+name = "x"
