@@ -13,7 +13,9 @@ module sram16x16 #(
     parameter real T_OUT = 0.7e-9,         // SAE to Q (s)
     parameter real T_WRITE = 0.4e-9,       // replica trip to the end of the write (s)
     parameter real T_READY = 2.0e-9,       // replica trip to the next accepted edge (s)
-    parameter real SPLIT_MIN = 0.045,      // three offset sigmas of the sense amplifier (V)
+    parameter real SPLIT_MIN = 0.045,      // smallest split at SAE that the sense amplifier resolves (V)
+    parameter real T_CELL_LAG = 0.0,       // cell discharge start behind the wordline at half supply (s)
+    parameter real CELL_DROOP = 0.0,       // relative loss of cell current per volt of bitline fall (1/V)
     parameter real K00 = 4.0,              // tracking strength of each KSEL code
     parameter real K01 = 2.0,
     parameter real K10 = 8.0,
@@ -47,7 +49,7 @@ module sram16x16 #(
 
     real i_cell = I_CELL, i_track = I_TRACK, c_bl = C_BL, c_rbl = C_RBL, trip_ratio = TRIP_RATIO;
     real t_wl = T_WL, t_det = T_DET, t_out = T_OUT, t_write = T_WRITE, t_ready = T_READY;
-    real split_min = SPLIT_MIN;
+    real split_min = SPLIT_MIN, t_cell_lag = T_CELL_LAG, cell_droop = CELL_DROOP;
     real k00 = K00, k01 = K01, k10 = K10, k11 = K11;
     real cell_row_slope = CELL_ROW_SLOPE, cell_row_curve = CELL_ROW_CURVE;
     real cell_sub_slope = CELL_SUB_SLOPE, cell_sub_curve = CELL_SUB_CURVE;
@@ -79,6 +81,8 @@ module sram16x16 #(
         void'($value$plusargs("T_WRITE=%g", t_write));
         void'($value$plusargs("T_READY=%g", t_ready));
         void'($value$plusargs("SPLIT_MIN=%g", split_min));
+        void'($value$plusargs("T_CELL_LAG=%g", t_cell_lag));
+        void'($value$plusargs("CELL_DROOP=%g", cell_droop));
         void'($value$plusargs("CELL_ROW_SLOPE=%g", cell_row_slope));
         void'($value$plusargs("CELL_ROW_CURVE=%g", cell_row_curve));
         void'($value$plusargs("CELL_SUB_SLOPE=%g", cell_sub_slope));
@@ -113,6 +117,15 @@ module sram16x16 #(
             2'b11: return k11;
             default: return 0.0;
         endcase
+    endfunction
+
+    // Bitline fall after a time of discharge, the cell current falling linearly with it
+    function automatic real bitline_fall(input real current, input real duration);
+        if (duration <= 0.0)
+            return 0.0;
+        if (cell_droop <= 0.0)
+            return current * duration / c_bl;
+        return (1.0 - $exp(-cell_droop * current * duration / c_bl)) / cell_droop;
     endfunction
 
     // Delay in the model's time unit, never negative
@@ -154,16 +167,15 @@ module sram16x16 #(
                 strength = 4.0;
             end
 
-            // Replica discharges to the detector trip
+            // Replica discharges to the detector trip, the bitlines from the cell's own start
             swing = VDD - VSS - trip_ratio * (VDD - VSS);
             replica_time = c_rbl * swing / (strength * track_current);
-            split_trip = cell_current * replica_time / c_bl;
-            split_sense = split_trip + cell_current * t_det / c_bl;
-            #(picoseconds(replica_time));
+            split_trip = bitline_fall(cell_current, replica_time - t_cell_lag);
+            split_sense = bitline_fall(cell_current, replica_time - t_cell_lag + t_det);
 
             if (write === 1'b0) begin
                 // Sense, latch and drive Q
-                #(picoseconds(t_det + t_out));
+                #(picoseconds(replica_time + t_det + t_out));
                 access_time = t_wl + replica_time + t_det + t_out;
                 if (!valid)
                     Q = 'x;
@@ -173,7 +185,8 @@ module sram16x16 #(
                     Q = memory[address];
                 #(picoseconds(t_ready - t_det - t_out));
             end else begin
-                #(picoseconds(t_write));
+                // A write may end before the replica trips
+                #(picoseconds(replica_time + t_write));
                 if (!valid || write !== 1'b1)
                     memory[address] = 'x;
                 else
@@ -199,6 +212,8 @@ module cuatracksram #(
     parameter real T_WRITE = 0.4e-9,
     parameter real T_READY = 2.0e-9,
     parameter real SPLIT_MIN = 0.045,
+    parameter real T_CELL_LAG = 0.0,
+    parameter real CELL_DROOP = 0.0,
     parameter real K00 = 4.0,
     parameter real K01 = 2.0,
     parameter real K10 = 8.0,
@@ -220,7 +235,7 @@ module cuatracksram #(
     sram16x16 #(
         .I_CELL(I_CELL), .I_TRACK(I_TRACK), .C_BL(C_BL), .C_RBL(C_RBL), .TRIP_RATIO(TRIP_RATIO),
         .T_WL(T_WL), .T_DET(T_DET), .T_OUT(T_OUT), .T_WRITE(T_WRITE), .T_READY(T_READY),
-        .SPLIT_MIN(SPLIT_MIN), .K00(K00), .K01(K01), .K10(K10), .K11(K11)
+        .SPLIT_MIN(SPLIT_MIN), .T_CELL_LAG(T_CELL_LAG), .CELL_DROOP(CELL_DROOP), .K00(K00), .K01(K01), .K10(K10), .K11(K11)
     ) core (
         .CLK(CLK), .EN(EN), .WE(WE), .A(A), .D(D), .Q(Q), .KSEL(KSEL),
         .VDD(VDD), .VSS(VSS), .VSUB(VSUB),

@@ -72,7 +72,7 @@ module model_bench;
     endtask
 
     initial begin : stimulus
-        real nominal_split, stepped_split, k_low, k_high;
+        real nominal_split, nominal_trip, stepped_split, k_low, k_high, resolved;
         logic [15:0] held;
         integer row;
 
@@ -90,6 +90,7 @@ module model_bench;
         $display("model_access_ns = %.6g", worst_access);
         check(worst_access > 0.0, "Q never moved in a read");
         nominal_split = dut.split_sense;
+        nominal_trip = dut.split_trip;
 
         // Hold Q through a write and an idle cycle
         held = q;
@@ -145,10 +146,12 @@ module model_bench;
         check(stepped_split > 0.0, "no split under a row-ground step");
 
         // Lose the data when the split at SAE falls short
+        resolved = dut.split_min;
         dut.split_min = 10.0;
         read(4'd0, 16'hxxxx, "short split");
-        dut.split_min = 0.045;
+        dut.split_min = resolved;
 
+        $display("model_split_trip_mv = %.6g", nominal_trip * 1e3);
         $display("model_split_sae_mv = %.6g", nominal_split * 1e3);
         $display("model_errors = %0d", errors);
         $finish;
