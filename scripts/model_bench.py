@@ -27,6 +27,18 @@ CODES = ("00", "01", "10", "11")
 # Cell deck timing: currents read once settled, then a slow fall on the detector's input
 SETTLED, TRIP_START, TRIP_RAMP = 3e-9, 3e-9, 50e-9
 
+# Bitline level of the cell that shows the current's droop as its bitline falls
+DROOP_FALL = 0.5
+
+# Write deck: a short clock high phase, so that the control re-arms as soon as it is ready,
+# and the margin below VDD within which the bitlines and RBL count as precharged
+CLOCK_HIGH, READY_MARGIN, WRITE_FRACTION = 1e-9, 0.05, 0.9
+
+# Sense deck: static splits of each polarity, in volts, settled before an 80 ps SAE edge
+SPLITS = (0.5e-3, 1e-3, 2e-3, 3e-3, 4e-3, 5e-3, 6e-3, 8e-3, 10e-3, 12e-3, 15e-3, 20e-3, 25e-3, 30e-3, 40e-3,
+          50e-3, 60e-3, 80e-3, 100e-3)
+SENSE_TIME, SENSE_EDGE, SENSE_RAMP = 1.5e-9, 80e-12, 0.5e-9
+
 # Load deck timing: a bitline dip while idle, then the replica line held until the
 # wordline is up and pulled through half supply
 DIP_START, DIP_TIME, DIP_VOLTS = 7.0e-9, 0.5e-9, 0.2
@@ -114,6 +126,17 @@ def cells_deck(header, netlist, supply):
                   f"Xtrack{case} TS{case} WL TEN VDD VSSR{case} VSUB{case} trackcell",
                   f".ic v(xtrack{case}.q)=0"]
         save += [f"i(vbl{case})", f"i(vts{case})"]
+
+    # Add a bitcell on a slow wordline ramp, and one with its bitline partly fallen
+    lines += ["", "* Bitcell on a slow wordline ramp, and one with BL held below VDD",
+              f"Vwlramp WLRAMP 0 {pwl([(0, 0), (TRIP_START, 0), (TRIP_START + TRIP_RAMP, '{vdd}')])}",
+              "Vblramp BLRAMP 0 {vdd}", "Vblbramp BLBRAMP 0 {vdd}",
+              "Xcellramp BLRAMP BLBRAMP WLRAMP VDD 0 0 bitcell",
+              f".ic v(xcellramp.q)=0 v(xcellramp.qb)={supply}",
+              f"Vbldroop BLDROOP 0 {{vdd-{DROOP_FALL}}}", "Vblbdroop BLBDROOP 0 {vdd}",
+              "Xcelldroop BLDROOP BLBDROOP WL VDD 0 0 bitcell",
+              f".ic v(xcelldroop.q)=0 v(xcelldroop.qb)={supply}"]
+    save += ["v(wlramp)", "i(vblramp)", "i(vbldroop)"]
 
     # Add one row of tracking cells behind kdecode for each code
     lines += ["", "* One row of tracking cells on the TEN lines of kdecode at each KSEL code, IDLE released",
@@ -264,6 +287,69 @@ def periphery_deck(header, netlist, supply, wordline, bitline_rate, replica_rate
     return "\n".join(lines + control(save, clock + PERIOD, "periphery.txt"))
 
 
+def write_deck(header, netlist, supply):
+    """One cell of the far word written through its write driver and precharged again, KSEL = 00."""
+    deck = Deck("", [Access("W", FAR, FAR_WORD ^ 1)], PERIOD)
+    clock = deck.clock_time(0)
+    lines = header_lines("cuatracksram model write and precharge", header, netlist)
+    lines += [".option reltol=5e-4", ".option klu", "", "* Supply ramp", f"Vvdd VDD 0 {ramped('{vdd}')}",
+              "", "* Substrate and row grounds through their source impedance"] + grounds()
+
+    # Drive the clock high for a short phase only, so that the control re-arms once it is ready
+    short = pwl([(0, 0), (clock - EDGE / 2, 0), (clock + EDGE / 2, "{vdd}"), (clock + CLOCK_HIGH - EDGE / 2, "{vdd}"),
+                 (clock + CLOCK_HIGH + EDGE / 2, 0)])
+    sources = input_sources(deck)
+    sources[0] = f"Vclk CLKIN 0 {short}"
+    lines += ["", "* Clock with a short high phase, inputs, KSEL = 00"] + sources
+    lines += [f"Vksel{bit} KSEL{bit}IN 0 0" for bit in range(2)]
+    lines += [f"Rksel{bit} KSEL{bit}IN KSEL{bit} {INPUT_OHMS}" for bit in range(2)]
+
+    # Hold every column but column 0 precharged
+    lines += ["", "* Bitlines of columns 1 to 15 held high, column 0 free"]
+    for bit in range(1, BITS):
+        lines += [f"Vbl{bit} BL{bit} 0 {ramped('{vdd}')}", f"Vblb{bit} BLB{bit} 0 {ramped('{vdd}')}"]
+
+    names = ["Xdatapath", "Xcontrol", "Xrowdec", "Xkdecode", "Xarray", "Xprecharge_replica", "Xdetector"]
+    names += [f"X{block}{bit}" for bit in range(BITS) for block in ("senseamp", "precharge", "writedriver")]
+    lines += ["", "* Blocks"] + instances(names)
+    lines += [f"Cq{bit} Q{bit} 0 10f" for bit in range(BITS)]
+    lines += ["", "* Power-up state of the cells"] + cell_states("", supply)
+
+    cell = [f"v(xarray.{make_benches.cell_node(FAR, 0, node)})" for node in ("q", "qb")]
+    save = ["v(vdd)", "v(clk)", f"v(wl{FAR})", "v(rbl)", "v(bl0)", "v(blb0)", "v(xcontrol.arm)"] + cell
+    return "\n".join(lines + control(save, clock + PERIOD, "write.txt"))
+
+
+def sense_deck(header, netlist, supply, c_bl, t_out):
+    """Sense amplifiers on static splits of both polarities, each loaded by its output latch."""
+    lines = header_lines("cuatracksram model smallest split at sense enable", header, netlist)
+    lines += [".option reltol=1e-4", "", "* Supply and sense enable with an 80 ps edge", "Vvdd VDD 0 {vdd}",
+              f"Vsae SAE 0 {pwl([(0, 0), (SENSE_TIME - SENSE_EDGE / 2, 0), (SENSE_TIME + SENSE_EDGE / 2, '{vdd}')])}"]
+    save = ["v(vdd)", "v(sae)"]
+    for index, split in enumerate(sense_splits()):
+        low, lowb = max(-split, 0), max(split, 0)
+        lines += ["", f"* Split of {split * 1e3:g} mV, BL above BLB when positive",
+                  f"Vbl{index} BLIN{index} 0 {pwl([(0, '{vdd}'), (0.1e-9, '{vdd}'), (0.1e-9 + SENSE_RAMP, f'{{vdd-{low:g}}}')])}",
+                  f"Vblb{index} BLBIN{index} 0 {pwl([(0, '{vdd}'), (0.1e-9, '{vdd}'), (0.1e-9 + SENSE_RAMP, f'{{vdd-{lowb:g}}}')])}",
+                  f"Rbl{index} BLIN{index} BL{index} 2k", f"Rblb{index} BLBIN{index} BLB{index} 2k",
+                  f"Cbl{index} BL{index} 0 {c_bl * 1e15:.3f}f", f"Cblb{index} BLB{index} 0 {c_bl * 1e15:.3f}f",
+                  f"Rsae{index} SAE SAE{index} 100",
+                  f"Xsense{index} BL{index} BLB{index} SAE{index} OUT{index} OUTB{index} VDD 0 0 senseamp",
+                  f"Xlatch{index} LATCH{index} OUT{index} 0 0 sg13_lv_nmos w=0.3u l=0.13u",
+                  f"Xlatchp{index} LATCH{index} OUT{index} VDD VDD sg13_lv_pmos w=0.6u l=0.13u",
+                  f"Xlatchb{index} LATCHB{index} OUTB{index} 0 0 sg13_lv_nmos w=0.3u l=0.13u",
+                  f"Xlatchbp{index} LATCHB{index} OUTB{index} VDD VDD sg13_lv_pmos w=0.6u l=0.13u"]
+        save += [f"v(out{index})", f"v(outb{index})"]
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(save),
+              f"tran 5p {(SENSE_TIME + t_out) * 1e9:.3f}n 0 10p", "wrdata sense.txt " + " ".join(save),
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def sense_splits():
+    return [split for split in SPLITS] + [-split for split in SPLITS]
+
+
 def read_deck(header, netlist):
     """The whole macro reading the far word and then the near word, every bit of Q toggling each time."""
     deck = Deck("cuatracksram model comparison read", [Access("R", FAR, FAR_WORD), Access("R", NEAR, NEAR_WORD)],
@@ -317,6 +403,12 @@ def cell_figures(waves, supply):
         total = model_figures.current_at(waves, f"i(vstrap{code})", SETTLED)
         figures[f"k{code}"] = model_figures.strength(total, figures["i_track"])
     figures["v_trip"] = model_figures.trip_point(waves, "rbl", "det", supply / 2, TRIP_START)
+
+    # Tabulate the cell current against its wordline, and take its droop with a fallen bitline
+    figures["ramp"] = model_figures.current_table(waves, "wlramp", "i(vblramp)", figures["i_cell"], TRIP_START,
+                                                  TRIP_START + TRIP_RAMP)
+    figures["droop"] = model_figures.droop(figures["i_cell"], model_figures.current_at(waves, "i(vbldroop)", SETTLED),
+                                           DROOP_FALL)
     return figures
 
 
@@ -333,13 +425,40 @@ def load_figures(waves, supply):
 START_CLOCK = make_benches.START
 
 
-def replica_figures(waves, supply, v_trip):
+def replica_figures(waves, supply, v_trip, ramp):
     clock = START_CLOCK
     stop = clock + 4e-9
-    return {"t_wl": model_figures.delay(waves, "clk", supply / 2, True, f"wl{FAR}", supply / 2, True,
+    trip = measure.crossing(waves, "rbl", v_trip, clock, stop, False)
+    if trip is None:
+        raise MeasureError("the replica line does not fall through the trip")
+    return {"t_lag": model_figures.discharge_lag(waves, f"wl{FAR}", supply / 2, *ramp, trip),
+            "t_wl": model_figures.delay(waves, "clk", supply / 2, True, f"wl{FAR}", supply / 2, True,
                                         clock - 0.5e-9, stop),
             "t_rep": model_figures.delay(waves, f"wl{FAR}", supply / 2, True, "rbl", v_trip, False, clock, stop),
             "t_det": model_figures.delay(waves, "rbl", v_trip, False, "sae", supply / 2, True, clock, stop)}
+
+
+def write_figures(waves, supply, v_trip):
+    """End of the write and the re-arming of the control, both from the replica's trip."""
+    clock = START_CLOCK
+    stop = clock + PERIOD
+    trip = measure.crossing(waves, "rbl", v_trip, clock, stop, False)
+    if trip is None:
+        raise MeasureError("the replica line does not fall through the trip in the write")
+    cell = [f"xarray.{make_benches.cell_node(FAR, 0, node)}" for node in ("q", "qb")]
+    end = model_figures.write_end(waves, *cell, supply, WRITE_FRACTION, clock, stop)
+    armed = model_figures.settled_above(waves, "xcontrol.arm", supply / 2, trip, stop)
+    restored = model_figures.ready_time(waves, ["bl0", "blb0", "rbl"], supply, READY_MARGIN, trip, stop)
+    return {"t_write": end - trip, "t_armed": armed - trip, "t_restored": restored - trip,
+            "t_ready": max(armed, restored) - trip}
+
+
+def sense_figures(waves, supply):
+    """Smallest split that every sense amplifier resolves the right way by the end of the run."""
+    end = waves["time"][-1]
+    outcomes = {split: model_figures.decision(waves, f"out{index}", f"outb{index}", supply, end)
+                for index, split in enumerate(sense_splits())}
+    return {"split_min": model_figures.smallest_split(outcomes)}
 
 
 def periphery_figures(waves, supply, v_trip):
@@ -386,7 +505,8 @@ def run_model(folder, parameters):
     print(ran.stdout.replace(" = ", ": "), flush=True)
     if ran.returncode:
         raise MeasureError(f"vvp failed: {ran.stderr.strip()}")
-    return model_figures.read_figures(ran.stdout, ["model_access_ns", "model_split_sae_mv", "model_errors"])
+    return model_figures.read_figures(ran.stdout, ["model_access_ns", "model_split_trip_mv", "model_split_sae_mv",
+                                                   "model_errors"])
 
 
 def main():
@@ -407,15 +527,23 @@ def main():
         for code in CODES:
             print(f"KSEL {code}: k = {cells[f'k{code}']:.3f}")
         print(f"cell {cells['i_cell'] * 1e6:.2f} uA, tracking cell {cells['i_track'] * 1e6:.2f} uA,"
-              f" trip {cells['v_trip']:.3f} V", flush=True)
+              f" trip {cells['v_trip']:.3f} V, cell current droop {cells['droop']:.3f} /V", flush=True)
 
         # Characterise the loads, the replica path, then the output on the replica's own rate
         loads = load_figures(Run(folder, "loads", loads_deck(header, netlist, supply)).waves(), supply)
         print(f"C_BL {loads['c_bl'] * 1e15:.2f} fF, C_RBL {loads['c_rbl'] * 1e15:.2f} fF", flush=True)
         path = replica_figures(Run(folder, "replica", replica_deck(header, netlist, supply)).waves(), supply,
-                               cells["v_trip"])
+                               cells["v_trip"], cells["ramp"])
         print(f"clock to wordline {path['t_wl'] * 1e12:.0f} ps, wordline to trip {path['t_rep'] * 1e12:.0f} ps,"
-              f" trip to SAE {path['t_det'] * 1e12:.0f} ps", flush=True)
+              f" trip to SAE {path['t_det'] * 1e12:.0f} ps, cell discharge lag {path['t_lag'] * 1e12:.1f} ps",
+              flush=True)
+
+        # Write one cell and precharge again
+        write = write_figures(Run(folder, "write", write_deck(header, netlist, supply)).waves(), supply,
+                              cells["v_trip"])
+        print(f"trip to the end of the write {write['t_write'] * 1e12:.0f} ps, to the control re-armed"
+              f" {write['t_armed'] * 1e12:.0f} ps, to the lines precharged {write['t_restored'] * 1e12:.0f} ps",
+              flush=True)
         swing = supply - cells["v_trip"]
         replica_current = loads["c_rbl"] * swing / path["t_rep"]
         delivered = replica_current / cells["k00"]
@@ -426,6 +554,11 @@ def main():
                                                     cells["i_cell"] / loads["c_bl"], swing / path["t_rep"])).waves(),
             supply, cells["v_trip"])
         print(f"SAE to Q {periphery['t_out'] * 1e12:.0f} ps", flush=True)
+
+        # Step the split at the sense amplifiers
+        sense = sense_figures(Run(folder, "sense", sense_deck(header, netlist, supply, loads["c_bl"],
+                                                              periphery["t_out"])).waves(), supply)
+        print(f"smallest split resolved {sense['split_min'] * 1e3:.1f} mV", flush=True)
 
         # Measure the whole macro
         waves = whole.waves()
@@ -438,6 +571,8 @@ def main():
         parameters = {"VDD": supply, "PERIOD": PERIOD, "I_CELL": cells["i_cell"], "I_TRACK": delivered,
                       "C_BL": loads["c_bl"], "C_RBL": loads["c_rbl"], "TRIP_RATIO": cells["v_trip"] / supply,
                       "T_WL": path["t_wl"], "T_DET": path["t_det"], "T_OUT": periphery["t_out"],
+                      "T_WRITE": write["t_write"], "T_READY": write["t_ready"], "SPLIT_MIN": sense["split_min"],
+                      "T_CELL_LAG": path["t_lag"], "CELL_DROOP": cells["droop"],
                       "CELL_ROW_SLOPE": cells["cell_row"][0], "CELL_ROW_CURVE": cells["cell_row"][1],
                       "CELL_SUB_SLOPE": cells["cell_sub"][0], "CELL_SUB_CURVE": cells["cell_sub"][1],
                       "TRACK_ROW_SLOPE": cells["track_row"][0], "TRACK_ROW_CURVE": cells["track_row"][1],
@@ -446,6 +581,8 @@ def main():
         model = run_model(folder, parameters)
         transistor = max(times)
         error = model_figures.error_pct(model["model_access_ns"] * 1e-9, transistor)
+        split_errors = {name: model_figures.error_pct(model[f"model_split_{name}_mv"], breakdown[key] * 1e3)
+                        for name, key in (("trip", "split_trip"), ("sae", "split_sense"))}
     except (MeasureError, ValueError, OSError, subprocess.SubprocessError) as problem:
         print(f"model_bench: {problem}", file=sys.stderr)
         return 1
@@ -458,12 +595,17 @@ def main():
                         ("i_track_delivered_ua", delivered * 1e6),
                         ("v_trip_v", cells["v_trip"]), ("t_wl_ns", path["t_wl"] * 1e9), ("t_rep_ns", path["t_rep"] * 1e9),
                         ("t_det_ns", path["t_det"] * 1e9), ("t_out_ns", periphery["t_out"] * 1e9),
+                        ("t_write_ns", write["t_write"] * 1e9), ("t_ready_ns", write["t_ready"] * 1e9),
+                        ("split_min_mv", sense["split_min"] * 1e3), ("t_cell_lag_ps", path["t_lag"] * 1e12),
+                        ("cell_droop_per_v", cells["droop"]),
                         ("transistor_wl_ns", breakdown["wl"] * 1e9),
                         ("transistor_replica_ns", breakdown["replica"] * 1e9),
                         ("transistor_det_ns", breakdown["det"] * 1e9),
                         ("transistor_split_trip_mv", breakdown["split_trip"] * 1e3),
                         ("transistor_split_sae_mv", breakdown["split_sense"] * 1e3),
+                        ("model_split_trip_mv", model["model_split_trip_mv"]),
                         ("model_split_sae_mv", model["model_split_sae_mv"]),
+                        ("split_trip_error_pct", split_errors["trip"]), ("split_sae_error_pct", split_errors["sae"]),
                         ("transistor_access_ns", transistor * 1e9), ("model_access_ns", model["model_access_ns"]),
                         ("model_errors", model["model_errors"]),
                         ("access_error_pct", error)):

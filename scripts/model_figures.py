@@ -125,5 +125,128 @@ def read_figures(text, names):
 
 def error_pct(model, reference):
     if not reference > 0 or not model > 0:
-        raise MeasureError(f"access times {model:.4g} and {reference:.4g} cannot be compared")
+        raise MeasureError(f"figures {model:.4g} and {reference:.4g} cannot be compared")
     return 100 * abs(model - reference) / reference
+
+
+def discharge_lag(waves, wordline, half, volts, ratios, stop):
+    """Delay of an equivalent step of full cell current behind the wordline's half-supply crossing.
+
+    volts and ratios tabulate the cell current over its full value against the wordline. The lag is
+    the time from the crossing to stop less the charge that the cell has drawn by stop, counted in
+    units of full current, so a current that rises with the wordline starts its discharge late.
+    """
+    volts, ratios = numpy.asarray(volts, float), numpy.asarray(ratios, float)
+    if len(volts) < 2 or len(volts) != len(ratios) or numpy.any(numpy.diff(volts) <= 0):
+        raise MeasureError("the cell current table needs rising wordline voltages, one ratio each")
+    if not numpy.all(numpy.isfinite(ratios)) or ratios.min() < -0.01 or ratios.max() > 1.2:
+        raise MeasureError(f"cell current ratios from {ratios.min():.3g} to {ratios.max():.3g} are not physical")
+    times = waves["time"]
+    crossed = crossing(waves, wordline, half, times[0], stop, True)
+    if crossed is None:
+        raise MeasureError(f"{wordline} does not rise through {half:.3f} V before {stop * 1e9:.3f} ns")
+    # Integrate on a fine grid, as the table bends between the wave's own time points
+    grid = numpy.union1d(window(waves, times[0], stop), numpy.linspace(times[0], stop, 20001))
+    ratio = numpy.interp(numpy.interp(grid, times, wave(waves, wordline)), volts, ratios)
+    if ratio[-1] < 0.9:
+        raise MeasureError(f"the cell carries {ratio[-1]:.0%} of its current at {stop * 1e9:.3f} ns, the wordline is not up")
+    return (stop - crossed) - float(numpy.trapezoid(ratio, grid))
+
+
+def droop(full, lowered, fall):
+    """Relative loss of cell current per volt that its bitline has fallen, from two held bitline levels."""
+    if not all(math.isfinite(value) and value > 0 for value in (full, lowered)) or not fall > 0:
+        raise MeasureError(f"currents {full:.3g} and {lowered:.3g} A over {fall:.3g} V give no droop")
+    slope = (1 - lowered / full) / fall
+    if not 0 <= slope < 1 / fall:
+        raise MeasureError(f"the cell current rises or vanishes as its bitline falls ({lowered:.3g} against {full:.3g} A)")
+    return slope
+
+
+def settled_above(waves, name, level, start, stop):
+    """Time after which a wave stays above a level up to stop, or start if it never goes below."""
+    times, values = waves["time"], wave(waves, name)
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"{start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the run")
+    grid = window(waves, start, stop)
+    inside = numpy.interp(grid, times, values)
+    if inside[-1] <= level:
+        raise MeasureError(f"{name} is at {inside[-1]:.3f} V at {stop * 1e9:.3f} ns, not above {level:.3f} V")
+    below = numpy.nonzero(inside <= level)[0]
+    if not len(below):
+        return start
+    index = below[-1]
+    fraction = (level - inside[index]) / (inside[index + 1] - inside[index])
+    return float(grid[index] + fraction * (grid[index + 1] - grid[index]))
+
+
+def ready_time(waves, nodes, supply, margin, start, stop):
+    """Latest time at which every node is back above the supply less a margin and stays there."""
+    if not nodes or not 0 < margin < supply:
+        raise MeasureError(f"no nodes, or a margin of {margin:.3g} V against {supply:.3g} V")
+    return max(settled_above(waves, node, supply - margin, start, stop) for node in nodes)
+
+
+def write_end(waves, node, complement, supply, fraction, start, stop):
+    """Time at which both of a cell's nodes have covered a fraction of their swing in a write."""
+    if not 0.5 <= fraction < 1:
+        raise MeasureError(f"a write cannot end at {fraction:.0%} of the swing")
+    ends, directions = [], []
+    for name in (node, complement):
+        first, last = (float(numpy.interp(time, waves["time"], wave(waves, name))) for time in (start, stop))
+        if abs(last - first) < 0.5 * supply:
+            raise MeasureError(f"{name} moves {(last - first) * 1e3:.0f} mV, so the cell does not flip")
+        moved = crossing(waves, name, first + fraction * (last - first), start, stop, last > first)
+        if moved is None:
+            raise MeasureError(f"{name} does not reach {fraction:.0%} of its swing")
+        ends.append(moved)
+        directions.append(last > first)
+    if directions[0] == directions[1]:
+        raise MeasureError(f"{node} and {complement} move the same way")
+    return max(ends)
+
+
+def smallest_split(outcomes):
+    """Smallest split from which every larger split of one polarity resolves the right way.
+
+    outcomes maps each split in volts (BL above BLB when positive) to the decision, 1 for OUT high,
+    0 for OUT low or None for no full-swing decision. The larger of the two polarities is returned.
+    """
+    worst = 0.0
+    for sign in (1, -1):
+        splits = sorted((split for split in outcomes if split * sign > 0), key=abs)
+        if len(splits) < 2:
+            raise MeasureError("the split steps need at least two splits of each polarity")
+        wanted = 1 if sign > 0 else 0
+        if outcomes[splits[-1]] != wanted:
+            raise MeasureError(f"the largest split, {splits[-1] * 1e3:.1f} mV, does not resolve the right way")
+        smallest = splits[-1]
+        for split in reversed(splits):
+            if outcomes[split] != wanted:
+                break
+            smallest = split
+        worst = max(worst, abs(smallest))
+    return worst
+
+
+def decision(waves, out, outb, supply, time):
+    """A sense amplifier's decision at a time: 1 for OUT high, 0 for OUT low, None if not yet full swing."""
+    if not waves["time"][0] <= time <= waves["time"][-1]:
+        raise MeasureError(f"{time * 1e9:.3f} ns lies outside the run")
+    swing = (float(numpy.interp(time, waves["time"], wave(waves, out)))
+             - float(numpy.interp(time, waves["time"], wave(waves, outb)))) / supply
+    if abs(swing) < 0.8:
+        return None
+    return 1 if swing > 0 else 0
+
+
+def current_table(waves, control, current, full, start, stop):
+    """Current over its full value against a slowly ramped control voltage, as rising voltage steps."""
+    times = waves["time"]
+    inside = (times >= start) & (times <= stop)
+    volts = wave(waves, control)[inside]
+    ratios = -wave(waves, current)[inside] / full
+    if len(volts) < 2 or not full > 0:
+        raise MeasureError(f"no ramp of {control} between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    volts, first = numpy.unique(volts, return_index=True)
+    return volts, ratios[first]

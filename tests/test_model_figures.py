@@ -1,4 +1,5 @@
 """Known answers of the model testbench's measurements."""
+import math
 import pathlib
 import sys
 import unittest
@@ -6,6 +7,8 @@ import unittest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model"
 sys.path.insert(0, str(ROOT / "scripts"))
+
+import numpy  # noqa: E402
 
 import measure  # noqa: E402
 import model_bench  # noqa: E402
@@ -35,7 +38,7 @@ class Loads(unittest.TestCase):
     def test_capacitance_without_a_swing_fails(self):
         print("capacitance over a window where the node stands still")
         with self.assertRaises(MeasureError):
-            model_figures.capacitance(waves("load.txt"), "bl0", "i(vbl0)", 4 * NS, 6 * NS)
+            model_figures.capacitance(waves("load.txt"), "bl0", "i(vbl0)", 4 * NS, 5.9 * NS)
 
     def test_current_delivered_by_a_source(self):
         print("cell current at 5 ns, 50 uA out of the source")
@@ -129,6 +132,129 @@ class Figures(unittest.TestCase):
             model_figures.read_figures("model_access_ns = x1.7\n", ["model_access_ns"])
 
 
+class Discharge(unittest.TestCase):
+    def test_lag_of_a_current_that_starts_at_half_supply(self):
+        print("wordline ramp of 0.2 ns, current from half supply to full at the top: lag 50 ps")
+        lag = model_figures.discharge_lag(waves("wordline.txt"), "wl15", 0.6, [0, 0.6, VDD], [0, 0, 1], 2 * NS)
+        self.assertAlmostEqual(lag / 1e-12, 50.0, delta=0.5)
+
+    def test_lag_of_a_current_linear_in_the_wordline(self):
+        print("current linear in the wordline from 0 V: no lag")
+        lag = model_figures.discharge_lag(waves("wordline.txt"), "wl15", 0.6, [0, VDD], [0, 1], 2 * NS)
+        self.assertAlmostEqual(lag / 1e-12, 0.0, delta=0.5)
+
+    def test_lag_before_the_wordline_is_up_fails(self):
+        print("a lag taken while the wordline is still rising, a missing wordline and a falling table")
+        with self.assertRaises(MeasureError):
+            model_figures.discharge_lag(waves("wordline.txt"), "wl15", 0.6, [0, 0.6, VDD], [0, 0, 1], 1.15 * NS)
+        with self.assertRaises(MeasureError):
+            model_figures.discharge_lag(waves("wordline.txt"), "wl0", 0.6, [0, 0.6, VDD], [0, 0, 1], 2 * NS)
+        with self.assertRaises(MeasureError):
+            model_figures.discharge_lag(waves("wordline.txt"), "wl15", 0.6, [VDD, 0.6, 0], [1, 0, 0], 2 * NS)
+
+    def test_current_table_of_a_slow_ramp(self):
+        print("cell current half of 50 uA at 0.8 V and full at VDD on a slow ramp")
+        volts, ratios = model_figures.current_table(waves("ramp.txt"), "wlramp", "i(vblramp)", 50e-6, 1 * NS,
+                                                    11 * NS)
+        self.assertAlmostEqual(float(numpy.interp(0.8, volts, ratios)), 0.5, delta=1e-6)
+        self.assertAlmostEqual(float(ratios[-1]), 1.0, delta=1e-6)
+        with self.assertRaises(MeasureError):
+            model_figures.current_table(waves("ramp.txt"), "wl15", "i(vblramp)", 50e-6, 1 * NS, 11 * NS)
+
+    def test_droop(self):
+        print("50 uA at VDD and 45 uA with the bitline 0.5 V down: 0.2 /V, and the swapped pair fails")
+        self.assertAlmostEqual(model_figures.droop(50e-6, 45e-6, 0.5), 0.2)
+        with self.assertRaises(MeasureError):
+            model_figures.droop(45e-6, 50e-6, 0.5)
+        with self.assertRaises(MeasureError):
+            model_figures.droop(50e-6, 0.0, 0.5)
+
+
+class Write(unittest.TestCase):
+    def test_write_ends_with_the_later_node(self):
+        print("q at 90 % of its swing at 1.9 ns, qb at 1.45 ns, taken in both orders")
+        data = waves("cell.txt")
+        for nodes in (("q", "qb"), ("qb", "q")):
+            end = model_figures.write_end(data, *nodes, VDD, 0.9, 0.5 * NS, 4 * NS)
+            self.assertAlmostEqual(end / NS, 1.9, delta=1e-4)
+
+    def test_write_that_does_not_flip_fails(self):
+        print("a node that stays low, two nodes moving the same way, and a 40 % criterion")
+        data = waves("cell.txt")
+        with self.assertRaises(MeasureError):
+            model_figures.write_end(data, "q", "flat", VDD, 0.9, 0.5 * NS, 4 * NS)
+        with self.assertRaises(MeasureError):
+            model_figures.write_end(data, "q", "q", VDD, 0.9, 0.5 * NS, 4 * NS)
+        with self.assertRaises(MeasureError):
+            model_figures.write_end(data, "q", "qb", VDD, 0.4, 0.5 * NS, 4 * NS)
+
+
+class Ready(unittest.TestCase):
+    BL0 = 3 + 1.2 * 1.15 / 1.16
+
+    def test_each_line_settles_above_the_margin(self):
+        print("BL0 back above 1.15 V at 4.19 ns, BLB0 at 3.0 ns, RBL after its second dip at 4.3 ns, ARM at 4.5 ns, up to 5.9 ns")
+        data = waves("restore.txt")
+        for node, expected in (("bl0", self.BL0), ("blb0", 3.0), ("rbl", 4.3)):
+            self.assertAlmostEqual(model_figures.settled_above(data, node, VDD - 0.05, 1.5 * NS, 5.9 * NS) / NS,
+                                   expected, delta=1e-4)
+        self.assertAlmostEqual(model_figures.settled_above(data, "xcontrol.arm", VDD / 2, 1.5 * NS, 5.9 * NS) / NS,
+                               4.5, delta=1e-4)
+
+    def test_ready_takes_the_latest_line_in_either_order(self):
+        print("the latest of the lines, listed in both orders")
+        data = waves("restore.txt")
+        for nodes, expected in ((["bl0", "blb0", "rbl"], 4.3), (["rbl", "blb0", "bl0"], 4.3),
+                                (["bl0", "blb0"], self.BL0), (["blb0", "bl0"], self.BL0)):
+            self.assertAlmostEqual(model_figures.ready_time(data, nodes, VDD, 0.05, 1.5 * NS, 5.9 * NS) / NS, expected,
+                                   delta=1e-4)
+
+    def test_line_never_below_is_ready_at_once(self):
+        print("a line that stays high from 3.3 ns is ready at the start of the window")
+        self.assertEqual(model_figures.settled_above(waves("restore.txt"), "blb0", VDD - 0.05, 3.3 * NS, 5.9 * NS),
+                         3.3 * NS)
+
+    def test_line_still_low_fails(self):
+        print("a line still low at the end of the window, a missing line and no lines")
+        data = waves("restore.txt")
+        with self.assertRaises(MeasureError):
+            model_figures.ready_time(data, ["bl0"], VDD, 0.05, 1.5 * NS, 3.5 * NS)
+        with self.assertRaises(MeasureError):
+            model_figures.ready_time(data, ["bl1"], VDD, 0.05, 1.5 * NS, 5.9 * NS)
+        with self.assertRaises(MeasureError):
+            model_figures.ready_time(data, [], VDD, 0.05, 1.5 * NS, 5.9 * NS)
+
+
+class Sense(unittest.TestCase):
+    def test_decisions(self):
+        print("OUT high, OUT low and no decision at 2 ns")
+        data = waves("sense.txt")
+        self.assertEqual([model_figures.decision(data, f"out{i}", f"outb{i}", VDD, 2 * NS) for i in range(3)],
+                         [1, 0, None])
+        with self.assertRaises(MeasureError):
+            model_figures.decision(data, "out3", "outb3", VDD, 2 * NS)
+        with self.assertRaises(MeasureError):
+            model_figures.decision(data, "out0", "outb0", VDD, 3 * NS)
+
+    def test_smallest_split_is_the_worse_polarity(self):
+        print("2 mV resolves for BL high and 4 mV for BLB high, given in both orders: 4 mV")
+        outcomes = {1e-3: None, 2e-3: 1, 4e-3: 1, -1e-3: 0, -2e-3: None, -4e-3: 0}
+        self.assertAlmostEqual(model_figures.smallest_split(outcomes), 4e-3)
+        mirrored = {-split: 1 - value if value is not None else None for split, value in outcomes.items()}
+        self.assertAlmostEqual(model_figures.smallest_split(mirrored), 4e-3)
+
+    def test_wrong_decision_counts_against_the_split(self):
+        print("a wrong decision at 2 mV moves the figure to 4 mV")
+        self.assertAlmostEqual(model_figures.smallest_split({1e-3: 1, 2e-3: 0, 4e-3: 1, -1e-3: 0, -4e-3: 0}), 4e-3)
+
+    def test_unresolved_largest_split_fails(self):
+        print("the largest split resolving the wrong way, and one split of a polarity only")
+        with self.assertRaises(MeasureError):
+            model_figures.smallest_split({1e-3: 1, 4e-3: 0, -1e-3: 0, -4e-3: 0})
+        with self.assertRaises(MeasureError):
+            model_figures.smallest_split({4e-3: 1, -1e-3: 0, -4e-3: 0})
+
+
 class Decks(unittest.TestCase):
     def test_block_decks_place_their_blocks_on_ground(self):
         print("block decks: every instance found, VSS mapped to ground, replica line low through the ramp")
@@ -136,15 +262,21 @@ class Decks(unittest.TestCase):
                  model_bench.loads_deck("header.spice", "cells.spice", VDD),
                  model_bench.replica_deck("header.spice", "cells.spice", VDD),
                  model_bench.periphery_deck("header.spice", "cells.spice", VDD, 0.8e-9, 2e9, 4e9),
+                 model_bench.write_deck("header.spice", "cells.spice", VDD),
+                 model_bench.sense_deck("header.spice", "cells.spice", VDD, 25e-15, 0.6e-9),
                  model_bench.read_deck("header.spice", "cells.spice")[0]]
         for text in texts:
             self.assertIn('.include "cells.spice"', text)
-        for text in texts[:4]:
+        for text in texts[:6]:
             self.assertFalse([line for line in text.splitlines() if line.startswith("X") and " VSS " in f"{line} "])
         self.assertIn("Xarray", texts[2])
         self.assertIn("Xkdecode", texts[2])
         self.assertIn("Vrbl RBL 0 pwl(0.0000n 0 5.0000n 0 5.5000n {vdd}", texts[1])
         self.assertNotIn("Vrbl", texts[2])
+        self.assertNotIn("Vbl0 ", texts[4])
+        self.assertIn("Vblb15 BLB15 0", texts[4])
+        self.assertIn("Vclk CLKIN 0 pwl(0.0000n 0 9.9750n 0 10.0250n {vdd} 10.9750n {vdd} 11.0250n 0)", texts[4])
+        self.assertEqual(texts[5].count(" senseamp\n"), 2 * len(model_bench.SPLITS))
 
     def test_unknown_instance_fails(self):
         print("a block deck asking for an instance that the macro lacks")
@@ -165,6 +297,35 @@ class Model(unittest.TestCase):
         found = model_figures.read_figures(output, ["model_access_ns", "model_errors"])
         self.assertEqual(found["model_errors"], 0)
         self.assertAlmostEqual(found["model_access_ns"], 0.83 + 0.0833 + 0.2 + 0.7, delta=0.001)
+
+    def run_model(self, *plusargs):
+        import subprocess
+        import tempfile
+        with tempfile.TemporaryDirectory() as folder:
+            binary = pathlib.Path(folder) / "bench.vvp"
+            subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(ROOT / name) for name in model_bench.MODEL_FILES],
+                           check=True)
+            output = subprocess.run(["vvp", "-n", str(binary)] + list(plusargs), capture_output=True, text=True,
+                                    check=True).stdout
+        return model_figures.read_figures(output, ["model_access_ns", "model_split_trip_mv", "model_split_sae_mv",
+                                                   "model_errors"])
+
+    def test_split_from_the_cell_lag_and_droop(self):
+        print("54 uA into 25 fF for 83.3 ps less a 33.3 ps lag: 108 mV, and 105.2 mV with a droop of 0.5 /V")
+        found = self.run_model("+T_CELL_LAG=33.333e-12")
+        self.assertAlmostEqual(found["model_split_trip_mv"], 108.0, delta=0.1)
+        self.assertAlmostEqual(found["model_split_sae_mv"], 108.0 + 54e-6 * 0.2e-9 / 25e-15 * 1e3, delta=0.1)
+        self.assertAlmostEqual(found["model_access_ns"], 0.83 + 0.0833 + 0.2 + 0.7, delta=0.001)
+        found = self.run_model("+T_CELL_LAG=33.333e-12", "+CELL_DROOP=0.5")
+        self.assertAlmostEqual(found["model_split_trip_mv"], 1e3 * (1 - math.exp(-0.5 * 0.108)) / 0.5, delta=0.1)
+
+    def test_write_ending_before_the_trip(self):
+        print("a write that ends 50 ps before the replica trips still stores its word")
+        self.assertEqual(self.run_model("+T_WRITE=-50e-12")["model_errors"], 0)
+
+    def test_ready_longer_than_the_period_fails(self):
+        print("a macro not ready within the 6 ns period drops the next read")
+        self.assertGreater(self.run_model("+T_READY=6e-9")["model_errors"], 0)
 
 
 if __name__ == "__main__":

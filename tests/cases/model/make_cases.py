@@ -59,6 +59,38 @@ def main():
              (5.95 * NS, 0), (6.05 * NS, VDD), (8.95 * NS, VDD), (9.05 * NS, 0)]
     write("reads.txt", {"v(clk)": clock, **q})
 
+    # Wordline rising linearly from 1.0 to 1.2 ns, through half supply at 1.1 ns
+    write("wordline.txt", {"v(wl15)": [(0, 0), (1.0 * NS, 0), (1.2 * NS, VDD), (3 * NS, VDD)]})
+
+    # Slow wordline ramp from 1 to 11 ns, the cell conducting from 0.4 V and 50 uA at VDD
+    ramp = [(0, 0), (1 * NS, 0)] + [(1 * NS + step * 1e-9, VDD * step / 10) for step in range(1, 11)]
+    current = [(time, -50e-6 * max(0.0, (volts - 0.4) / 0.8)) for time, volts in ramp]
+    write("ramp.txt", {"v(wlramp)": ramp, "i(vblramp)": current})
+
+    # Write of one cell: q rises from 1 to 2 ns, qb falls from 1 to 1.5 ns, flat stays low
+    write("cell.txt", {
+        "v(q)": [(0, 0), (1 * NS, 0), (2 * NS, VDD), (4 * NS, VDD)],
+        "v(qb)": [(0, VDD), (1 * NS, VDD), (1.5 * NS, 0), (4 * NS, 0)],
+        "v(flat)": [(0, 0), (4 * NS, 0)],
+    })
+
+    # Precharge after a write, every line above 1.15 V for good at the times given
+    write("restore.txt", {
+        "v(bl0)": [(0, VDD), (1 * NS, VDD), (2 * NS, 0), (3 * NS, 0), (4.2 * NS, 1.16), (6 * NS, VDD)],
+        "v(blb0)": [(0, VDD), (1 * NS, VDD), (2 * NS, 1.0), (3 * NS, 1.15), (3.2 * NS, VDD), (6 * NS, VDD)],
+        "v(rbl)": [(0, VDD), (1 * NS, VDD), (2 * NS, 0), (3.5 * NS, VDD), (4.2 * NS, 1.10), (4.4 * NS, VDD),
+                   (6 * NS, VDD)],
+        "v(xcontrol.arm)": [(0, VDD), (1 * NS, VDD), (1.1 * NS, 0), (4.45 * NS, 0), (4.55 * NS, VDD), (6 * NS, VDD)],
+    })
+
+    # Sense amplifier outputs at 2 ns: OUT high, OUT low, and one still balanced
+    write("sense.txt", {
+        "v(out0)": [(0, VDD), (2 * NS, VDD)], "v(outb0)": [(0, VDD), (1 * NS, VDD), (1.2 * NS, 0), (2 * NS, 0)],
+        "v(out1)": [(0, VDD), (1 * NS, VDD), (1.2 * NS, 0), (2 * NS, 0)], "v(outb1)": [(0, VDD), (2 * NS, VDD)],
+        "v(out2)": [(0, VDD), (1 * NS, VDD), (1.2 * NS, 0.6), (2 * NS, 0.6)],
+        "v(outb2)": [(0, VDD), (1 * NS, VDD), (1.2 * NS, 0.6), (2 * NS, 0.55)],
+    })
+
 
 if __name__ == "__main__":
     main()
