@@ -742,11 +742,15 @@ the corner it is given, then runs the model in Icarus. At tt, through
 time was 1.776 ns against 1.780 ns for the transistors, an error of 0.27 %,
 and the tracking strength from kdecode driving one row of tracking cells was
 4.00, 2.00, 8.00 and 8.00 at KSEL 00, 01, 10 and 11. The bench took 2 min
-19 s of CPU. The model's splits are 23 to 38 % above the transistors',
-because it starts the bitline discharge at the full cell current when the
-wordline crosses half supply, and no row holds them. Its write, ready and
-least-split parameters keep their defaults and are not compared with the
-cycle bench. The fault ksel_slip swaps the polarity of KSEL1 in kdecode's
+19 s of CPU. The model's splits were then 23 to 38 % above the
+transistors', because it started the bitline discharge at the full cell
+current when the wordline crossed half supply. At commit a886742 the bench
+also measures the cell's discharge lag behind the wordline and its current
+droop as the bitline falls, the write time, the ready time and the smallest
+split that the sense amplifiers resolve, and the split errors fell to 3.6 %
+at the trip and 4.9 % at SAE at tt (5.2 % and 2.2 % at slow), with the access
+error at 0.05 % (0.20 % at slow). The project row model_split holds the error
+at SAE. The fault ksel_slip swaps the polarity of KSEL1 in kdecode's
 outer columns, so KSEL = 00 enables eight cells. In a patched copy the bench
 gave k = 8.00 at KSEL = 00, which fails model_k_nominal.
 
@@ -763,10 +767,18 @@ Replica time four times too short
 
 Icarus limits
    ``sequence``, ``strong`` and ``weak`` are SystemVerilog keywords and were
-   renamed. ``$value$plusargs`` cannot write an element of a real array, so
-   the strengths are scalar reals. The model's testbench waited on a change
-   of Q in a read that leaves Q unchanged and hung; it now takes the time of
-   Q's last change within the cycle.
+   renamed, and so was an argument named ``time``. ``$value$plusargs``
+   cannot write an element of a real array, so the strengths are scalar
+   reals. The model's testbench waited on a change of Q in a read that
+   leaves Q unchanged and hung; it now takes the time of Q's last change
+   within the cycle.
+
+Cell lag lost between time points
+   The first cut of the cell's discharge lag mapped the wordline to the cell
+   current only at the replica run's own time points, about 40 ps apart
+   across the wordline's rise, and a unit test with a known 50 ps lag gave
+   0 ps. The lag is now integrated on a fine grid between those points, which
+   moved it from 35.4 to 37.8 ps at tt.
 
 Unconnected supplies in the self-test testbench
    The self-test testbench first ran the engine around a behavioural
