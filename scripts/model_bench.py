@@ -347,7 +347,7 @@ def sense_deck(header, netlist, supply, c_bl, t_out):
 
 
 def sense_splits():
-    return [split for split in SPLITS] + [-split for split in SPLITS]
+    return list(SPLITS) + [-split for split in SPLITS]
 
 
 def read_deck(header, netlist):
