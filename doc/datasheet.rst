@@ -11,7 +11,7 @@ together, so the bitline split at sense enable holds without fixed delay
 padding.
 
 Unless a row says otherwise, every figure below comes from the clean-clone CI
-run of commit db041dc (``bash .ci/run``), with the drawn array core extracted
+run of commit 08fcefd (``bash .ci/run``), with the drawn array core extracted
 with its wire capacitance and the periphery as schematics.
 
 Pins
@@ -92,11 +92,19 @@ precharge is ignored.
    :alt: Access time and split at sense enable over the corners
 
    Access time and the smallest split at sense enable of the read bench at
-   each corner, under the steps (``make plots`` in the clean-clone CI run of
-   commit CI_COMMIT).
+   each corner, under the steps (drawn by ``scripts/plot_datasheet.py``, as
+   ``make plots`` does, from the run folders of the clean-clone CI run of
+   commit 08fcefd).
 
 Specification and project rows
 -------------------------------
+
+Every row that the sign-off holds, in the order of its configuration, from the
+clean-clone CI run of commit 08fcefd. *Extracted* rows simulate the drawn
+array core extracted with its wire capacitance and the periphery as
+schematics. *Schematic* rows come from the transistor netlists of blocks that
+hold no array. The split at the trip of the array alone comes from the array's
+own configuration in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -106,19 +114,29 @@ Specification and project rows
      - Value
      - Corner
      - Source
+   * - **Specification rows**
+     -
+     -
+     -
+     -
    * - Pattern bit errors, 96 accesses under the steps
      - 0
-     - 0
+     - 0 at every corner
      - tt, slow, fast, sf, fs
      - extracted
-   * - Access time
+   * - Pattern bit errors at the typical corner
+     - 0
+     - 0
+     - tt
+     - extracted
+   * - Clock to Q under the steps
      - at most 5 ns
-     - 2.940 ns
+     - 2.940 ns (2.919 ns at 85 C)
      - slow, -40 C
      - extracted
-   * - Bitline split at sense enable
+   * - Bitline split at sense enable under the steps
      - at least 90 mV
-     - 402 mV
+     - 402 mV (tt 497, slow 439, fast 526, fs 488)
      - sf
      - extracted
    * - Sense-amplifier offset sigma, 50 samples
@@ -126,12 +144,12 @@ Specification and project rows
      - 7.84 mV
      - tt
      - schematic
-   * - Read SNM, mean minus 3 sigma at 1.08 V
+   * - Read SNM, mean minus 3 sigma at 1.08 V, 50 samples a corner
      - at least 60 mV
      - 110 mV
      - fs
      - schematic
-   * - Standby current
+   * - Standby current, clock stopped
      - at most 1 uA
      - 0.848 uA
      - fast, 1.32 V, 85 C
@@ -143,39 +161,179 @@ Specification and project rows
      - extracted
    * - Model access time against the transistors
      - within 15 %
-     - 0.05 % (clean-clone CI of commit db041dc)
+     - 0.046 %
      - tt
-     - model
-   * - Pattern at 0.96 V (stretch)
+     - model against extracted
+   * - March C- bench failures
+     - 0
+     - 0
+     - none (logic)
+     - RTL around the model
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - none (logic)
+     - RTL
+   * - Routing violations of the March C- engine
+     - 0
+     - 0
+     - none (flow)
+     - stock OpenROAD flow
+   * - Worst setup slack, 5 % derate
+     - at least 0
+     - 2.958 ns
+     - worst of slow and fast
+     - stock OpenROAD flow
+   * - Worst hold slack, 5 % derate
+     - at least 0
+     - 0.108 ns
+     - worst of slow and fast
+     - stock OpenROAD flow
+   * - Stretch: pattern bit errors at 0.96 V, 10 ns clock
      - 0
      - 0
      - slow, 0.96 V
      - extracted
-   * - Access time (stretch)
+   * - Stretch: clock to Q
      - at most 3.5 ns
      - 2.940 ns
-     - slow
+     - slow, -40 C
      - extracted
-   * - Tracking ratio at the replica's trip (project)
+   * - **Project rows**
+     -
+     -
+     -
+     -
+   * - Tracking ratio at the replica's trip, +-100 mV row step
      - at least 90 %
-     - 95.6 %
+     - 95.6 % (up to 98.6 % over the corners)
      - slow
      - extracted
-   * - Split at sense enable, 16 mismatch samples (project)
+   * - Split at sense enable, 16 mismatch samples
      - at least 90 mV
-     - 288 mV
+     - 288 mV (sample 3)
      - sf
      - extracted
-   * - Split at the replica's trip, array alone, +100 mV row step (project)
-     - at least 150 mV
-     - 210 mV
+   * - Bit errors at the 6 ns minimum cycle
+     - 0
+     - 0
      - slow
      - extracted
-   * - Bit errors at KSEL 01, 10 and 11 (project)
+   * - Bit errors at KSEL 01, 10 and 11
      - 0
      - 0
      - slow, sf
      - extracted
+   * - Least fall of the split from k = 2 to 4 and from 4 to 8
+     - at least 0 mV
+     - 81 mV
+     - slow
+     - extracted
+   * - Tracking strength k at KSEL = 00
+     - 3.5 to 4.5
+     - 4.00
+     - tt
+     - schematic (kdecode and tracking cells)
+   * - Failed checks of the model's own testbench
+     - 0
+     - 0
+     - tt
+     - model
+   * - Model split at sense enable against the transistors
+     - at most 15 %
+     - 4.86 %
+     - tt
+     - model against extracted
+   * - Split at the replica's trip, array alone, +100 mV row step
+     - at least 150 mV
+     - 210 mV (array configuration)
+     - slow
+     - extracted
+   * - **Project goals**
+     -
+     -
+     -
+     -
+   * - Split at the replica's trip, k = 4
+     - 100 to 200 mV
+     - 234 mV, not met
+     - tt
+     - extracted
+   * - Tracking ratio at sense enable, +-100 mV row step
+     - at least 90 %
+     - 86.7 %, not met (80.9 to 90.7 % over the corners)
+     - tt
+     - extracted
+   * - **Project figures, no limit**
+     -
+     -
+     -
+     -
+   * - Split at the replica's trip, k = 4, no step
+     - none
+     - 234 mV (206 to 260 mV over the corners)
+     - tt
+     - extracted
+   * - Smallest split at the trip over the read bench's reads
+     - none
+     - 232 mV (203 to 256 mV)
+     - tt
+     - extracted
+   * - Time from the replica's trip to sense enable
+     - none
+     - 201 ps (134 to 390 ps)
+     - tt
+     - extracted
+   * - Lowest bitline voltage in a read
+     - none
+     - 4.1 mV
+     - tt
+     - extracted
+   * - Split at sense enable, k = 2 and k = 8
+     - none
+     - 692 mV and 496 mV
+     - tt
+     - extracted
+   * - Split at the trip, k = 2, 4 and 8
+     - none
+     - 295, 204 and 157 mV
+     - slow
+     - extracted
+   * - Split at sense enable, k = 2, 4 and 8
+     - none
+     - 696, 537 and 453 mV
+     - slow
+     - extracted
+   * - 64-column row: wordline driver input to data
+     - none
+     - 1.474 ns
+     - slow
+     - schematic
+   * - 64-column row: smallest split at sense enable
+     - none
+     - 428 mV
+     - slow
+     - schematic
+   * - 64-column row: split at the trip, no step
+     - none
+     - 216 mV
+     - slow
+     - schematic
+   * - 64-column row: tracking ratio at the trip and at sense enable
+     - none
+     - 95.7 % and 89.1 %
+     - slow
+     - schematic
+   * - 64-column row: full-column outputs read wrong
+     - none
+     - 0
+     - slow
+     - schematic
+   * - 64-column row: rise of the far end of its row ground
+     - none
+     - 102 mV
+     - slow
+     - schematic
 
 Energy and standby
 ------------------
@@ -196,12 +354,30 @@ detector's trip. Separately they step VSUB by the same amounts through 20 ohm,
 with 2 pF of substrate capacitance. Every other row ground returns to ground
 through its own 20 ohm.
 
-The replica slows with the accessed row. Under a +100 mV row step the split at
-the replica's trip keeps 95.6 % to 98.6 % of its unstepped value over the
-corners. With the tracking cells' sources moved to VSS, which makes the
-replica an edge replica that the row's ground never reaches, the same ratio
-falls to 74.8 % at tt and 61.8 % at slow (fault tracking_on_vss, ``signoff
-sim`` by hand at commit 4194f6b).
+The replica slows with the accessed row. Under a +-100 mV row step the
+split at the replica's trip keeps 95.6 % to 98.6 % of its unstepped value
+over the corners, and the split at sense enable keeps 80.9 % to 90.7 %. With
+the tracking cells' sources moved to VSS, which makes the replica an edge
+replica that the row's ground never reaches, the ratio at the trip falls to
+75.3 % at tt and 61.9 % at slow (61.9 % to 81.8 % over the corners), and the
+ratio at sense enable to 60.4 % to 82.9 % (fault tracking_on_vss, run by
+the sign-off in the same CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica
+     - Ratio at the trip, tt
+     - Ratio at the trip, slow
+     - Ratio at sense enable, over the corners
+   * - Tracking cells on the row's ground
+     - 97.1 %
+     - 95.6 %
+     - 80.9 % to 90.7 %
+   * - Edge replica (tracking cells on VSS)
+     - 75.3 %
+     - 61.9 %
+     - 60.4 % to 82.9 %
 
 .. figure:: read_waveforms.png
    :alt: A read at tt with and without a row-ground step
@@ -210,7 +386,7 @@ sim`` by hand at commit 4194f6b).
    +100 mV at the wordline's rise. BLB0 is the falling bitline of column 0.
    The step slows the cells and the replica together, so the trip and SAE
    come later (track bench, ``make plots`` in the
-   clean-clone CI run of commit CI_COMMIT).
+   clean-clone CI run of commit 08fcefd).
 
 Start-up
 --------
@@ -266,10 +442,11 @@ parts whose margin is short by tens of millivolts, not by hundreds.
 .. figure:: ksel_split.png
    :alt: Bitline split against time at k = 2, 4 and 8
 
-   The smallest bitline split of a read at the slow corner for each k. Every
+   The smallest bitline split of one read, of word 9, at the slow corner for
+   each k; the table above gives the smallest over the bench's reads. Every
    k sees the same bitline slope, and k only moves the trip and, with it,
    sense enable (ksel bench, ``make plots`` in the clean-clone CI run of
-   commit CI_COMMIT).
+   commit 08fcefd).
 
 Layout
 ------

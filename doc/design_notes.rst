@@ -936,6 +936,16 @@ the other benches moved to 2 pF. It now takes them from
 after the change) the figures moved by under 0.3 mV and 0.2 points: 428 mV
 at sense enable, 216 mV at the trip and a trip ratio of 95.7 %.
 
+Datasheet plots
+---------------
+
+``scripts/plot_datasheet.py`` draws the datasheet's three plots from the
+sign-off run folders. In the first CI run that drew them (commit 08fcefd)
+the legend of the corner plot sat at the right middle and hid the value
+labels of the sf and fs bars. The axes now leave a quarter of head room
+above the limit and the tallest bar, and the legend sits there. The plot in
+the datasheet was redrawn by the changed script from that run's folders.
+
 Changes from the plan
 ---------------------
 
@@ -1055,3 +1065,9 @@ each be read under both polarities of one kind of step: 96 accesses at five
 corners and at 0.96 V. The plan's 64-access fallback would read each value
 under one polarity only, so CI keeps the 96 accesses and the miss
 stands in the pending list.
+
+The CI run of commit 08fcefd, with the model, the self-test engine, its
+flow and the 64-column variant added, took 52 minutes alone on the 8 cores:
+44 minutes in the macro's benches, 7 in its three faults (426 s, one
+ngspice run at a time) and under a minute in the array's configuration.
+Core-minutes were not summed for that run.

@@ -149,11 +149,14 @@ def plot_corners(plt, runs, path):
     axes[1].bar(corners, split, color="C2")
     axes[1].axhline(SPLIT_LIMIT_MV, color="C3", linewidth=1, label="limit")
     axes[1].set_ylabel("split at SAE under the steps (mV)")
-    for axis, values, form in [(axes[0], access, "{:.2f}"), (axes[1], split, "{:.0f}")]:
+    for axis, values, form, limit in [(axes[0], access, "{:.2f}", ACCESS_LIMIT_NS),
+                                      (axes[1], split, "{:.0f}", SPLIT_LIMIT_MV)]:
         for index, value in enumerate(values):
             axis.text(index, value, form.format(value), ha="center", va="bottom", fontsize=8)
         axis.tick_params(axis="x", labelsize=8, rotation=20)
-        axis.legend(fontsize=8, loc="center right")
+        # Head room above the limit and the tallest bar keeps the legend off the bars' labels.
+        axis.set_ylim(0, 1.25 * max([limit] + values))
+        axis.legend(fontsize=8, loc="upper right")
         axis.grid(axis="y", alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
