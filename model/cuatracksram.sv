@@ -185,7 +185,7 @@ module sram16x16 #(
                     Q = memory[address];
                 #(picoseconds(t_ready - t_det - t_out));
             end else begin
-                // A write may end before the replica trips
+                // T_WRITE counts from the replica's trip; a negative one ends the write before the trip
                 #(picoseconds(replica_time + t_write));
                 if (!valid || write !== 1'b1)
                     memory[address] = 'x;

@@ -103,6 +103,26 @@ def grounds():
     return lines
 
 
+def ramped_supply():
+    """Solver options, the supply ramp, and the substrate and row grounds behind their source impedance."""
+    return [".option reltol=5e-4", ".option klu", "", "* Supply ramp", f"Vvdd VDD 0 {ramped('{vdd}')}",
+            "", "* Substrate and row grounds through their source impedance"] + grounds()
+
+
+def ksel_low():
+    """KSEL = 00 through the input resistance, k = 4."""
+    return ([f"Vksel{bit} KSEL{bit}IN 0 0" for bit in range(2)]
+            + [f"Rksel{bit} KSEL{bit}IN KSEL{bit} {INPUT_OHMS}" for bit in range(2)])
+
+
+def whole_macro(comment, supply):
+    """Every block of the macro with the extracted array, Q loaded, and the cells at their power-up state."""
+    names = ["Xdatapath", "Xcontrol", "Xrowdec", "Xkdecode", "Xarray", "Xprecharge_replica", "Xdetector"]
+    names += [f"X{block}{bit}" for bit in range(BITS) for block in ("senseamp", "precharge", "writedriver")]
+    return (["", comment] + instances(names) + [f"Cq{bit} Q{bit} 0 10f" for bit in range(BITS)]
+            + ["", "* Power-up state of the cells"] + cell_states("", supply))
+
+
 def control(save, end, output):
     return ["", ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(save),
             make_benches.tran(end), f"wrdata {output} " + " ".join(save), ".endc", ".end", ""]
@@ -171,8 +191,7 @@ def loads_deck(header, netlist, supply):
     deck = Deck("", [Access("R", FAR, FAR_WORD)], PERIOD)
     clock = deck.clock_time(0)
     lines = header_lines("cuatracksram model wordline delay and bitline loads", header, netlist)
-    lines += [".option reltol=5e-4", ".option klu", "", "* Supply ramp", f"Vvdd VDD 0 {ramped('{vdd}')}",
-              "", "* Substrate and row grounds through their source impedance"] + grounds()
+    lines += ramped_supply()
     lines += ["", "* Clock and inputs"] + input_sources(deck)
 
     # Hold every bitline, BL0 dipping once while idle
@@ -208,11 +227,9 @@ def replica_deck(header, netlist, supply):
     deck = Deck("", [Access("R", FAR, FAR_WORD)], PERIOD)
     clock = deck.clock_time(0)
     lines = header_lines("cuatracksram model wordline, replica and detector delays", header, netlist)
-    lines += [".option reltol=5e-4", ".option klu", "", "* Supply ramp", f"Vvdd VDD 0 {ramped('{vdd}')}",
-              "", "* Substrate and row grounds through their source impedance"] + grounds()
+    lines += ramped_supply()
     lines += ["", "* Clock and inputs, KSEL = 00"] + input_sources(deck)
-    lines += [f"Vksel{bit} KSEL{bit}IN 0 0" for bit in range(2)]
-    lines += [f"Rksel{bit} KSEL{bit}IN KSEL{bit} {INPUT_OHMS}" for bit in range(2)]
+    lines += ksel_low()
 
     # Hold the bitlines, each low side 100 mV down so that no sense amplifier is balanced
     lines += ["", "* Bitlines held, the low side of the far word 100 mV down"]
@@ -221,11 +238,7 @@ def replica_deck(header, netlist, supply):
         high, low = ramped("{vdd}"), ramped("{vdd-0.1}")
         lines += [f"Vbl{bit} BL{bit} 0 {high if one else low}", f"Vblb{bit} BLB{bit} 0 {low if one else high}"]
 
-    names = ["Xdatapath", "Xcontrol", "Xrowdec", "Xkdecode", "Xarray", "Xprecharge_replica", "Xdetector"]
-    names += [f"X{block}{bit}" for bit in range(BITS) for block in ("senseamp", "precharge", "writedriver")]
-    lines += ["", "* Blocks, the replica line free"] + instances(names)
-    lines += [f"Cq{bit} Q{bit} 0 10f" for bit in range(BITS)]
-    lines += ["", "* Power-up state of the cells"] + cell_states("", supply)
+    lines += whole_macro("* Blocks, the replica line free", supply)
 
     save = ["v(vdd)", "v(clk)", f"v(wl{FAR})", "v(rbl)", "v(sae)"]
     return "\n".join(lines + control(save, clock + 4e-9, "replica.txt"))
@@ -258,8 +271,7 @@ def periphery_deck(header, netlist, supply, wordline, bitline_rate, replica_rate
     clock = deck.clock_time(0)
     start = clock + wordline
     lines = header_lines("cuatracksram model detector and output delays", header, netlist)
-    lines += [".option reltol=5e-4", ".option klu", "", "* Supply ramp", f"Vvdd VDD 0 {ramped('{vdd}')}",
-              "", "* Substrate and row grounds through their source impedance"] + grounds()
+    lines += ramped_supply()
     lines += ["", "* Clock and inputs"] + input_sources(deck)
 
     # Fall from the wordline's rise, as the accessed cells and the tracking cells pull
@@ -292,8 +304,7 @@ def write_deck(header, netlist, supply):
     deck = Deck("", [Access("W", FAR, FAR_WORD ^ 1)], PERIOD)
     clock = deck.clock_time(0)
     lines = header_lines("cuatracksram model write and precharge", header, netlist)
-    lines += [".option reltol=5e-4", ".option klu", "", "* Supply ramp", f"Vvdd VDD 0 {ramped('{vdd}')}",
-              "", "* Substrate and row grounds through their source impedance"] + grounds()
+    lines += ramped_supply()
 
     # Drive the clock high for a short phase only, so that the control re-arms once it is ready
     short = pwl([(0, 0), (clock - EDGE / 2, 0), (clock + EDGE / 2, "{vdd}"), (clock + CLOCK_HIGH - EDGE / 2, "{vdd}"),
@@ -301,19 +312,14 @@ def write_deck(header, netlist, supply):
     sources = input_sources(deck)
     sources[0] = f"Vclk CLKIN 0 {short}"
     lines += ["", "* Clock with a short high phase, inputs, KSEL = 00"] + sources
-    lines += [f"Vksel{bit} KSEL{bit}IN 0 0" for bit in range(2)]
-    lines += [f"Rksel{bit} KSEL{bit}IN KSEL{bit} {INPUT_OHMS}" for bit in range(2)]
+    lines += ksel_low()
 
     # Hold every column but column 0 precharged
     lines += ["", "* Bitlines of columns 1 to 15 held high, column 0 free"]
     for bit in range(1, BITS):
         lines += [f"Vbl{bit} BL{bit} 0 {ramped('{vdd}')}", f"Vblb{bit} BLB{bit} 0 {ramped('{vdd}')}"]
 
-    names = ["Xdatapath", "Xcontrol", "Xrowdec", "Xkdecode", "Xarray", "Xprecharge_replica", "Xdetector"]
-    names += [f"X{block}{bit}" for bit in range(BITS) for block in ("senseamp", "precharge", "writedriver")]
-    lines += ["", "* Blocks"] + instances(names)
-    lines += [f"Cq{bit} Q{bit} 0 10f" for bit in range(BITS)]
-    lines += ["", "* Power-up state of the cells"] + cell_states("", supply)
+    lines += whole_macro("* Blocks", supply)
 
     cell = [f"v(xarray.{make_benches.cell_node(FAR, 0, node)})" for node in ("q", "qb")]
     save = ["v(vdd)", "v(clk)", f"v(wl{FAR})", "v(rbl)", "v(bl0)", "v(blb0)", "v(xcontrol.arm)"] + cell
