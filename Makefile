@@ -2,7 +2,10 @@
 PYTHON ?= python3
 CONFIG := signoff/cuatracksram.toml
 PDK_ROOT ?= /opt/pdk
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
+# The kit's PCell library writes each preprocessed module to a fixed name in the temporary
+# directory and removes it after loading, so two KLayout runs at once (the two faults that
+# redraw the core) can take each other's file. Each run gets its own temporary directory.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$(mktemp -d) klayout
 
 .PHONY: all generated test pattern sim crossings energy-split signoff clean layout layout-png bist flow plots
 

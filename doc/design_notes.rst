@@ -946,6 +946,23 @@ labels of the sf and fs bars. The axes now leave a quarter of head room
 above the limit and the tallest bar, and the legend sits there. The plot in
 the datasheet was redrawn by the changed script from that run's folders.
 
+Fault builds racing in the kit's PCell library
+----------------------------------------------
+
+In the clean-clone CI run of commit a12eaaf the build of the fault
+tracking_on_vss (``make layout`` on its patched copy) stopped with
+``FileNotFoundError: /tmp/via_stack_code_pre.py``, and the sign-off ended in
+SIGNOFF FAIL because a fault that does not build is no catch. The kit's PCell
+library writes each preprocessed module to that fixed name in the temporary
+directory, loads it and removes it. The faults tracking_on_vss and ksel_slip
+both redraw the core, and when their two KLayout runs started together one
+removed the other's file. The Makefile now gives every KLayout run its own
+temporary directory (``TMPDIR=$(mktemp -d)``). Nine runs of three ``make
+layout`` at once, without the change, did not show the race, so it depends
+on the load. After the change, six runs of three at once all built, and
+the faults were run again with ``signoff run --only faults`` and in the
+final CI run.
+
 Changes from the plan
 ---------------------
 
