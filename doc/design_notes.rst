@@ -959,9 +959,11 @@ both redraw the core, and when their two KLayout runs started together one
 removed the other's file. The Makefile now gives every KLayout run its own
 temporary directory (``TMPDIR=$(mktemp -d)``). Nine runs of three ``make
 layout`` at once, without the change, did not show the race, so it depends
-on the load. After the change, six runs of three at once all built, and
-the faults were run again with ``signoff run --only faults`` and in the
-final CI run.
+on the load. After the change, six runs of three at once all built. A run of
+``signoff run --only faults`` first reran the clean specification at two
+jobs and was stopped by a 20-minute limit: it caught ksel_slip
+(k = 8.0 at KSEL = 00) and march_slip (28 bench failures), and had not
+reached tracking_on_vss, which the next whole CI run builds and runs.
 
 Changes from the plan
 ---------------------
