@@ -329,8 +329,8 @@ class ArrayBench:
     # Wordline rise after the access start, time it stays up, and its fall to the precharge
     WORDLINE, OPEN, RELEASE = 0.2e-9, 1.0e-9, 0.1e-9
     STEP_LEAD = 0.5e-9
-    # kdecode at KSEL = 00 ties TEN3 and TEN4 high, holds TEN2 and TEN5 high, and grounds the rest in accesses
-    TIED, HELD, IDLE_ONLY = (3, 4), (2, 5), (0, 1, 6, 7)
+    # kdecode at KSEL = 00 ties TEN3 and TEN4 high, holds TEN2 and TEN5 high, and holds the rest low
+    TIED, HELD, OFF = (3, 4), (2, 5), (0, 1, 6, 7)
     CELLS = ("bitcell", "trackcell", "array", "precharge", "senseamp", "writedriver", "detector")
 
     def __init__(self):
@@ -394,15 +394,11 @@ class ArrayBench:
                   "* Precharge and strap reset, released for each access",
                   f"Vpreb PREB 0 {self.idle_wave(0, '{vdd}')}",
                   f"Vidle IDLE 0 {self.idle_wave('{vdd}', 0)}",
-                  f"Vrelease RELEASE 0 {self.idle_wave(0, '{vdd}')}",
                   "",
                   "* Tracking enables for k = 4, driven as kdecode drives them at KSEL = 00"]
         lines += [f"XPten{line} TEN{line} 0 VDD VDD sg13_lv_pmos w=1u l=0.13u" for line in self.TIED]
         lines += [f"XPten{line} TEN{line} 0 VDD VDD sg13_lv_pmos w=0.8u l=0.13u" for line in self.HELD]
-        lines.append("* The other lines idle near VDD - Vt behind kdecode's follower and are grounded once IDLE falls")
-        for line in self.IDLE_ONLY:
-            lines += [f"XNten{line}idle VDD IDLE TEN{line} VSUB sg13_lv_nmos w=0.3u l=0.13u",
-                      f"XNten{line} TEN{line} RELEASE 0 VSUB sg13_lv_nmos w=1u l=0.13u"]
+        lines += [f"XNten{line} TEN{line} VDD 0 VSUB sg13_lv_nmos w=0.3u l=0.13u" for line in self.OFF]
         lines += ["",
                   "* Wordline driver of the accessed row, the row decoder's output stage behind its header",
                   f"Vwordline WLB 0 {self.wordline_input()}",

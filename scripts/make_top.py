@@ -47,7 +47,7 @@ def main():
               f"Xrowdec {bus('AL', 4)} {bus('ALB', 4)} WLEN {bus('WL', WORDS)} VDD VSS VSUB rowdec",
               "",
               "* Tracking enables",
-              f"Xkdecode KSEL0 KSEL1 IDLE {bus('TEN', 8)} VDD VSS VSUB kdecode",
+              f"Xkdecode KSEL0 KSEL1 {bus('TEN', 8)} VDD VSS VSUB kdecode",
               "",
               "* Array with tracking column",
               f"Xarray {bus('WL', WORDS)} {bus('BL', BITS)} {bus('BLB', BITS)} {bus('TEN', 8)} RBL IDLE {bus('VSSR', WORDS)} VDD VSS VSUB array",

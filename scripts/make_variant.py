@@ -41,8 +41,8 @@ WORDLINE, OPEN, RELEASE = 0.2e-9, 2.0e-9, 0.1e-9
 # Steps land where the wordline crosses half supply, about 0.2 ns after the driver's input edge
 STEP_DELAY = 0.2e-9
 
-# kdecode at KSEL = 00 ties TEN3 and TEN4 high, holds TEN2 and TEN5 high, and grounds the rest in accesses
-TIED, HELD, IDLE_ONLY = (3, 4), (2, 5), (0, 1, 6, 7)
+# kdecode at KSEL = 00 ties TEN3 and TEN4 high, holds TEN2 and TEN5 high, and holds the rest low
+TIED, HELD, OFF = (3, 4), (2, 5), (0, 1, 6, 7)
 
 
 def checkerboard(inverse=False):
@@ -197,8 +197,6 @@ def bench_text():
               f"Rpreb PREBIN PREB {INPUT_OHMS}",
               f"Vidle IDLEIN 0 {window('{vdd}', 0)}",
               f"Ridle IDLEIN IDLE {INPUT_OHMS}",
-              f"Vrelease RELEASEIN 0 {window(0, '{vdd}')}",
-              f"Rrelease RELEASEIN RELEASE {INPUT_OHMS}",
               f"Vrd RDIN 0 {window(0, '{vdd}', is_read)}",
               f"Rrd RDIN RD {INPUT_OHMS}",
               f"Vwpulse WPULSEIN 0 {window(0, '{vdd}', is_write, WORDLINE, OPEN)}",
@@ -217,9 +215,7 @@ def bench_text():
               "* Tracking enables for k = 4, driven as kdecode drives them at KSEL = 00"]
     lines += [f"XPten{line} TEN{line} 0 VDD VDD sg13_lv_pmos w=1u l=0.13u" for line in TIED]
     lines += [f"XPten{line} TEN{line} 0 VDD VDD sg13_lv_pmos w=0.8u l=0.13u" for line in HELD]
-    for line in IDLE_ONLY:
-        lines += [f"XNten{line}idle VDD IDLE TEN{line} VSUB sg13_lv_nmos w=0.3u l=0.13u",
-                  f"XNten{line} TEN{line} RELEASE 0 VSUB sg13_lv_nmos w=1u l=0.13u"]
+    lines += [f"XNten{line} TEN{line} VDD 0 VSUB sg13_lv_nmos w=0.3u l=0.13u" for line in OFF]
     lines += [f"XCten{line} TEN{line} VSUB cparasitic c={TEN_FF:g}f" for line in range(TRACK)]
     lines += ["",
               "* Wordline driver of the accessed row behind the decoder's header",

@@ -159,15 +159,14 @@ def cells_deck(header, netlist, supply):
     save += ["v(wlramp)", "i(vblramp)", "i(vbldroop)"]
 
     # Add one row of tracking cells behind kdecode for each code
-    lines += ["", "* One row of tracking cells on the TEN lines of kdecode at each KSEL code, IDLE released",
-              f"Vidle IDLE 0 {pwl([(0, '{vdd}'), (1e-9, '{vdd}'), (1e-9 + EDGE, 0)])}"]
+    lines += ["", "* One row of tracking cells on the TEN lines of kdecode at each KSEL code"]
     for code in CODES:
         ksel = [int(code[1]), int(code[0])]
         tens = " ".join(f"TEN{code}_{line}" for line in range(8))
         for bit in range(2):
             lines += [f"Vksel{code}_{bit} KSEL{code}_{bit}IN 0 {'{vdd}' if ksel[bit] else 0}",
                       f"Rksel{code}_{bit} KSEL{code}_{bit}IN KSEL{code}_{bit} {INPUT_OHMS}"]
-        lines += [f"Xkdecode{code} KSEL{code}_0 KSEL{code}_1 IDLE {tens} VDD 0 0 kdecode",
+        lines += [f"Xkdecode{code} KSEL{code}_0 KSEL{code}_1 {tens} VDD 0 0 kdecode",
                   f"Vstrap{code} STRAP{code} 0 {{vdd}}"]
         for line in range(8):
             lines += [f"Xstrength{code}_{line} STRAP{code} WL TEN{code}_{line} VDD 0 0 trackcell",

@@ -21,7 +21,7 @@ Xdone DET2 DONEB VDD VSS VSUB control_inv
 Xbusy STARTB BUSYB BUSY VDD VSS VSUB control_nand2 wn=0.6u wp=0.6u $ drives the precharge buffer
 Xbusyb DONEB BUSY BUSYB VDD VSS VSUB control_nand2
 Xbusyl BUSYB BUSYL VDD VSS VSUB control_inv wn=0.6u wp=1.8u lp=0.2u $ long PMOS, off in idle
-Xidle BUSYL IDLE VDD VSS VSUB control_inv wn=1.5u wp=3u $ kdecode's two enable gates and the 16 strap resets
+Xidle BUSYL IDLE VDD VSS VSUB control_inv wn=0.5u wp=1u $ the 16 strap resets and their wire
 
 * Precharge off, a strong buffer for 17 precharge blocks and 16 straps
 Xpre1 BUSY PRE1 VDD VSS VSUB control_inv wn=0.6u wp=1.2u $ taper into the PREB driver
