@@ -44,29 +44,33 @@ flow:
 	$(PYTHON) scripts/flow.py
 
 # Run the pattern at the typical corner, the main job
-pattern:
+pattern: layout
 	signoff sim $(CONFIG) pattern --corner tt
 
 # Run any bench at one corner: make sim BENCH=read CORNER=slow
 BENCH ?= read
 CORNER ?= tt
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run the blocks' shortest benches at the crossings of the supply, temperature and passive ranges
 CROSSINGS := slow,fast_low,slow_bcs,fast_wcs
-crossings:
+crossings: layout
 	signoff sim bench/crossings.toml offset snm --corner $(CROSSINGS) --samples 50 --out build/crossings/blocks
 	signoff sim bench/crossings.toml track standby --corner $(CROSSINGS) --samples 0 --out build/crossings/macro
 
 # Split the energy bench's read and write energy by block, at tt
-energy-split:
-	signoff sim $(CONFIG) energy --corner tt
-	$(PYTHON) scripts/energy_split.py build/signoff/cuatracksram.sim.energy/spec/energy/tt/run.sp
+# The sim exits 1 while the energy row is missed, so the split goes on once the run has written its waves.
+ENERGY_RUN := build/signoff/cuatracksram.sim.energy/spec/energy/tt
+energy-split: layout
+	rm -rf $(ENERGY_RUN)
+	signoff sim $(CONFIG) energy --corner tt || test -s $(ENERGY_RUN)/energy.txt
+	$(PYTHON) scripts/energy_split.py $(ENERGY_RUN)/run.sp --instances
 
-# Run the whole sign-off
-signoff:
-	signoff run $(CONFIG)
+# Run the whole sign-off of every configuration, going on past a failed one
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: layout
+	status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

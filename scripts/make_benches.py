@@ -125,6 +125,13 @@ def ksel_sequence():
             data = checkerboard(word, inverse)
             accesses += [Access("W", word, data, ksel=ksel),
                          Access("R", word, data, ksel=ksel, case=f"{name}_{'inverse' if inverse else 'checkerboard'}")]
+
+        # Read again after a read and after two idle cycles at k = 2, where the most tracking cells
+        # of the row float, so the replica's time shows any history of their inner nodes
+        if ksel == 1:
+            accesses += [Access("R", word, data, ksel=ksel, case="k2_after_read"),
+                         Access("N", word, ksel=ksel), Access("N", word, ksel=ksel),
+                         Access("R", word, data, ksel=ksel, case="k2_after_idle")]
     return accesses
 
 
@@ -524,8 +531,9 @@ def main():
     ArrayBench().write()
 
     deck = Deck("cuatracksram writes and reads at every KSEL setting", ksel_sequence(), period, steps=False, reltol=reltol)
-    write("ksel", deck, quantities + sense,
-          [tran(deck.end()), "wrdata ksel.txt " + " ".join(quantities + sense)])
+    wordline = [f"v(xdut.wl{deck.accesses[0].word})"]
+    write("ksel", deck, quantities + sense + wordline,
+          [tran(deck.end()), "wrdata ksel.txt " + " ".join(quantities + sense + wordline)])
 
 
 if __name__ == "__main__":

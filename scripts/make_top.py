@@ -41,7 +41,7 @@ def main():
               f"{bus('AL', 4)} {bus('ALB', 4)} {bus('DL', BITS)} {bus('DLB', BITS)} WEL ENL {bus('Q', BITS)} datapath",
               "",
               "* Access control",
-              "Xcontrol CLK ENL WEL DET WLEN PREB RD WPULSE LATCH IDLE LOPEN VDD VSS VSUB control",
+              "Xcontrol CLK ENL WEL DET WLEN PREB PREBR RD WPULSE LATCH IDLE LOPEN VDD VSS VSUB control",
               "",
               "* Row decoder and wordline drivers",
               f"Xrowdec {bus('AL', 4)} {bus('ALB', 4)} WLEN {bus('WL', WORDS)} VDD VSS VSUB rowdec",
@@ -59,7 +59,7 @@ def main():
                   f"Xwritedriver{bit} BL{bit} BLB{bit} DL{bit} DLB{bit} WPULSE VSS VSUB writedriver"]
     lines += ["",
               "* Replica column precharge, its BLB side a dummy",
-              "Xprecharge_replica RBL RBLDUMMY PREB VDD precharge",
+              "Xprecharge_replica RBL RBLDUMMY PREBR VDD precharge",
               "",
               "* Replica detector and sense enable",
               "Xdetector RBL RD SAE DET VDD VSS VSUB detector",

@@ -139,8 +139,18 @@ def read_figures(waves, accesses):
         if toggled:
             times = [crossing(waves, f"q{bit}", vdd / 2, clock, end, bool((word >> bit) & 1)) for bit in toggled]
             access_time = math.inf if None in times else max(times) - clock
-        results.append({"access": access, "split": split_at(waves, word, sense) * 1e3, "access_time": access_time,
-                        "split_trip": split_at(waves, word, trip) * 1e3, "trip_to_sense": sense - trip})
+        result = {"access": access, "split": split_at(waves, word, sense) * 1e3, "access_time": access_time,
+                  "split_trip": split_at(waves, word, trip) * 1e3, "trip_to_sense": sense - trip}
+
+        # Take the replica's level at the wordline's rise, where the bench saved the wordline
+        wordline = f"wl{access['word']}"
+        if wordline in waves:
+            rise = crossing(waves, wordline, vdd / 2, access["clock"], trip, True)
+            if rise is None:
+                raise MeasureError(f"cycle {access['cycle']}: the wordline does not rise before the replica's trip")
+            result["rbl_droop"] = (vdd - value_at(waves, "rbl", rise)) * 1e3
+            result["replica_time"] = trip - rise
+        results.append(result)
         previous = word
     if not results:
         raise MeasureError("the access table has no read")
@@ -184,6 +194,11 @@ def report_read(waves, accesses):
             case = result["access"]["case"].replace("+", "plus").replace("-", "minus")
             print_figure(f"split_{case}_mv", result["split"])
             print_figure(f"split_trip_{case}_mv", result["split_trip"])
+    droops = [result["rbl_droop"] for result in results if "rbl_droop" in result]
+    if droops and len(droops) != len(results):
+        raise MeasureError("the waves hold the wordline of some reads only")
+    if droops:
+        print_figure("rbl_droop_mv", max(droops))
     if stepped:
         ratio = min(result["split"] / baseline(results, result["access"]["word"]) for result in stepped)
         print_figure("tracking_pct", 100 * ratio)
@@ -209,6 +224,13 @@ def report_ksel(waves, accesses):
         print_figure(f"split_trip_{name}_mv", trips[name])
     print_figure("split_fall_mv", min(splits["k2"] - splits["k4"], splits["k4"] - splits["k8"], splits["k4"] - splits["k8b"]))
     print_figure("k8_difference_mv", abs(splits["k8"] - splits["k8b"]))
+
+    # Compare the replica's time from the wordline over the reads at k = 2 (after a write, a read and idle)
+    times = [result.get("replica_time") for result in results if result["access"]["ksel"] == "1"]
+    if len(times) < 3 or None in times:
+        raise MeasureError("the waves need the wordline of three or more reads at k = 2")
+    print(f"replica times from the wordline at k of 2: {', '.join(f'{time * 1e12:.1f}' for time in times)} ps")
+    print_figure("trip_history_k2_ps", (max(times) - min(times)) * 1e12)
 
 
 def report_array(waves, accesses):

@@ -1,5 +1,5 @@
 * Access control
-.subckt control CLK ENL WEL DET WLEN PREB RD WPULSE LATCH IDLE LOPEN VDD VSS VSUB
+.subckt control CLK ENL WEL DET WLEN PREB PREBR RD WPULSE LATCH IDLE LOPEN VDD VSS VSUB
 
 * Ready and input latch enable
 * The next access is held off until the second delayed DET has fallen, which is a
@@ -28,7 +28,13 @@ Xpre1 BUSY PRE1 VDD VSS VSUB control_inv wn=0.6u wp=1.2u $ taper into the PREB d
 Xpre2 PRE1 PREB VDD VSS VSUB control_inv wn=2.5u wp=7u lp=0.2u $ about 80 fF, long PMOS off in idle
 XCpreb PREB VSS cparasitic c=20f $ PREB wire across the columns
 
-* Go, once the precharge is off and the unselected TEN lines have fallen
+* Replica precharge, held on until IDLE has fallen
+* IDLE runs beside RBL through the select strap (1.3 fF in the extracted array),
+* and its fall pulled a floating RBL 65 mV down at the slow corner before the
+* wordline rose.
+Xprer PRE1 IDLE PREBR VDD VSS VSUB control_nor2 $ one precharge block and its wire
+
+* Go, once the precharge is off
 Xgo1 PREB GOB VDD VSS VSUB control_inv
 Xgo2 GOB GO VDD VSS VSUB control_inv
 

@@ -120,6 +120,68 @@ class DeckRewriting(unittest.TestCase):
             energy_split.add_probes([line for line in lines if not line.startswith("wrdata")], groups)
 
 
+class InstanceLines(unittest.TestCase):
+    def setUp(self):
+        lines, self.groups = energy_split.split_supplies(energy_split.flatten(CASES / "bench.spice", inline_all=True))
+        self.lines, self.parts = energy_split.split_instances(lines, self.groups)
+
+    def test_each_line_inside_a_block_gets_its_own_branch(self):
+        print("splitting the tiny control by its instances")
+        self.assertEqual(self.parts["control"], {"inv": [("xcontrol", "vdd_control")],
+                                                 "buf": [("xcontrol", "vdd_control")]})
+        start = self.lines.index(next(line for line in self.lines if line.startswith(".subckt control ")))
+        body = self.lines[start:self.lines.index(".ends control")]
+        self.assertIn("Rsplit_inv VDD vdd_inv 0.001", body)
+        self.assertIn("Rsplit_buf VDD vdd_buf 0.001", body)
+        self.assertIn("Xinv1 CLK N1 vdd_inv VSS tiny_inv", body)
+        self.assertIn("Xbuf N2 PREB vdd_buf VSS tiny_inv wn=1u", body)
+        self.assertIn("R1 CLK PREB 1k", body)
+        self.assertTrue(any(line.startswith("R2 Y VDD") for line in self.lines), "a leaf subcircuit was rewritten")
+
+    def test_numbered_devices_stay_whole(self):
+        print("keeping the numbered precharge whole")
+        self.assertEqual(self.parts["precharge"], {})
+        self.assertIn("X0 BL PREB VDD VDD tiny_pmos", self.lines)
+
+    def test_probes_sum_each_line(self):
+        print("adding the line currents to save and wrdata")
+        lines, _ = energy_split.add_probes(self.lines, self.groups, self.parts)
+        self.assertIn("let isplit_control__inv = ((v(xdut.vdd_control) - v(xdut.xcontrol.vdd_inv))) / 0.001", lines)
+        save = next(line for line in lines if line.startswith("save")).split()
+        self.assertIn("v(xdut.xcontrol.vdd_buf)", save)
+
+    def test_largest_lines_in_both_orders(self):
+        print("the lines with the most charge, read and write")
+        waves = read_waves(CASES / "lines.txt")
+        found = energy_split.periods(read_accesses(CASES / "read_first.csv"))
+        blocks = {group: {case: energy_split.period_energy(waves, waves[f"isplit_{group}"], *found[case]) * 1e12
+                          for case in found} for group in ("control", "precharge")}
+        parts = {"control": {"inv": [], "buf": []}, "precharge": {"pull": []}}
+        table = energy_split.line_table(waves, found, parts, blocks)
+        read = energy_split.largest(table, "read", 2)
+        self.assertEqual([name for name, _ in read], ["control.buf", "control.inv"])
+        self.assertAlmostEqual(read[0][1][0], 1.65, places=6)
+        self.assertAlmostEqual(read[0][1][1], 1.98, places=6)
+        write = energy_split.largest(table, "write", 2)
+        self.assertEqual([name for name, _ in write], ["precharge.pull", "precharge.rest"])
+        self.assertAlmostEqual(write[0][1][1], 0.72, places=6)
+        self.assertAlmostEqual(write[1][1][1], 0.48, places=6)
+        self.assertNotIn("control.rest", table)
+
+    def test_missing_line_current_fails(self):
+        print("a line whose current the waves do not hold")
+        waves = read_waves(CASES / "waves.txt")
+        found = energy_split.periods(read_accesses(CASES / "read_first.csv"))
+        with self.assertRaises(MeasureError):
+            energy_split.line_table(waves, found, {"control": {"inv": []}}, {"control": {"read": 0, "write": 0}})
+
+    def test_a_block_that_is_not_defined_fails(self):
+        print("a block whose subcircuit the deck does not define")
+        lines, groups = energy_split.split_supplies(energy_split.flatten(CASES / "bench.spice"))
+        with self.assertRaises(MeasureError):
+            energy_split.split_instances(lines, groups)
+
+
 class BadInputs(unittest.TestCase):
     def test_missing_and_garbled_inputs_fail(self):
         with tempfile.TemporaryDirectory() as folder:

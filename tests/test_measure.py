@@ -53,6 +53,19 @@ class ReadFigures(unittest.TestCase):
             self.assertAlmostEqual(figures["trip_tracking_pct"], 90.32, delta=0.1)
             self.assertAlmostEqual(figures["trip_to_sae_ps"], 450.0, delta=2)
 
+    def test_replica_level_at_the_wordline_in_both_orders(self):
+        for case in ("read_slow_last", "read_slow_first"):
+            print(f"replica's droop at the wordline's rise in {case}")
+            status, figures = run("read", f"{case}.txt", str(CASES / f"{case}.csv"))
+            self.assertEqual(status, 0)
+            self.assertAlmostEqual(figures["rbl_droop_mv"], 40.0, delta=0.1)
+
+    def test_a_wordline_saved_for_some_reads_only_fails(self):
+        print("the wordline of the second read's word missing")
+        status, figures = run("read", "read_one_wordline.txt", str(CASES / "read_one_wordline.csv"))
+        self.assertEqual(status, 1)
+        self.assertNotIn("rbl_droop_mv", figures)
+
     def test_a_trip_after_sense_enable_fails(self):
         print("a replica that reaches half supply only after sense enable")
         status, figures = run("read", "read_late_trip.txt", str(CASES / "read_late_trip.csv"))
@@ -78,6 +91,13 @@ class ReadFigures(unittest.TestCase):
                          (140.0, 75.0, 27.0))
         self.assertAlmostEqual(figures["split_trip_k8b_mv"], 27.6, delta=0.01)
         self.assertAlmostEqual(figures["k8_difference_mv"], 2.0, delta=0.1)
+        self.assertAlmostEqual(figures["trip_history_k2_ps"], 100.0, delta=0.5)
+
+    def test_ksel_without_wordlines_fails(self):
+        print("KSEL figures from waves that hold no wordline")
+        status, figures = run("ksel", "ksel_no_wordline.txt", str(CASES / "ksel.csv"))
+        self.assertEqual(status, 1)
+        self.assertNotIn("trip_history_k2_ps", figures)
 
 
 class ArrayFigures(unittest.TestCase):

@@ -50,11 +50,14 @@ def clock_wave(clocks, stop):
 
 
 def read_case(name, reads, stop=51 * NS):
-    """reads: (word, data, condition, case, split of each bit in mV, Q crossing of each bit in ns[, ksel[, trip]]).
+    """reads: (word, data, condition, case, split of each bit in mV, Q crossing of each bit in ns[, ksel[, trip[, droop]]]).
 
     Sense enable rises 1 ns after the bitlines start to fall, so the split at sense enable is the given one.
     The replica bitline falls through half supply the fraction trip of that nanosecond after the bitlines
     start, so the split at the trip is trip times the given one, and it rises again after the precharge.
+    With a droop (mV), the replica steps down by it 0.5 ns after the clock and the read's wordline crosses
+    half supply 0.8 ns after the clock, so the replica's level at the wordline's rise is VDD less the droop
+    and the time from the wordline to the trip is 0.2 ns plus trip ns.
     """
     waves, clocks = Waves(), [1 * NS + 10 * NS * index for index in range(len(reads) + 1)]
     waves.add("v(vdd)", [(0, VDD), (stop, VDD)])
@@ -64,10 +67,17 @@ def read_case(name, reads, stop=51 * NS):
     queue = {bit: [(0, 0)] for bit in range(BITS)}
     rows = [{"kind": "W", "word": 0, "clock_ns": 1.0, "sample_ns": 10.0, "expected": "-"}]
     level = {bit: 0.0 for bit in range(BITS)}
+    wordlines = {}
     for index, (word, data, condition, case, splits, crossings, *rest) in enumerate(reads):
         clock, ksel, trip = clocks[index + 1], rest[0] if rest else 0, rest[1] if len(rest) > 1 else 0.5
+        droop = rest[2] if len(rest) > 2 else 0.0
         sense += [(clock + 1.975 * NS, 0), (clock + 2.025 * NS, VDD), (clock + 4 * NS, VDD), (clock + 4.05 * NS, 0)]
-        replica += [(clock + 1 * NS, VDD), (clock + (1 + 2 * trip) * NS, 0), (clock + 4 * NS, 0), (clock + 4.5 * NS, VDD)]
+        replica += [(clock + 0.45 * NS, VDD), (clock + 0.55 * NS, VDD - droop * 1e-3), (clock + 1 * NS, VDD - droop * 1e-3),
+                    (clock + (1 + trip) * NS, VDD / 2), (clock + (1 + 2 * trip) * NS, 0), (clock + 4 * NS, 0),
+                    (clock + 4.5 * NS, VDD)]
+        if len(rest) > 2:
+            wordlines.setdefault(word, [(0, 0)]).extend(
+                [(clock + 0.75 * NS, 0), (clock + 0.85 * NS, VDD), (clock + 3.5 * NS, VDD), (clock + 3.6 * NS, 0)])
         for bit in range(BITS):
             falling = "blb" if (data >> bit) & 1 else "bl"
             slope = splits[bit] * 1e-3 / NS
@@ -87,6 +97,8 @@ def read_case(name, reads, stop=51 * NS):
                      "expected": f"{data:04x}", "condition": condition, "case": case, "ksel": ksel})
     waves.add("v(xdut.sae)", sense + [(stop, 0)])
     waves.add("v(xdut.rbl)", replica + [(stop, VDD)])
+    for word, points in wordlines.items():
+        waves.add(f"v(xdut.wl{word})", points + [(stop, 0)])
     for node, points in bitlines.items():
         waves.add(node, points + [(stop, VDD)])
     for bit in range(BITS):
@@ -201,28 +213,39 @@ def crossings(slowest_bit, slowest, rest=3.0):
 def main():
     # Smallest split 80 mV (stepped, bit 9), tracking 80 %, access 4.2 ns, then the same in the other order.
     # At the trip: 62 mV with no step, 56 mV (90.3 %) and 66 mV (106.5 %) stepped, 450 ps at most to SAE.
-    slow = (0, 0xFF00, "+row", "+row_wl", splits(9, 80.0), crossings(12, 4.2), 0, 0.7)
-    fast = (0, 0x00FF, "-row", "-row_wl", splits(3, 120.0), crossings(6, 3.1), 0, 0.55)
-    first = (0, 0x00FF, "", "nostep", splits(5, 100.0), crossings(2, 3.5), 0, 0.62)
-    read_case("read_slow_last", [first, fast, slow, (0, 0x00FF, "", "", splits(0, 130.0), crossings(1, 2.9), 0, 0.7)])
-    read_case("read_slow_first", [first, slow, fast, (0, 0xFF00, "", "", splits(0, 130.0), crossings(1, 2.9), 0, 0.7)])
+    # The replica sits 40 mV below VDD at the wordline's rise in the -row read, 25 mV in the +row read.
+    slow = (0, 0xFF00, "+row", "+row_wl", splits(9, 80.0), crossings(12, 4.2), 0, 0.7, 25.0)
+    fast = (0, 0x00FF, "-row", "-row_wl", splits(3, 120.0), crossings(6, 3.1), 0, 0.55, 40.0)
+    first = (0, 0x00FF, "", "nostep", splits(5, 100.0), crossings(2, 3.5), 0, 0.62, 10.0)
+    read_case("read_slow_last", [first, fast, slow, (0, 0x00FF, "", "", splits(0, 130.0), crossings(1, 2.9), 0, 0.7, 5.0)])
+    read_case("read_slow_first", [first, slow, fast, (0, 0xFF00, "", "", splits(0, 130.0), crossings(1, 2.9), 0, 0.7, 5.0)])
+
+    # The wordline of the second read's word is missing
+    read_case("read_one_wordline", [first, (3, 0xFF00, "", "", splits(0, 130.0), crossings(1, 2.9), 0, 0.7)])
 
     # A wrong read: bit 4 of the second read never toggles, and its split has the wrong sign
     wrong = crossings(12, 3.2)
     wrong[4] = None
-    read_case("read_wrong", [first, (0, 0xFF00, "", "", splits(4, -60.0), wrong)])
+    read_case("read_wrong", [first, (0, 0xFF00, "", "", splits(4, -60.0), wrong, 0, 0.5, 0.0)])
 
     # A replica that crosses half supply only after sense enable
-    read_case("read_late_trip", [first, (0, 0xFF00, "", "", splits(4, 100.0), crossings(12, 3.2), 0, 1.2)])
+    read_case("read_late_trip", [first, (0, 0xFF00, "", "", splits(4, 100.0), crossings(12, 3.2), 0, 1.2, 0.0)])
 
     # KSEL: the smaller split of each pair, in both orders, at sense enable and at the trip
     # (at the trip 75, 140, 27 and 27.6 mV)
     data = (0x5555, 0xAAAA)
     pairs = (("k4", 0, 150.0, 140.0, 0.5, 0.6), ("k2", 1, 190.0, 200.0, 0.8, 0.7), ("k8", 2, 90.0, 95.0, 0.3, 0.3),
              ("k8b", 3, 93.0, 92.0, 0.3, 0.3))
-    read_case("ksel", [(9, data[inverse], "", f"{name}_{('checkerboard', 'inverse')[inverse]}",
-                        splits(7, (first, second)[inverse], rest=250.0), crossings(0, 3.0), ksel, (trip, trip2)[inverse])
-                       for name, ksel, first, second, trip, trip2 in pairs for inverse in (0, 1)], stop=91 * NS)
+    # At k = 2 two more reads, after a read and after idle, put the replica's time from the wordline at
+    # 0.95, 1.0, 0.9 and 0.92 ns, a spread of 100 ps whose ends are neither the first nor the last read.
+    reads = [(9, data[inverse], "", f"{name}_{('checkerboard', 'inverse')[inverse]}",
+              splits(7, (first, second)[inverse], rest=250.0), crossings(0, 3.0), ksel, (trip, trip2)[inverse], 0.0)
+             for name, ksel, first, second, trip, trip2 in pairs for inverse in (0, 1)]
+    reads[2] = reads[2][:7] + (0.75, 0.0)
+    reads[3] = reads[3][:7] + (0.8, 0.0)
+    later = [(9, data[1], "", case, splits(7, split, rest=250.0), crossings(0, 3.0), 1, trip, 0.0)
+             for case, split, trip in (("k2_after_read", 200.0, 0.7), ("k2_after_idle", 210.0, 0.72))]
+    read_case("ksel", reads[:4] + later + reads[4:], stop=111 * NS)
 
     # Array bench: the smallest split at the trip is 282 mV (bit 0 or 12 of the +row read) against 300 mV with
     # no step, 94.0 %, and the slowest replica takes 320 ps, with the reads and the weak bits in two orders
@@ -340,6 +363,12 @@ def main():
     names = text[0].split()
     keep = [index for index, name in enumerate(names) if "xdut.bl" not in name]
     (HERE / "energy_no_bitlines.txt").write_text(
+        "\n".join(" ".join(line.split()[index] for index in keep) for line in text) + "\n")
+
+    # A KSEL run that saved no wordline
+    text = (HERE / "ksel.txt").read_text().splitlines()
+    keep = [index for index, name in enumerate(text[0].split()) if "xdut.wl" not in name]
+    (HERE / "ksel_no_wordline.txt").write_text(
         "\n".join(" ".join(line.split()[index] for index in keep) for line in text) + "\n")
 
     # Garbled and incomplete inputs
