@@ -4,12 +4,13 @@
 module sram16x16 #(
     // Characterised figures, overridden at run time by plusargs of the same name
     parameter real I_CELL = 54e-6,         // bitcell read current at its row ground (A)
-    parameter real I_TRACK = 54e-6,        // one tracking cell's current at its row ground (A)
     parameter real C_BL = 25e-15,          // main bitline with its column periphery (F)
-    parameter real C_RBL = 30e-15,         // replica bitline with the accessed strap (F)
+    parameter real C_RBL = 24e-15,         // replica bitline, the strap left out (F)
+    parameter real RBL_DROP = 0.04,        // RBL below VDD when the wordline rises (V)
     parameter real TRIP_RATIO = 0.5,       // detector trip over VDD
     parameter real T_WL = 0.83e-9,         // CLK to the wordline at half supply (s)
-    parameter real T_DET = 0.2e-9,         // replica trip to SAE (s)
+    parameter real T_DET = 0.15e-9,        // replica trip to SAE on a step (s)
+    parameter real DET_VOLTS = 0.15,       // trip-to-SAE delay added per unit of 1/(RBL fall rate) (V)
     parameter real T_OUT = 0.7e-9,         // SAE to Q (s)
     parameter real T_WRITE = 0.4e-9,       // replica trip to the end of the write (s)
     parameter real T_READY = 2.0e-9,       // replica trip to the next accepted edge (s)
@@ -20,6 +21,16 @@ module sram16x16 #(
     parameter real K01 = 2.0,
     parameter real K10 = 8.0,
     parameter real K11 = 8.0,
+    parameter real T_REP_LAG00 = 45e-12,   // replica discharge start behind the wordline at half supply,
+    parameter real T_REP_LAG01 = 48e-12,   // one for each KSEL code (s)
+    parameter real T_REP_LAG10 = 40e-12,
+    parameter real T_REP_LAG11 = 40e-12,
+
+    // Tracking cell current against its strap, 0 to 0.6 V in 50 mV steps (A)
+    parameter string TRACK_TABLE = "0,8.991e-06,1.71e-05,2.407e-05,2.99e-05,3.452e-05,3.813e-05,4.085e-05,4.294e-05,4.458e-05,4.586e-05,4.691e-05,4.781e-05",
+    // Select current against its source on the strap, as above, for RBL at 0.4 to 1.4 V in
+    // 200 mV steps; the strap steps fastest (A)
+    parameter string SELECT_TABLE = "0.0002277,0.000191,0.0001563,0.0001235,9.302e-05,6.53e-05,4.033e-05,1.855e-05,-7.669e-13,-1.418e-05,-2.398e-05,-3.005e-05,-3.396e-05,0.0002566,0.0002201,0.0001853,0.0001529,0.0001227,9.55e-05,7.138e-05,5.091e-05,3.396e-05,2.08e-05,1.096e-05,4.287e-06,-1.101e-13,0.000273,0.0002358,0.0002001,0.0001666,0.0001354,0.000107,8.152e-05,5.969e-05,4.14e-05,2.7e-05,1.609e-05,8.609e-06,3.842e-06,0.0002845,0.0002467,0.0002104,0.000176,0.0001439,0.0001145,8.801e-05,6.515e-05,4.584e-05,3.049e-05,1.871e-05,1.049e-05,5.075e-06,0.0002937,0.0002554,0.0002185,0.0001835,0.0001507,0.0001206,9.331e-05,6.963e-05,4.953e-05,3.343e-05,2.097e-05,1.215e-05,6.224e-06,0.0003026,0.0002631,0.0002251,0.000189,0.0001553,0.0001242,9.611e-05,7.172e-05,5.102e-05,3.444e-05,2.16e-05,1.251e-05,6.41e-06",
 
     // Relative current change per volt and per volt squared of row-ground and substrate offset
     parameter real CELL_ROW_SLOPE = -2.5,
@@ -47,31 +58,49 @@ module sram16x16 #(
     input real VSSR12, input real VSSR13, input real VSSR14, input real VSSR15
 );
 
-    real i_cell = I_CELL, i_track = I_TRACK, c_bl = C_BL, c_rbl = C_RBL, trip_ratio = TRIP_RATIO;
-    real t_wl = T_WL, t_det = T_DET, t_out = T_OUT, t_write = T_WRITE, t_ready = T_READY;
+    real i_cell = I_CELL, c_bl = C_BL, c_rbl = C_RBL, rbl_drop = RBL_DROP, trip_ratio = TRIP_RATIO;
+    real t_wl = T_WL, t_det = T_DET, det_volts = DET_VOLTS, t_out = T_OUT, t_write = T_WRITE, t_ready = T_READY;
     real split_min = SPLIT_MIN, t_cell_lag = T_CELL_LAG, cell_droop = CELL_DROOP;
     real k00 = K00, k01 = K01, k10 = K10, k11 = K11;
+    real lag00 = T_REP_LAG00, lag01 = T_REP_LAG01, lag10 = T_REP_LAG10, lag11 = T_REP_LAG11;
     real cell_row_slope = CELL_ROW_SLOPE, cell_row_curve = CELL_ROW_CURVE;
     real cell_sub_slope = CELL_SUB_SLOPE, cell_sub_curve = CELL_SUB_CURVE;
     real track_row_slope = TRACK_ROW_SLOPE, track_row_curve = TRACK_ROW_CURVE;
     real track_sub_slope = TRACK_SUB_SLOPE, track_sub_curve = TRACK_SUB_CURVE;
+
+    // Replica tables
+    localparam integer STRAP_POINTS = 13, LINE_POINTS = 6;
+    localparam real STRAP_STEP = 0.05, LINE_FIRST = 0.4, LINE_STEP = 0.2;
+    real track_table [0:STRAP_POINTS - 1];
+    real select_table [0:STRAP_POINTS * LINE_POINTS - 1];
 
     logic [15:0] memory [0:15];
     logic busy = 1'b0;
 
     // State of the last access, kept for benches and debugging
     real strength;
-    real cell_current, track_current;
-    real replica_time, split_trip, split_sense, access_time;
+    real cell_current, track_factor, strap_level, replica_rate;
+    real replica_time, detector_time, split_trip, split_sense, access_time;
 
     // Read plusargs over the parameters
     initial begin
+        string track_text, select_text;
+        track_text = TRACK_TABLE;
+        select_text = SELECT_TABLE;
+        void'($value$plusargs("TRACK_TABLE=%s", track_text));
+        void'($value$plusargs("SELECT_TABLE=%s", select_text));
+        read_tables(track_text, select_text);
+        void'($value$plusargs("RBL_DROP=%g", rbl_drop));
+        void'($value$plusargs("DET_VOLTS=%g", det_volts));
+        void'($value$plusargs("T_REP_LAG00=%g", lag00));
+        void'($value$plusargs("T_REP_LAG01=%g", lag01));
+        void'($value$plusargs("T_REP_LAG10=%g", lag10));
+        void'($value$plusargs("T_REP_LAG11=%g", lag11));
         void'($value$plusargs("K00=%g", k00));
         void'($value$plusargs("K01=%g", k01));
         void'($value$plusargs("K10=%g", k10));
         void'($value$plusargs("K11=%g", k11));
         void'($value$plusargs("I_CELL=%g", i_cell));
-        void'($value$plusargs("I_TRACK=%g", i_track));
         void'($value$plusargs("C_BL=%g", c_bl));
         void'($value$plusargs("C_RBL=%g", c_rbl));
         void'($value$plusargs("TRIP_RATIO=%g", trip_ratio));
@@ -109,6 +138,118 @@ module sram16x16 #(
         return current * (factor > 0.01 ? factor : 0.01);
     endfunction
 
+    // Split comma-separated numbers into a table, stopping on a count or value that is wrong
+    task automatic split_table(input string text, input string name, input integer size, output real values []);
+        integer start, index, count;
+        string number;
+        values = new[size];
+        count = 0;
+        start = 0;
+        for (index = 0; index <= text.len(); index++)
+            if (index == text.len() || text[index] == ",") begin
+                number = text.substr(start, index - 1);
+                if (count < size)
+                    values[count] = number.atoreal();
+                if (number.len() == 0 || (number.atoreal() == 0.0 && number[0] != "0" && number[0] != "-"))
+                    $fatal(1, "%s: '%s' is not a number", name, number);
+                count++;
+                start = index + 1;
+            end
+        if (count != size)
+            $fatal(1, "%s holds %0d values, not %0d", name, count, size);
+    endtask
+
+    task automatic read_tables(input string track_text, input string select_text);
+        real values [];
+        integer index;
+        split_table(track_text, "TRACK_TABLE", STRAP_POINTS, values);
+        for (index = 0; index < STRAP_POINTS; index++)
+            track_table[index] = values[index];
+        for (index = 1; index < STRAP_POINTS; index++)
+            if (track_table[index] <= track_table[index - 1])
+                $fatal(1, "TRACK_TABLE does not rise with the strap");
+        split_table(select_text, "SELECT_TABLE", STRAP_POINTS * LINE_POINTS, values);
+        for (index = 0; index < STRAP_POINTS * LINE_POINTS; index++)
+            select_table[index] = values[index];
+        if (select_table[STRAP_POINTS * (LINE_POINTS - 1)] <= select_table[STRAP_POINTS * (LINE_POINTS - 1) + 1])
+            $fatal(1, "SELECT_TABLE does not fall as the strap rises");
+    endtask
+
+    // Linear interpolation position in a table, clamped to its ends
+    function automatic real position(input real value, input real first, input real step, input integer points);
+        real place;
+        place = (value - first) / step;
+        return place < 0.0 ? 0.0 : (place > points - 1 ? points - 1 : place);
+    endfunction
+
+    // One tracking cell's current with its strap at a voltage above the row ground
+    function automatic real track_at(input real strap);
+        real place;
+        integer low;
+        place = position(strap, 0.0, STRAP_STEP, STRAP_POINTS);
+        low = place >= STRAP_POINTS - 1 ? STRAP_POINTS - 2 : $floor(place);
+        return track_table[low] + (place - low) * (track_table[low + 1] - track_table[low]);
+    endfunction
+
+    // Select current from RBL into the strap, its gate on the wordline at VDD
+    function automatic real select_at(input real strap, input real line);
+        real across, along, low_line, high_line;
+        integer column, row;
+        across = position(strap, 0.0, STRAP_STEP, STRAP_POINTS);
+        along = position(line, LINE_FIRST, LINE_STEP, LINE_POINTS);
+        column = across >= STRAP_POINTS - 1 ? STRAP_POINTS - 2 : $floor(across);
+        row = along >= LINE_POINTS - 1 ? LINE_POINTS - 2 : $floor(along);
+        low_line = select_table[row * STRAP_POINTS + column]
+                   + (across - column) * (select_table[row * STRAP_POINTS + column + 1] - select_table[row * STRAP_POINTS + column]);
+        high_line = select_table[(row + 1) * STRAP_POINTS + column]
+                    + (across - column) * (select_table[(row + 1) * STRAP_POINTS + column + 1]
+                                           - select_table[(row + 1) * STRAP_POINTS + column]);
+        return low_line + (along - row) * (high_line - low_line);
+    endfunction
+
+    // Strap level at which the enabled tracking cells sink what the select passes
+    function automatic real strap_at(input real line, input real cells);
+        real low, high, middle;
+        integer step;
+        low = 0.0;
+        high = line < (STRAP_POINTS - 1) * STRAP_STEP ? line : (STRAP_POINTS - 1) * STRAP_STEP;
+        for (step = 0; step < 40; step++) begin
+            middle = 0.5 * (low + high);
+            if (cells * track_at(middle) > select_at(middle, line))
+                high = middle;
+            else
+                low = middle;
+        end
+        return 0.5 * (low + high);
+    endfunction
+
+    // Replica current into the strap with RBL at a voltage, never below 1 nA
+    function automatic real replica_current(input real line, input real cells);
+        real current;
+        current = select_at(strap_at(line, cells), line);
+        return current > 1e-9 ? current : 1e-9;
+    endfunction
+
+    // Time for RBL to fall between two levels, by the midpoint rule in 50 steps
+    function automatic real replica_fall(input real start, input real stop, input real cells);
+        real total, step;
+        integer index;
+        total = 0.0;
+        step = (start - stop) / 50;
+        for (index = 0; index < 50; index++)
+            total += c_rbl * step / replica_current(start - (index + 0.5) * step, cells);
+        return total;
+    endfunction
+
+    function automatic real replica_lag(input logic [1:0] code);
+        case (code)
+            2'b00: return lag00;
+            2'b01: return lag01;
+            2'b10: return lag10;
+            default: return lag11;
+        endcase
+    endfunction
+
     function automatic real decoded_strength(input logic [1:0] code);
         case (code)
             2'b00: return k00;
@@ -140,7 +281,7 @@ module sram16x16 #(
         logic [3:0] address;
         logic [15:0] data;
         logic write, valid;
-        real row_offset, substrate_offset, swing;
+        real row_offset, substrate_offset, top, trip;
 
         forever begin
             @(posedge CLK);
@@ -158,8 +299,8 @@ module sram16x16 #(
             substrate_offset = VSUB - VSS;
             cell_current = scaled(scaled(i_cell, row_offset, cell_row_slope, cell_row_curve),
                                   substrate_offset, cell_sub_slope, cell_sub_curve);
-            track_current = scaled(scaled(i_track, row_offset, track_row_slope, track_row_curve),
-                                   substrate_offset, track_sub_slope, track_sub_curve);
+            track_factor = scaled(scaled(1.0, row_offset, track_row_slope, track_row_curve),
+                                  substrate_offset, track_sub_slope, track_sub_curve);
             strength = decoded_strength(KSEL);
             if (strength == 0.0) begin
                 // An unknown KSEL leaves the replica untimed
@@ -167,23 +308,29 @@ module sram16x16 #(
                 strength = 4.0;
             end
 
-            // Replica discharges to the detector trip, the bitlines from the cell's own start
-            swing = VDD - VSS - trip_ratio * (VDD - VSS);
-            replica_time = c_rbl * swing / (strength * track_current);
+            // Discharge RBL through the select into the k tracking cells, down to the detector's trip
+            top = VDD - VSS - rbl_drop;
+            trip = trip_ratio * (VDD - VSS);
+            strap_level = strap_at(top, strength * track_factor);
+            replica_time = replica_lag(KSEL) + replica_fall(top, trip, strength * track_factor);
+            replica_rate = replica_current(trip, strength * track_factor) / c_rbl;
+            detector_time = t_det + det_volts / replica_rate;
+
+            // Discharge the bitlines from the cell's own start
             split_trip = bitline_fall(cell_current, replica_time - t_cell_lag);
-            split_sense = bitline_fall(cell_current, replica_time - t_cell_lag + t_det);
+            split_sense = bitline_fall(cell_current, replica_time - t_cell_lag + detector_time);
 
             if (write === 1'b0) begin
                 // Sense, latch and drive Q
-                #(picoseconds(replica_time + t_det + t_out));
-                access_time = t_wl + replica_time + t_det + t_out;
+                #(picoseconds(replica_time + detector_time + t_out));
+                access_time = t_wl + replica_time + detector_time + t_out;
                 if (!valid)
                     Q = 'x;
                 else if (split_sense < split_min)
                     Q = 'x;
                 else
                     Q = memory[address];
-                #(picoseconds(t_ready - t_det - t_out));
+                #(picoseconds(t_ready - detector_time - t_out));
             end else begin
                 // T_WRITE counts from the replica's trip; a negative one ends the write before the trip
                 #(picoseconds(replica_time + t_write));
@@ -202,12 +349,13 @@ endmodule
 
 module cuatracksram #(
     parameter real I_CELL = 54e-6,
-    parameter real I_TRACK = 54e-6,
     parameter real C_BL = 25e-15,
-    parameter real C_RBL = 30e-15,
+    parameter real C_RBL = 24e-15,
+    parameter real RBL_DROP = 0.04,
     parameter real TRIP_RATIO = 0.5,
     parameter real T_WL = 0.83e-9,
-    parameter real T_DET = 0.2e-9,
+    parameter real T_DET = 0.15e-9,
+    parameter real DET_VOLTS = 0.15,
     parameter real T_OUT = 0.7e-9,
     parameter real T_WRITE = 0.4e-9,
     parameter real T_READY = 2.0e-9,
@@ -233,8 +381,8 @@ module cuatracksram #(
 
     // Join every row ground to VSS
     sram16x16 #(
-        .I_CELL(I_CELL), .I_TRACK(I_TRACK), .C_BL(C_BL), .C_RBL(C_RBL), .TRIP_RATIO(TRIP_RATIO),
-        .T_WL(T_WL), .T_DET(T_DET), .T_OUT(T_OUT), .T_WRITE(T_WRITE), .T_READY(T_READY),
+        .I_CELL(I_CELL), .C_BL(C_BL), .C_RBL(C_RBL), .RBL_DROP(RBL_DROP), .TRIP_RATIO(TRIP_RATIO),
+        .T_WL(T_WL), .T_DET(T_DET), .DET_VOLTS(DET_VOLTS), .T_OUT(T_OUT), .T_WRITE(T_WRITE), .T_READY(T_READY),
         .SPLIT_MIN(SPLIT_MIN), .T_CELL_LAG(T_CELL_LAG), .CELL_DROOP(CELL_DROOP), .K00(K00), .K01(K01), .K10(K10), .K11(K11)
     ) core (
         .CLK(CLK), .EN(EN), .WE(WE), .A(A), .D(D), .Q(Q), .KSEL(KSEL),

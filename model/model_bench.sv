@@ -73,6 +73,7 @@ module model_bench;
 
     initial begin : stimulus
         real nominal_split, nominal_trip, stepped_split, k_low, k_high, resolved;
+        real low_trip, low_split, high_trip, high_split;
         logic [15:0] held;
         integer row;
 
@@ -120,15 +121,20 @@ module model_bench;
         ksel = 2'b01;
         read(4'd15, 16'haaaa, "k2");
         k_low = dut.strength;
+        low_trip = dut.split_trip;
+        low_split = dut.split_sense;
         ksel = 2'b10;
         read(4'd0, 16'h5555, "k8");
         k_high = dut.strength;
+        high_trip = dut.split_trip;
+        high_split = dut.split_sense;
         ksel = 2'b11;
         read(4'd15, 16'haaaa, "k8b");
         check(dut.strength > 0.99 * k_high && dut.strength < 1.01 * k_high, "KSEL 11 and 10 give different strengths");
         ksel = 2'b00;
         read(4'd0, 16'h5555, "k4");
         check(k_low < dut.strength && dut.strength < k_high, "KSEL 00 is not between KSEL 01 and 10");
+        check(low_trip > nominal_trip && nominal_trip > high_trip, "the split at the trip does not fall as k rises");
         $display("model_k_ksel00 = %.6g", dut.strength);
 
         // Step the accessed row's ground and the substrate in both polarities
@@ -153,6 +159,10 @@ module model_bench;
 
         $display("model_split_trip_mv = %.6g", nominal_trip * 1e3);
         $display("model_split_sae_mv = %.6g", nominal_split * 1e3);
+        $display("model_split_trip_k2_mv = %.6g", low_trip * 1e3);
+        $display("model_split_sae_k2_mv = %.6g", low_split * 1e3);
+        $display("model_split_trip_k8_mv = %.6g", high_trip * 1e3);
+        $display("model_split_sae_k8_mv = %.6g", high_split * 1e3);
         $display("model_errors = %0d", errors);
         $finish;
     end

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """Characterise the real-number model from block simulations and hold it to one whole-macro read."""
+import concurrent.futures
 import os
 import pathlib
 import re
 import subprocess
 import sys
+
+import numpy
 
 import make_benches
 import measure
@@ -30,6 +33,13 @@ SETTLED, TRIP_START, TRIP_RAMP = 3e-9, 3e-9, 50e-9
 # Bitline level of the cell that shows the current's droop as its bitline falls
 DROOP_FALL = 0.5
 
+# Replica tables, as the model reads them: the strap from 0 V and RBL from 0.4 V
+STRAP_POINTS, STRAP_STEP = 13, 0.05
+LINE_POINTS, LINE_FIRST, LINE_STEP = 6, 0.4, 0.2
+
+# Detector on two fast falls, for its delay against the fall rate (V/s)
+FAST_FALLS = (2e9, 8e9)
+
 # Write deck: a short clock high phase, so that the control re-arms as soon as it is ready,
 # and the margin below VDD within which the bitlines and RBL count as precharged
 CLOCK_HIGH, READY_MARGIN, WRITE_FRACTION = 1e-9, 0.05, 0.9
@@ -39,10 +49,13 @@ SPLITS = (0.5e-3, 1e-3, 2e-3, 3e-3, 4e-3, 5e-3, 6e-3, 8e-3, 10e-3, 12e-3, 15e-3,
           50e-3, 60e-3, 80e-3, 100e-3)
 SENSE_TIME, SENSE_EDGE, SENSE_RAMP = 1.5e-9, 80e-12, 0.5e-9
 
-# Load deck timing: a bitline dip while idle, then the replica line held until the
-# wordline is up and pulled through half supply
+# Load deck timing: a bitline dip and then a replica line dip to the trip, both while idle
 DIP_START, DIP_TIME, DIP_VOLTS = 7.0e-9, 0.5e-9, 0.2
-REPLICA_HOLD, REPLICA_RAMP = 2.5e-9, 0.3e-9
+REPLICA_DIP_START = 8.6e-9
+
+# Codes read on the whole macro, and the end of a short read after its clock edge
+READ_CODES = {"01": 2, "00": 4, "10": 8}
+SHORT_READ = 3e-9
 
 FAILURE = pattern.FAILURE
 MODEL_FILES = ("model/cuatracksram.sv", "model/model_bench.sv")
@@ -71,6 +84,23 @@ def instances(names, renames=None):
         tokens = [renames.get(name, {}).get(token, token) for token in lines[name]]
         text.append(" ".join(tokens))
     return text
+
+
+def select_line(name, drain, gate, source, bulk):
+    """The array's replica select device, placed on other nodes."""
+    text = (ROOT / "spice" / "array.spice").read_text()
+    line = re.search(r"(?im)^XSEL0\s+RBL\s+WL0\s+TS0\s+VSUB\s+(.*)$", text)
+    if not line:
+        raise MeasureError("spice/array.spice has no select XSEL0 from RBL through WL0 to TS0")
+    return f"X{name} {drain} {gate} {source} {bulk} {line[1].split('$')[0].strip()}"
+
+
+def strap_levels():
+    return [index * STRAP_STEP for index in range(STRAP_POINTS)]
+
+
+def line_levels():
+    return [LINE_FIRST + index * LINE_STEP for index in range(LINE_POINTS)]
 
 
 def pwl(points):
@@ -173,11 +203,36 @@ def cells_deck(header, netlist, supply):
                       f".ic v(xstrength{code}_{line}.q)=0"]
         save.append(f"i(vstrap{code})")
 
-    # Add the detector on a slow fall
-    lines += ["", "* Detector on a slow replica fall, RD high",
+    # Add the detector on a slow fall and on fast ones
+    lines += ["", "* Detector on a slow replica fall and on fast ones, RD high",
               f"Vrbl RBL 0 {pwl([(0, '{vdd}'), (TRIP_START, '{vdd}'), (TRIP_START + TRIP_RAMP, 0)])}",
               "Xdetector RBL VDD SAE DET VDD 0 0 detector"]
     save += ["v(rbl)", "v(det)"]
+    for index, rate in enumerate(FAST_FALLS):
+        lines += [f"Vrblfast{index} RBLFAST{index} 0 {pwl([(0, '{vdd}'), (TRIP_START, '{vdd}'), (TRIP_START + supply / rate, 0)])}",
+                  f"Xdetectorfast{index} RBLFAST{index} VDD SAEFAST{index} DETFAST{index} VDD 0 0 detector"]
+        save += [f"v(rblfast{index})", f"v(saefast{index})"]
+
+    # Add a tracking cell and a select at each point of the model's tables
+    lines += ["", "* Tracking cell at each strap level, and the select at each strap and RBL level"]
+    for column, strap in enumerate(strap_levels()):
+        lines += [f"Vgrid{column} GRID{column} 0 {strap:.3f}", f"Vcurve{column} CURVE{column} 0 {strap:.3f}",
+                  f"Xcurve{column} CURVE{column} WL TEN VDD 0 0 trackcell", f".ic v(xcurve{column}.q)=0"]
+        save.append(f"i(vcurve{column})")
+        for row, line in enumerate(line_levels()):
+            lines += [f"Vline{row}_{column} LINE{row}_{column} 0 {line:.3f}",
+                      select_line(f"select{row}_{column}", f"LINE{row}_{column}", "WL", f"GRID{column}", "0")]
+            save.append(f"i(vline{row}_{column})")
+
+    # Add one replica row of each code on the slow wordline ramp, RBL held high
+    lines += ["", "* Replica row of each code on the slow wordline ramp, RBL held at VDD"]
+    for code in CODES:
+        lines += [f"Vreplica{code} REPLICA{code} 0 {{vdd}}",
+                  select_line(f"rowselect{code}", f"REPLICA{code}", "WLRAMP", f"RS{code}", "0")]
+        for line in range(8):
+            lines += [f"Xrow{code}_{line} RS{code} WLRAMP TEN{code}_{line} VDD 0 0 trackcell",
+                      f".ic v(xrow{code}_{line}.q)=0"]
+        save.append(f"i(vreplica{code})")
 
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(save),
               f"tran 10p {(TRIP_START + TRIP_RAMP) * 1e9:.3f}n 0 0.1n uic",
@@ -185,40 +240,41 @@ def cells_deck(header, netlist, supply):
     return "\n".join(lines)
 
 
-def loads_deck(header, netlist, supply):
-    """Clock to wordline with the extracted array as the load, and the capacitance of BL0 and RBL."""
+def loads_deck(header, netlist, supply, v_trip):
+    """Capacitance of BL0 and of RBL with the extracted array, each dipped while the macro is idle."""
     deck = Deck("", [Access("R", FAR, FAR_WORD)], PERIOD)
-    clock = deck.clock_time(0)
-    lines = header_lines("cuatracksram model wordline delay and bitline loads", header, netlist)
+    lines = header_lines("cuatracksram model bitline loads", header, netlist)
     lines += ramped_supply()
-    lines += ["", "* Clock and inputs"] + input_sources(deck)
+    lines += ["", "* Clock and inputs, idle until the end of the run"] + input_sources(deck)
 
-    # Hold every bitline, BL0 dipping once while idle
-    lines += ["", "* Bitlines held high, BL0 dipped while idle"]
+    # Hold every bitline, BL0 dipping once
+    lines += ["", "* Bitlines held high, BL0 dipped"]
     dip = [(0, 0), (RAMP, "{vdd}"), (DIP_START, "{vdd}"), (DIP_START + DIP_TIME, f"{{vdd-{DIP_VOLTS}}}"),
            (DIP_START + 2 * DIP_TIME, f"{{vdd-{DIP_VOLTS}}}"), (DIP_START + 3 * DIP_TIME, "{vdd}")]
     lines.append(f"Vbl0 BL0 0 {pwl(dip)}")
     lines += [f"Vbl{bit} BL{bit} 0 {ramped('{vdd}')}" for bit in range(1, BITS)]
     lines += [f"Vblb{bit} BLB{bit} 0 {ramped('{vdd}')}" for bit in range(BITS)]
 
-    # Hold the replica line until the wordline is up, then pull it through half supply
-    hold = clock + REPLICA_HOLD
-    lines += ["", "* Replica line held high through the wordline rise, then pulled to half supply",
-              f"Vrbl RBL 0 {replica(pwl([(0, 0), (RAMP, '{vdd}'), (hold, '{vdd}'), (hold + REPLICA_RAMP, '{vdd/2}')]))}",
-              "* Tracking cells off, so the replica line carries no cell current",
+    # Dip the replica line to the trip, so that the detector's input swings as it does in a read.
+    # DET then rises while idle, which only holds the busy latch reset.
+    start = REPLICA_DIP_START
+    lines += ["", "* Replica line dipped to the detector's trip",
+              f"Vrbl RBL 0 {replica(pwl([(0, 0), (RAMP, '{vdd}'), (start, '{vdd}'), (start + DIP_TIME, f'{v_trip:.4f}'), (start + 2 * DIP_TIME, f'{v_trip:.4f}')]))}",
+              "* Tracking cells off",
               "Vten TENOFF 0 0",
               "Vpreboff PREBOFF 0 " + ramped("{vdd}")]
 
-    # Place the blocks, column 0 with its precharge held off
+    # Place the blocks, column 0 and the replica line with their precharge held off
     tens = {f"TEN{line}": "TENOFF" for line in range(8)}
     names = ["Xdatapath", "Xcontrol", "Xrowdec", "Xarray", "Xprecharge_replica", "Xdetector", "Xwritedriver0"]
     names += [f"Xsenseamp{bit}" for bit in range(BITS)] + [f"Xprecharge{bit}" for bit in range(BITS)]
-    lines += ["", "* Blocks"] + instances(names, {"Xarray": tens, "Xprecharge0": {"PREB": "PREBOFF"}})
+    renames = {"Xarray": tens, "Xprecharge0": {"PREB": "PREBOFF"}, "Xprecharge_replica": {"PREB": "PREBOFF"}}
+    lines += ["", "* Blocks"] + instances(names, renames)
     lines += [f"Cq{bit} Q{bit} 0 10f" for bit in range(BITS)]
     lines += ["", "* Power-up state of the cells"] + cell_states("", supply)
 
-    save = ["v(vdd)", "v(clk)", f"v(wl{FAR})", "v(bl0)", "v(rbl)", "i(vbl0)", "i(vrbl)"]
-    return "\n".join(lines + control(save, hold + REPLICA_RAMP + 0.3e-9, "loads.txt"))
+    save = ["v(vdd)", "v(clk)", "v(bl0)", "v(rbl)", "i(vbl0)", "i(vrbl)"]
+    return "\n".join(lines + control(save, start + 2 * DIP_TIME + 0.1e-9, "loads.txt"))
 
 
 def replica_deck(header, netlist, supply):
@@ -355,14 +411,24 @@ def sense_splits():
     return list(SPLITS) + [-split for split in SPLITS]
 
 
-def read_deck(header, netlist):
-    """The whole macro reading the far word and then the near word, every bit of Q toggling each time."""
-    deck = Deck("cuatracksram model comparison read", [Access("R", FAR, FAR_WORD), Access("R", NEAR, NEAR_WORD)],
-                PERIOD, steps=False, reltol="5e-4")
+def read_deck(header, netlist, code="00"):
+    """The whole macro reading the far word and then the near word, every bit of Q toggling each time.
+
+    At another KSEL code the deck reads the far word only, and stops once SAE has risen.
+    """
+    ksel = int(code, 2)
+    if code == "00":
+        deck = Deck("cuatracksram model comparison read", [Access("R", FAR, FAR_WORD), Access("R", NEAR, NEAR_WORD)],
+                    PERIOD, steps=False, reltol="5e-4")
+        end, output = deck.end(), "read.txt"
+    else:
+        deck = Deck(f"cuatracksram model comparison read at KSEL = {code}", [Access("R", FAR, FAR_WORD, ksel=ksel)],
+                    PERIOD, steps=False, reltol="5e-4")
+        end, output = deck.clock_time(0) + SHORT_READ, f"read{code}.txt"
     quantities = ["v(vdd)", "v(clk)"] + [f"v(q{bit})" for bit in range(BITS)]
     inner = [f"v(xdut.wl{FAR})", f"v(xdut.wl{NEAR})", "v(xdut.rbl)", "v(xdut.sae)", "v(xdut.det)"]
     inner += [f"v(xdut.bl{bit})" for bit in range(BITS)] + [f"v(xdut.blb{bit})" for bit in range(BITS)]
-    text = deck.text(quantities + inner, [make_benches.tran(deck.end()), "wrdata read.txt " + " ".join(quantities + inner)],
+    text = deck.text(quantities + inner, [make_benches.tran(end), f"wrdata {output} " + " ".join(quantities + inner)],
                      [make_benches.checkerboard(word, True) for word in range(WORDS)], NEAR_WORD)
     body = text.splitlines()
     kept = [line for line in body[1:]
@@ -412,35 +478,57 @@ def cell_figures(waves, supply):
     # Tabulate the cell current against its wordline, and take its droop with a fallen bitline
     figures["ramp"] = model_figures.current_table(waves, "wlramp", "i(vblramp)", figures["i_cell"], TRIP_START,
                                                   TRIP_START + TRIP_RAMP)
+
+    # Tabulate the tracking cell and the select for the model, and each code's replica row on the ramp
+    track = [model_figures.current_at(waves, f"i(vcurve{column})", SETTLED) for column in range(STRAP_POINTS)]
+    select = [[model_figures.current_at(waves, f"i(vline{row}_{column})", SETTLED) for column in range(STRAP_POINTS)]
+              for row in range(LINE_POINTS)]
+    figures["track_table"], figures["select_table"] = model_figures.replica_tables(track, select)
+    for code in CODES:
+        full = model_figures.current_at(waves, f"i(vreplica{code})", TRIP_START + TRIP_RAMP)
+        figures[f"replica_ramp{code}"] = model_figures.current_table(waves, "wlramp", f"i(vreplica{code})", full,
+                                                                     TRIP_START, TRIP_START + TRIP_RAMP)
+
+    # Time the detector from the trip on each fast fall
+    delays = [model_figures.delay(waves, f"rblfast{index}", figures["v_trip"], False, f"saefast{index}", supply / 2,
+                                  True, TRIP_START, TRIP_START + TRIP_RAMP) for index in range(len(FAST_FALLS))]
+    figures["det_volts"] = model_figures.slew_volts(FAST_FALLS, delays)
     figures["droop"] = model_figures.droop(figures["i_cell"], model_figures.current_at(waves, "i(vbldroop)", SETTLED),
                                            DROOP_FALL)
     return figures
 
 
-def load_figures(waves, supply):
-    clock = START_CLOCK
+def load_figures(waves):
     figures = {}
     figures["c_bl"] = model_figures.capacitance(waves, "bl0", "i(vbl0)", DIP_START - 0.1e-9,
                                                 DIP_START + DIP_TIME + 0.1e-9)
-    hold = clock + REPLICA_HOLD
-    figures["c_rbl"] = model_figures.capacitance(waves, "rbl", "i(vrbl)", clock, hold + REPLICA_RAMP + 0.1e-9)
+    figures["c_rbl"] = model_figures.capacitance(waves, "rbl", "i(vrbl)", REPLICA_DIP_START - 0.1e-9,
+                                                 REPLICA_DIP_START + DIP_TIME + 0.1e-9)
     return figures
 
 
 START_CLOCK = make_benches.START
 
 
-def replica_figures(waves, supply, v_trip, ramp):
-    clock = START_CLOCK
+def replica_figures(waves, supply, cells):
+    """Wordline, replica and detector delays at KSEL = 00, and the discharge lags on this run's wordline."""
+    clock, v_trip = START_CLOCK, cells["v_trip"]
     stop = clock + 4e-9
     trip = measure.crossing(waves, "rbl", v_trip, clock, stop, False)
-    if trip is None:
-        raise MeasureError("the replica line does not fall through the trip")
-    return {"t_lag": model_figures.discharge_lag(waves, f"wl{FAR}", supply / 2, *ramp, trip),
-            "t_wl": model_figures.delay(waves, "clk", supply / 2, True, f"wl{FAR}", supply / 2, True,
-                                        clock - 0.5e-9, stop),
-            "t_rep": model_figures.delay(waves, f"wl{FAR}", supply / 2, True, "rbl", v_trip, False, clock, stop),
-            "t_det": model_figures.delay(waves, "rbl", v_trip, False, "sae", supply / 2, True, clock, stop)}
+    wordline = measure.crossing(waves, f"wl{FAR}", supply / 2, clock, stop, True)
+    if trip is None or wordline is None:
+        raise MeasureError("the wordline does not rise, or the replica line does not fall through the trip")
+    figures = {"t_lag": model_figures.discharge_lag(waves, f"wl{FAR}", supply / 2, *cells["ramp"], trip),
+               "t_wl": model_figures.delay(waves, "clk", supply / 2, True, f"wl{FAR}", supply / 2, True,
+                                           clock - 0.5e-9, stop),
+               "t_rep": model_figures.delay(waves, f"wl{FAR}", supply / 2, True, "rbl", v_trip, False, clock, stop),
+               "t_det": model_figures.delay(waves, "rbl", v_trip, False, "sae", supply / 2, True, clock, stop),
+               "rbl_drop": supply - float(numpy.interp(wordline, waves["time"], waves["rbl"])),
+               "rate": model_figures.fall_rate(waves, "rbl", v_trip, clock, stop)}
+    for code in CODES:
+        figures[f"lag{code}"] = model_figures.discharge_lag(waves, f"wl{FAR}", supply / 2, *cells[f"replica_ramp{code}"],
+                                                            trip)
+    return figures
 
 
 def write_figures(waves, supply, v_trip):
@@ -503,15 +591,30 @@ def run_model(folder, parameters):
     built = subprocess.run(compile_command, capture_output=True, text=True)
     if built.returncode:
         raise MeasureError(f"iverilog failed: {built.stderr.strip()}")
-    command = ["vvp", "-n", str(binary)] + [f"+{name}={value:.6e}" for name, value in parameters.items()]
+    command = ["vvp", "-n", str(binary)] + [f"+{name}={value if isinstance(value, str) else f'{value:.6e}'}"
+                                            for name, value in parameters.items()]
     print(" ".join(command), flush=True)
     ran = subprocess.run(command, capture_output=True, text=True, timeout=120)
     (place / "model.log").write_text(ran.stdout + ran.stderr)
     print(ran.stdout.replace(" = ", ": "), flush=True)
     if ran.returncode:
         raise MeasureError(f"vvp failed: {ran.stderr.strip()}")
-    return model_figures.read_figures(ran.stdout, ["model_access_ns", "model_split_trip_mv", "model_split_sae_mv",
-                                                   "model_errors"])
+    names = ["model_access_ns", "model_split_trip_mv", "model_split_sae_mv", "model_errors"]
+    names += [f"model_split_{point}_k{k}_mv" for k in (2, 8) for point in ("trip", "sae")]
+    return model_figures.read_figures(ran.stdout, names)
+
+
+def table_text(values):
+    return ",".join(f"{value:.5e}" for value in values)
+
+
+def whole_reads(folder, header, netlist):
+    """Run the whole macro at every code of READ_CODES, one run after the other."""
+    results = {}
+    for code in READ_CODES:
+        text, reads = read_deck(header, netlist, code)
+        results[code] = (Run(folder, "read" if code == "00" else f"read{code}", text).waves(), reads)
+    return results
 
 
 def main():
@@ -521,26 +624,32 @@ def main():
     except KeyError as missing:
         print(f"model_bench: {missing} is not set; run this through signoff", file=sys.stderr)
         return 1
+    lane = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     try:
         supply = pattern.supply(header)
         print(f"supply {supply:g} V", flush=True)
 
-        # Start the whole read and the cell deck, two runs at a time
-        text, reads = read_deck(header, netlist)
-        whole = Run(folder, "read", text)
+        # Start the whole reads in a lane of their own, beside the block runs
+        reads_done = lane.submit(whole_reads, folder, header, netlist)
         cells = cell_figures(Run(folder, "cells", cells_deck(header, netlist, supply)).waves(), supply)
         for code in CODES:
             print(f"KSEL {code}: k = {cells[f'k{code}']:.3f}")
         print(f"cell {cells['i_cell'] * 1e6:.2f} uA, tracking cell {cells['i_track'] * 1e6:.2f} uA,"
-              f" trip {cells['v_trip']:.3f} V, cell current droop {cells['droop']:.3f} /V", flush=True)
+              f" trip {cells['v_trip']:.3f} V, cell current droop {cells['droop']:.3f} /V,"
+              f" detector {cells['det_volts'] * 1e3:.0f} mV of fall time", flush=True)
+        print("tracking cell against its strap (uA): "
+              + " ".join(f"{value * 1e6:.1f}" for value in cells["track_table"]), flush=True)
 
         # Characterise the loads, the replica path, then the output on the replica's own rate
-        loads = load_figures(Run(folder, "loads", loads_deck(header, netlist, supply)).waves(), supply)
+        loads = load_figures(Run(folder, "loads", loads_deck(header, netlist, supply, cells["v_trip"])).waves())
         print(f"C_BL {loads['c_bl'] * 1e15:.2f} fF, C_RBL {loads['c_rbl'] * 1e15:.2f} fF", flush=True)
-        path = replica_figures(Run(folder, "replica", replica_deck(header, netlist, supply)).waves(), supply,
-                               cells["v_trip"], cells["ramp"])
+        path = replica_figures(Run(folder, "replica", replica_deck(header, netlist, supply)).waves(), supply, cells)
+        t_det_step = path["t_det"] - cells["det_volts"] / path["rate"]
         print(f"clock to wordline {path['t_wl'] * 1e12:.0f} ps, wordline to trip {path['t_rep'] * 1e12:.0f} ps,"
-              f" trip to SAE {path['t_det'] * 1e12:.0f} ps, cell discharge lag {path['t_lag'] * 1e12:.1f} ps",
+              f" trip to SAE {path['t_det'] * 1e12:.0f} ps ({t_det_step * 1e12:.0f} ps on a step),"
+              f" cell discharge lag {path['t_lag'] * 1e12:.1f} ps, RBL {path['rbl_drop'] * 1e3:.0f} mV down"
+              f" at the wordline", flush=True)
+        print("replica discharge lags " + ", ".join(f"{path[f'lag{code}'] * 1e12:.1f} ps at {code}" for code in CODES),
               flush=True)
 
         # Write one cell and precharge again
@@ -550,10 +659,6 @@ def main():
               f" {write['t_armed'] * 1e12:.0f} ps, to the lines precharged {write['t_restored'] * 1e12:.0f} ps",
               flush=True)
         swing = supply - cells["v_trip"]
-        replica_current = loads["c_rbl"] * swing / path["t_rep"]
-        delivered = replica_current / cells["k00"]
-        print(f"replica current {replica_current * 1e6:.2f} uA, {delivered * 1e6:.2f} uA a tracking cell"
-              f" against {cells['i_track'] * 1e6:.2f} uA at the strap held high", flush=True)
         periphery = periphery_figures(
             Run(folder, "periphery", periphery_deck(header, netlist, supply, path["t_wl"],
                                                     cells["i_cell"] / loads["c_bl"], swing / path["t_rep"])).waves(),
@@ -565,41 +670,59 @@ def main():
                                                               periphery["t_out"])).waves(), supply)
         print(f"smallest split resolved {sense['split_min'] * 1e3:.1f} mV", flush=True)
 
-        # Measure the whole macro
-        waves = whole.waves()
+        # Measure the whole macro at each code
+        whole = reads_done.result()
+        waves, reads = whole["00"]
         times = model_figures.access_times(waves, reads, NEAR_WORD, supply)
-        breakdown = read_breakdown(waves, reads, supply, cells["v_trip"])
         for (clock, _, word), time in zip(reads, times):
             print(f"transistor read of {word:04x} at {clock * 1e9:.1f} ns: access {time * 1e9:.4f} ns")
+        breakdowns = {}
+        for code, k in READ_CODES.items():
+            breakdowns[k] = read_breakdown(*whole[code], supply, cells["v_trip"])
+            print(f"transistor read at KSEL = {code}: wordline to trip {breakdowns[k]['replica'] * 1e12:.0f} ps,"
+                  f" trip to SAE {breakdowns[k]['det'] * 1e12:.0f} ps, split {breakdowns[k]['split_trip'] * 1e3:.0f} mV"
+                  f" at the trip and {breakdowns[k]['split_sense'] * 1e3:.0f} mV at SAE", flush=True)
+        breakdown = breakdowns[4]
 
         # Run the model on the block figures
-        parameters = {"VDD": supply, "PERIOD": PERIOD, "I_CELL": cells["i_cell"], "I_TRACK": delivered,
-                      "C_BL": loads["c_bl"], "C_RBL": loads["c_rbl"], "TRIP_RATIO": cells["v_trip"] / supply,
-                      "T_WL": path["t_wl"], "T_DET": path["t_det"], "T_OUT": periphery["t_out"],
+        parameters = {"VDD": supply, "PERIOD": PERIOD, "I_CELL": cells["i_cell"],
+                      "C_BL": loads["c_bl"], "C_RBL": loads["c_rbl"], "RBL_DROP": path["rbl_drop"],
+                      "TRIP_RATIO": cells["v_trip"] / supply, "T_WL": path["t_wl"], "T_DET": t_det_step,
+                      "DET_VOLTS": cells["det_volts"], "T_OUT": periphery["t_out"],
                       "T_WRITE": write["t_write"], "T_READY": write["t_ready"], "SPLIT_MIN": sense["split_min"],
                       "T_CELL_LAG": path["t_lag"], "CELL_DROOP": cells["droop"],
                       "CELL_ROW_SLOPE": cells["cell_row"][0], "CELL_ROW_CURVE": cells["cell_row"][1],
                       "CELL_SUB_SLOPE": cells["cell_sub"][0], "CELL_SUB_CURVE": cells["cell_sub"][1],
                       "TRACK_ROW_SLOPE": cells["track_row"][0], "TRACK_ROW_CURVE": cells["track_row"][1],
-                      "TRACK_SUB_SLOPE": cells["track_sub"][0], "TRACK_SUB_CURVE": cells["track_sub"][1]}
+                      "TRACK_SUB_SLOPE": cells["track_sub"][0], "TRACK_SUB_CURVE": cells["track_sub"][1],
+                      "TRACK_TABLE": table_text(cells["track_table"]),
+                      "SELECT_TABLE": table_text(sum(cells["select_table"], []))}
         parameters.update({f"K{code}": cells[f"k{code}"] for code in CODES})
+        parameters.update({f"T_REP_LAG{code}": path[f"lag{code}"] for code in CODES})
         model = run_model(folder, parameters)
+        model.update({f"model_split_{point}_k4_mv": model[f"model_split_{point}_mv"] for point in ("trip", "sae")})
         transistor = max(times)
         error = model_figures.error_pct(model["model_access_ns"] * 1e-9, transistor)
-        split_errors = {name: model_figures.error_pct(model[f"model_split_{name}_mv"], breakdown[key] * 1e3)
-                        for name, key in (("trip", "split_trip"), ("sae", "split_sense"))}
+        split_errors = {}
+        for k in READ_CODES.values():
+            for point, key in (("trip", "split_trip"), ("sae", "split_sense")):
+                split_errors[f"{point}_k{k}"] = model_figures.error_pct(model[f"model_split_{point}_k{k}_mv"],
+                                                                        breakdowns[k][key] * 1e3)
     except (MeasureError, ValueError, OSError, subprocess.SubprocessError) as problem:
         print(f"model_bench: {problem}", file=sys.stderr)
         return 1
+    finally:
+        lane.shutdown(wait=True)
 
     # Print the figures
     for code in CODES:
         measure.print_figure(f"k_ksel{code}", cells[f"k{code}"])
     for name, value in (("i_cell_ua", cells["i_cell"] * 1e6), ("i_track_ua", cells["i_track"] * 1e6),
                         ("c_bl_ff", loads["c_bl"] * 1e15), ("c_rbl_ff", loads["c_rbl"] * 1e15),
-                        ("i_track_delivered_ua", delivered * 1e6),
+                        ("rbl_drop_mv", path["rbl_drop"] * 1e3), ("det_volts_mv", cells["det_volts"] * 1e3),
                         ("v_trip_v", cells["v_trip"]), ("t_wl_ns", path["t_wl"] * 1e9), ("t_rep_ns", path["t_rep"] * 1e9),
-                        ("t_det_ns", path["t_det"] * 1e9), ("t_out_ns", periphery["t_out"] * 1e9),
+                        ("t_det_ns", path["t_det"] * 1e9), ("t_det_step_ns", t_det_step * 1e9),
+                        ("t_out_ns", periphery["t_out"] * 1e9),
                         ("t_write_ns", write["t_write"] * 1e9), ("t_ready_ns", write["t_ready"] * 1e9),
                         ("split_min_mv", sense["split_min"] * 1e3), ("t_cell_lag_ps", path["t_lag"] * 1e12),
                         ("cell_droop_per_v", cells["droop"]),
@@ -610,11 +733,18 @@ def main():
                         ("transistor_split_sae_mv", breakdown["split_sense"] * 1e3),
                         ("model_split_trip_mv", model["model_split_trip_mv"]),
                         ("model_split_sae_mv", model["model_split_sae_mv"]),
-                        ("split_trip_error_pct", split_errors["trip"]), ("split_sae_error_pct", split_errors["sae"]),
+                        ("split_trip_error_pct", split_errors["trip_k4"]), ("split_sae_error_pct", split_errors["sae_k4"]),
                         ("transistor_access_ns", transistor * 1e9), ("model_access_ns", model["model_access_ns"]),
                         ("model_errors", model["model_errors"]),
                         ("access_error_pct", error)):
         measure.print_figure(name, value)
+    for code in CODES:
+        measure.print_figure(f"t_rep_lag{code}_ps", path[f"lag{code}"] * 1e12)
+    for k in READ_CODES.values():
+        for point, key in (("trip", "split_trip"), ("sae", "split_sense")):
+            measure.print_figure(f"transistor_split_{point}_k{k}_mv", breakdowns[k][key] * 1e3)
+            measure.print_figure(f"model_split_{point}_k{k}_mv", model[f"model_split_{point}_k{k}_mv"])
+            measure.print_figure(f"split_{point}_error_k{k}_pct", split_errors[f"{point}_k{k}"])
     return 0
 
 

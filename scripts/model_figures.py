@@ -250,3 +250,49 @@ def current_table(waves, control, current, full, start, stop):
         raise MeasureError(f"no ramp of {control} between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
     volts, first = numpy.unique(volts, return_index=True)
     return volts, ratios[first]
+
+
+def replica_tables(track, select):
+    """Check the tracking cell's current against its strap and the select's against strap and RBL.
+
+    track holds one current a strap level, rising. select holds one such row a level of RBL, rising
+    with RBL. Both are returned as lists of floats.
+    """
+    track = [float(value) for value in track]
+    select = [[float(value) for value in row] for row in select]
+    if len(track) < 2 or len(select) < 2 or any(len(row) != len(track) for row in select):
+        raise MeasureError("the replica tables need two strap levels and two RBL levels, every row full")
+    if not all(math.isfinite(value) for value in track + sum(select, [])):
+        raise MeasureError("a replica table holds a value that is not finite")
+    if not track[-1] > 0 or any(later <= earlier for earlier, later in zip(track, track[1:])):
+        raise MeasureError("the tracking cell's current does not rise with its strap")
+    if not select[-1][0] > select[-1][-1] or not select[-1][0] > 0:
+        raise MeasureError("the select's current does not fall as its strap rises")
+    if any(later[0] < earlier[0] for earlier, later in zip(select, select[1:])):
+        raise MeasureError("the select's current falls as RBL rises")
+    return track, select
+
+
+def slew_volts(rates, delays):
+    """Delay added per unit of input fall time, from delays at two or more fall rates (V/s).
+
+    The delay is taken as t0 + V / rate, and V is returned.
+    """
+    rates, delays = numpy.asarray(rates, float), numpy.asarray(delays, float)
+    if len(rates) < 2 or len(rates) != len(delays) or len(set(rates)) < 2:
+        raise MeasureError("the detector needs delays at two fall rates or more")
+    if not numpy.all(numpy.isfinite(delays)) or not numpy.all(rates > 0) or not numpy.all(delays > 0):
+        raise MeasureError("fall rates and delays must be positive")
+    volts = float(numpy.polyfit(1 / rates, delays, 1)[0])
+    if volts < 0:
+        raise MeasureError(f"the delay falls as the input slows ({volts:.3g} V)")
+    return volts
+
+
+def fall_rate(waves, node, level, start, stop, band=0.02):
+    """Rate (V/s) at which a node falls through a level, from its crossings a band either side."""
+    above = crossing(waves, node, level + band, start, stop, False)
+    below = crossing(waves, node, level - band, start if above is None else above, stop, False)
+    if above is None or below is None or not below > above:
+        raise MeasureError(f"{node} does not fall through {level:.3f} V +- {band * 1e3:.0f} mV")
+    return 2 * band / (below - above)
