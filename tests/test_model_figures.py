@@ -1,6 +1,7 @@
 """Known answers of the model testbench's measurements."""
 import math
 import pathlib
+import re
 import sys
 import unittest
 
@@ -259,7 +260,7 @@ class Decks(unittest.TestCase):
     def test_block_decks_place_their_blocks_on_ground(self):
         print("block decks: every instance found, VSS mapped to ground, replica line low through the ramp")
         texts = [model_bench.cells_deck("header.spice", "cells.spice", VDD),
-                 model_bench.loads_deck("header.spice", "cells.spice", VDD),
+                 model_bench.loads_deck("header.spice", "cells.spice", VDD, 0.6),
                  model_bench.replica_deck("header.spice", "cells.spice", VDD),
                  model_bench.periphery_deck("header.spice", "cells.spice", VDD, 0.8e-9, 2e9, 4e9),
                  model_bench.write_deck("header.spice", "cells.spice", VDD),
@@ -271,12 +272,29 @@ class Decks(unittest.TestCase):
             self.assertFalse([line for line in text.splitlines() if line.startswith("X") and " VSS " in f"{line} "])
         self.assertIn("Xarray", texts[2])
         self.assertIn("Xkdecode", texts[2])
-        self.assertIn("Vrbl RBL 0 pwl(0.0000n 0 5.0000n 0 5.5000n {vdd}", texts[1])
+        self.assertIn("Vrbl RBL 0 pwl(0.0000n 0 5.0000n 0 5.5000n {vdd} 8.6000n {vdd} 9.1000n 0.6000", texts[1])
+        self.assertIn("Xprecharge_replica RBL RBLDUMMY PREBOFF VDD precharge", texts[1])
+        self.assertIn("Xselect5_12 LINE5_12 WL GRID12 0 sg13_lv_nmos", texts[0])
+        self.assertIn("Vline5_12 LINE5_12 0 1.400", texts[0])
+        self.assertIn("Vgrid12 GRID12 0 0.600", texts[0])
+        self.assertIn("Xrowselect10 REPLICA10 WLRAMP RS10 0 sg13_lv_nmos", texts[0])
         self.assertNotIn("Vrbl", texts[2])
         self.assertNotIn("Vbl0 ", texts[4])
         self.assertIn("Vblb15 BLB15 0", texts[4])
         self.assertIn("Vclk CLKIN 0 pwl(0.0000n 0 9.9750n 0 10.0250n {vdd} 10.9750n {vdd} 11.0250n 0)", texts[4])
         self.assertEqual(texts[5].count(" senseamp\n"), 2 * len(model_bench.SPLITS))
+
+    def test_short_reads_at_the_other_codes(self):
+        print("whole-macro read at KSEL = 01: KSEL0 high, KSEL1 low, one read that stops 3 ns after its clock")
+        text, reads = model_bench.read_deck("header.spice", "cells.spice", "01")
+        self.assertIn("Vksel0 KSEL0IN 0 pwl(0.0000n {vdd})", text)
+        self.assertIn("Vksel1 KSEL1IN 0 pwl(0.0000n 0)", text)
+        self.assertIn("tran 0.1n 13.000n 0 0.05n uic", text)
+        self.assertIn("wrdata read01.txt", text)
+        self.assertEqual(len(reads), 1)
+        text, reads = model_bench.read_deck("header.spice", "cells.spice", "10")
+        self.assertIn("Vksel0 KSEL0IN 0 pwl(0.0000n 0)", text)
+        self.assertIn("Vksel1 KSEL1IN 0 pwl(0.0000n {vdd})", text)
 
     def test_unknown_instance_fails(self):
         print("a block deck asking for an instance that the macro lacks")
@@ -285,39 +303,90 @@ class Decks(unittest.TestCase):
 
 
 class Model(unittest.TestCase):
-    def test_model_testbench_passes_its_checks(self):
-        print("model testbench in Icarus with its default parameters")
+    # Tables with a known replica: 100 uA/V in the tracking cell, and a select passing 120 uA less
+    # 200 uA/V of strap whatever RBL is. The strap settles at 120 / (100 k + 200) V, so k = 2, 4
+    # and 8 sink 60, 80 and 96 uA, and 24 fF fall from 1.2 V to 0.6 V in 240, 180 and 150 ps.
+    TRACK = ",".join(f"{100e-6 * 0.05 * index:.6e}" for index in range(13))
+    SELECT = ",".join(f"{120e-6 - 200e-6 * 0.05 * index:.6e}" for _ in range(6) for index in range(13))
+    KNOWN = [f"+TRACK_TABLE={TRACK}", f"+SELECT_TABLE={SELECT}", "+C_RBL=24e-15", "+RBL_DROP=0", "+TRIP_RATIO=0.5",
+             "+K00=4", "+K01=2", "+K10=8", "+K11=8", "+T_DET=0.2e-9", "+DET_VOLTS=0"]
+    KNOWN += [f"+T_REP_LAG{code}=0" for code in ("00", "01", "10", "11")]
+
+    def known(self, *plusargs):
+        """The known tables and figures, with any named again in plusargs taken from there."""
+        given = {plusarg.split("=")[0] for plusarg in plusargs}
+        return [plusarg for plusarg in self.KNOWN if plusarg.split("=")[0] not in given] + list(plusargs)
+
+    def run_bench(self, *plusargs, check=True):
         import subprocess
         import tempfile
         with tempfile.TemporaryDirectory() as folder:
             binary = pathlib.Path(folder) / "bench.vvp"
             subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(ROOT / name) for name in model_bench.MODEL_FILES],
                            check=True)
-            output = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True).stdout
-        found = model_figures.read_figures(output, ["model_access_ns", "model_errors"])
-        self.assertEqual(found["model_errors"], 0)
-        self.assertAlmostEqual(found["model_access_ns"], 0.83 + 0.0833 + 0.2 + 0.7, delta=0.001)
+            return subprocess.run(["vvp", "-n", str(binary)] + list(plusargs), capture_output=True, text=True,
+                                  check=check)
 
     def run_model(self, *plusargs):
-        import subprocess
-        import tempfile
-        with tempfile.TemporaryDirectory() as folder:
-            binary = pathlib.Path(folder) / "bench.vvp"
-            subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(ROOT / name) for name in model_bench.MODEL_FILES],
-                           check=True)
-            output = subprocess.run(["vvp", "-n", str(binary)] + list(plusargs), capture_output=True, text=True,
-                                    check=True).stdout
+        output = self.run_bench(*self.known(*plusargs)).stdout
         return model_figures.read_figures(output, ["model_access_ns", "model_split_trip_mv", "model_split_sae_mv",
-                                                   "model_errors"])
+                                                   "model_errors", "model_split_trip_k2_mv", "model_split_trip_k8_mv"])
+
+    def replica_ps(self, output, label):
+        match = re.search(rf"^{label}: .*replica ([0-9.]+) ps", output, re.MULTILINE)
+        self.assertIsNotNone(match, f"no {label} read in the output")
+        return float(match[1])
+
+    def test_model_testbench_passes_its_checks(self):
+        print("model testbench in Icarus with its default parameters")
+        found = model_figures.read_figures(self.run_bench().stdout, ["model_access_ns", "model_errors"])
+        self.assertEqual(found["model_errors"], 0)
+        self.assertGreater(found["model_access_ns"], 0.83 + 0.15 + 0.7)
+        self.assertLess(found["model_access_ns"], 0.83 + 0.15 + 0.7 + 0.5)
+
+    def test_replica_through_the_select_at_each_code(self):
+        print("replica of 240, 180 and 150 ps at k = 2, 4 and 8, and 30 ps more trip to SAE at 0.1 V over 3.33 V/ns")
+        output = self.run_bench(*self.KNOWN).stdout
+        self.assertAlmostEqual(self.replica_ps(output, "k2"), 240.0, delta=0.5)
+        self.assertAlmostEqual(self.replica_ps(output, "far"), 180.0, delta=0.5)
+        self.assertAlmostEqual(self.replica_ps(output, "k8"), 150.0, delta=0.5)
+        self.assertAlmostEqual(self.run_model()["model_access_ns"], 0.83 + 0.18 + 0.2 + 0.7, delta=0.001)
+        self.assertAlmostEqual(self.run_model("+DET_VOLTS=0.1")["model_access_ns"], 0.83 + 0.18 + 0.23 + 0.7, delta=0.001)
+
+    def test_replica_lag_and_precharge_drop(self):
+        print("a 20 ps lag at KSEL = 00 only, and RBL 60 mV down, which takes 18 ps off at k = 4")
+        output = self.run_bench(*self.known("+T_REP_LAG00=20e-12")).stdout
+        self.assertAlmostEqual(self.replica_ps(output, "far"), 200.0, delta=0.5)
+        self.assertAlmostEqual(self.replica_ps(output, "k2"), 240.0, delta=0.5)
+        output = self.run_bench(*self.known("+RBL_DROP=0.06")).stdout
+        self.assertAlmostEqual(self.replica_ps(output, "far"), 162.0, delta=0.5)
+
+    def test_select_limited_by_rbl(self):
+        print("a select that passes half as much below RBL = 0.8 V slows the end of the fall")
+        half = ",".join(f"{(60e-6 if row < 3 else 120e-6) - (100e-6 if row < 3 else 200e-6) * 0.05 * index:.6e}"
+                        for row in range(6) for index in range(13))
+        output = self.run_bench(*self.known(f"+SELECT_TABLE={half}")).stdout
+        self.assertGreater(self.replica_ps(output, "far"), 190.0)
+
+    def test_garbled_or_short_tables_fail(self):
+        print("a table with a word in it, or one value short, stops the model")
+        garbled = self.TRACK.split(",")
+        garbled[3] = "x"
+        for plusarg in (f"+TRACK_TABLE={','.join(garbled)}", f"+SELECT_TABLE={self.SELECT.rsplit(',', 1)[0]}",
+                        f"+TRACK_TABLE={','.join(reversed(self.TRACK.split(',')))}"):
+            ran = self.run_bench(*self.known(plusarg), check=False)
+            self.assertNotEqual(ran.returncode, 0, plusarg[:20])
+            self.assertIn("FATAL", ran.stdout + ran.stderr)
 
     def test_split_from_the_cell_lag_and_droop(self):
-        print("54 uA into 25 fF for 83.3 ps less a 33.3 ps lag: 108 mV, and 105.2 mV with a droop of 0.5 /V")
-        found = self.run_model("+T_CELL_LAG=33.333e-12")
-        self.assertAlmostEqual(found["model_split_trip_mv"], 108.0, delta=0.1)
-        self.assertAlmostEqual(found["model_split_sae_mv"], 108.0 + 54e-6 * 0.2e-9 / 25e-15 * 1e3, delta=0.1)
-        self.assertAlmostEqual(found["model_access_ns"], 0.83 + 0.0833 + 0.2 + 0.7, delta=0.001)
-        found = self.run_model("+T_CELL_LAG=33.333e-12", "+CELL_DROOP=0.5")
-        self.assertAlmostEqual(found["model_split_trip_mv"], 1e3 * (1 - math.exp(-0.5 * 0.108)) / 0.5, delta=0.1)
+        print("54 uA into 25 fF for 180 ps less a 30 ps lag: 324 mV, 756 mV at SAE, and less with a droop of 0.5 /V")
+        found = self.run_model("+T_CELL_LAG=30e-12")
+        self.assertAlmostEqual(found["model_split_trip_mv"], 324.0, delta=0.2)
+        self.assertAlmostEqual(found["model_split_sae_mv"], 324.0 + 54e-6 * 0.2e-9 / 25e-15 * 1e3, delta=0.2)
+        self.assertAlmostEqual(found["model_split_trip_k2_mv"], 54e-6 * 210e-12 / 25e-15 * 1e3, delta=0.2)
+        self.assertAlmostEqual(found["model_split_trip_k8_mv"], 54e-6 * 120e-12 / 25e-15 * 1e3, delta=0.2)
+        found = self.run_model("+T_CELL_LAG=30e-12", "+CELL_DROOP=0.5")
+        self.assertAlmostEqual(found["model_split_trip_mv"], 1e3 * (1 - math.exp(-0.5 * 0.324)) / 0.5, delta=0.2)
 
     def test_write_ending_before_the_trip(self):
         print("a write that ends 50 ps before the replica trips still stores its word")
@@ -326,6 +395,63 @@ class Model(unittest.TestCase):
     def test_ready_longer_than_the_period_fails(self):
         print("a macro not ready within the 6 ns period drops the next read")
         self.assertGreater(self.run_model("+T_READY=6e-9")["model_errors"], 0)
+
+
+class Replica(unittest.TestCase):
+    TRACK = [0.0, 10e-6, 18e-6, 24e-6]
+    SELECT = [[200e-6, 150e-6, 100e-6, 50e-6], [220e-6, 170e-6, 120e-6, 70e-6]]
+
+    def test_tables_pass_through(self):
+        print("tracking cell rising and select falling with the strap, rising with RBL")
+        track, select = model_figures.replica_tables(self.TRACK, self.SELECT)
+        self.assertEqual(track, self.TRACK)
+        self.assertEqual(select, self.SELECT)
+
+    def test_swapped_or_garbled_tables_fail(self):
+        print("tracking cell falling, select rising with the strap, RBL rows swapped, a short row, a NaN")
+        for track, select in ((self.TRACK[::-1], self.SELECT),
+                              (self.TRACK, [row[::-1] for row in self.SELECT]),
+                              (self.TRACK, self.SELECT[::-1]),
+                              (self.TRACK, [self.SELECT[0], self.SELECT[1][:3]]),
+                              (self.TRACK[:3] + [math.nan], self.SELECT),
+                              (self.TRACK, [self.SELECT[0]])):
+            with self.assertRaises(MeasureError):
+                model_figures.replica_tables(track, select)
+
+    def test_detector_delay_against_fall_rate(self):
+        print("100 ps plus 0.15 V over the fall rate, from rates given in either order")
+        delays = [100e-12 + 0.15 / rate for rate in (2e9, 8e9)]
+        self.assertAlmostEqual(model_figures.slew_volts([2e9, 8e9], delays), 0.15, delta=1e-6)
+        self.assertAlmostEqual(model_figures.slew_volts([8e9, 2e9], delays[::-1]), 0.15, delta=1e-6)
+
+    def test_detector_delay_that_falls_or_lacks_a_rate_fails(self):
+        print("delays swapped between the rates, one rate only, a NaN delay")
+        delays = [100e-12 + 0.15 / rate for rate in (2e9, 8e9)]
+        for rates, times in (([2e9, 8e9], delays[::-1]), ([2e9, 2e9], delays), ([2e9], delays[:1]),
+                             ([2e9, 8e9], [delays[0], math.nan])):
+            with self.assertRaises(MeasureError):
+                model_figures.slew_volts(rates, times)
+
+    def test_fall_rate_at_a_level(self):
+        print("RBL falls 0.6 V in 0.3 ns through 0.9 V and 0.6 V in 0.4 ns through 0.3 V")
+        data = waves("path.txt")
+        self.assertAlmostEqual(model_figures.fall_rate(data, "rbl", 0.9, 0, 5 * NS) / 1e9, 2.0, delta=1e-3)
+        self.assertAlmostEqual(model_figures.fall_rate(data, "rbl", 0.3, 0, 5 * NS) / 1e9, 1.5, delta=1e-3)
+
+    def test_fall_rate_of_a_rising_or_missing_node_fails(self):
+        print("SAE only rises through 0.6 V before 3 ns, and no wl0 was saved")
+        data = waves("path.txt")
+        with self.assertRaises(MeasureError):
+            model_figures.fall_rate(data, "sae", 0.6, 0, 3 * NS)
+        with self.assertRaises(MeasureError):
+            model_figures.fall_rate(data, "wl0", 0.6, 0, 5 * NS)
+
+    def test_select_device_comes_from_the_array(self):
+        print("the select is the array's XSEL0 device on the nodes given")
+        line = model_bench.select_line("probe", "D", "G", "S", "B")
+        self.assertTrue(line.startswith("Xprobe D G S B sg13_lv_nmos "))
+        source = (ROOT / "spice" / "array.spice").read_text()
+        self.assertIn("XSEL0 RBL WL0 TS0 VSUB " + line.split(" ", 5)[5], source)
 
 
 if __name__ == "__main__":
