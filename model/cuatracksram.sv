@@ -5,11 +5,11 @@ module sram16x16 #(
     // Characterised figures, overridden at run time by plusargs of the same name
     parameter real I_CELL = 54e-6,         // bitcell read current at its row ground (A)
     parameter real C_BL = 25e-15,          // main bitline with its column periphery (F)
-    parameter real C_RBL = 24e-15,         // replica bitline, the strap left out (F)
-    parameter real RBL_DROP = 0.04,        // RBL below VDD when the wordline rises (V)
+    parameter real C_RBL = 25e-15,         // replica bitline, the strap left out (F)
+    parameter real RBL_DROP = 0.035,       // RBL below VDD when the wordline rises (V)
     parameter real TRIP_RATIO = 0.5,       // detector trip over VDD
     parameter real T_WL = 0.83e-9,         // CLK to the wordline at half supply (s)
-    parameter real T_DET = 0.15e-9,        // replica trip to SAE on a step (s)
+    parameter real T_DET = 0.155e-9,       // replica trip to SAE on a step (s)
     parameter real DET_VOLTS = 0.15,       // trip-to-SAE delay added per unit of 1/(RBL fall rate) (V)
     parameter real T_OUT = 0.7e-9,         // SAE to Q (s)
     parameter real T_WRITE = 0.4e-9,       // replica trip to the end of the write (s)
@@ -21,16 +21,16 @@ module sram16x16 #(
     parameter real K01 = 2.0,
     parameter real K10 = 8.0,
     parameter real K11 = 8.0,
-    parameter real T_REP_LAG00 = 45e-12,   // replica discharge start behind the wordline at half supply,
-    parameter real T_REP_LAG01 = 48e-12,   // one for each KSEL code (s)
-    parameter real T_REP_LAG10 = 40e-12,
-    parameter real T_REP_LAG11 = 40e-12,
+    parameter real T_REP_LAG00 = 48e-12,   // replica discharge start behind the wordline at half supply,
+    parameter real T_REP_LAG01 = 46e-12,   // one for each KSEL code (s)
+    parameter real T_REP_LAG10 = 48e-12,
+    parameter real T_REP_LAG11 = 48e-12,
 
     // Tracking cell current against its strap, 0 to 0.6 V in 50 mV steps (A)
-    parameter string TRACK_TABLE = "0,8.991e-06,1.71e-05,2.407e-05,2.99e-05,3.452e-05,3.813e-05,4.085e-05,4.294e-05,4.458e-05,4.586e-05,4.691e-05,4.781e-05",
+    parameter string TRACK_TABLE = "0,9.003e-06,1.709e-05,2.409e-05,2.989e-05,3.453e-05,3.813e-05,4.086e-05,4.294e-05,4.455e-05,4.583e-05,4.689e-05,4.78e-05",
     // Select current against its source on the strap, as above, for RBL at 0.4 to 1.4 V in
     // 200 mV steps; the strap steps fastest (A)
-    parameter string SELECT_TABLE = "0.0002277,0.000191,0.0001563,0.0001235,9.302e-05,6.53e-05,4.033e-05,1.855e-05,-7.669e-13,-1.418e-05,-2.398e-05,-3.005e-05,-3.396e-05,0.0002566,0.0002201,0.0001853,0.0001529,0.0001227,9.55e-05,7.138e-05,5.091e-05,3.396e-05,2.08e-05,1.096e-05,4.287e-06,-1.101e-13,0.000273,0.0002358,0.0002001,0.0001666,0.0001354,0.000107,8.152e-05,5.969e-05,4.14e-05,2.7e-05,1.609e-05,8.609e-06,3.842e-06,0.0002845,0.0002467,0.0002104,0.000176,0.0001439,0.0001145,8.801e-05,6.515e-05,4.584e-05,3.049e-05,1.871e-05,1.049e-05,5.075e-06,0.0002937,0.0002554,0.0002185,0.0001835,0.0001507,0.0001206,9.331e-05,6.963e-05,4.953e-05,3.343e-05,2.097e-05,1.215e-05,6.224e-06,0.0003026,0.0002631,0.0002251,0.000189,0.0001553,0.0001242,9.611e-05,7.172e-05,5.102e-05,3.444e-05,2.16e-05,1.251e-05,6.41e-06",
+    parameter string SELECT_TABLE = "0.0002277,0.0001911,0.0001563,0.0001235,9.302e-05,6.524e-05,4.033e-05,1.848e-05,7.886e-10,-1.427e-05,-2.398e-05,-3.01e-05,-3.396e-05,0.0002566,0.0002202,0.0001855,0.0001529,0.0001227,9.544e-05,7.138e-05,5.084e-05,3.396e-05,2.074e-05,1.096e-05,4.238e-06,3.199e-10,0.000273,0.0002358,0.0002003,0.0001667,0.0001354,0.0001069,8.152e-05,5.961e-05,4.14e-05,2.693e-05,1.609e-05,8.552e-06,3.842e-06,0.0002845,0.0002468,0.0002105,0.0001761,0.0001439,0.0001144,8.801e-05,6.507e-05,4.584e-05,3.042e-05,1.871e-05,1.043e-05,5.075e-06,0.0002937,0.0002555,0.0002187,0.0001836,0.0001507,0.0001205,9.331e-05,6.956e-05,4.953e-05,3.336e-05,2.097e-05,1.209e-05,6.223e-06,0.0003015,0.0002629,0.0002256,0.00019,0.0001566,0.0001257,9.791e-05,7.349e-05,5.279e-05,3.597e-05,2.299e-05,1.36e-05,7.292e-06",
 
     // Relative current change per volt and per volt squared of row-ground and substrate offset
     parameter real CELL_ROW_SLOPE = -2.5,
@@ -350,11 +350,11 @@ endmodule
 module cuatracksram #(
     parameter real I_CELL = 54e-6,
     parameter real C_BL = 25e-15,
-    parameter real C_RBL = 24e-15,
-    parameter real RBL_DROP = 0.04,
+    parameter real C_RBL = 25e-15,
+    parameter real RBL_DROP = 0.035,
     parameter real TRIP_RATIO = 0.5,
     parameter real T_WL = 0.83e-9,
-    parameter real T_DET = 0.15e-9,
+    parameter real T_DET = 0.155e-9,
     parameter real DET_VOLTS = 0.15,
     parameter real T_OUT = 0.7e-9,
     parameter real T_WRITE = 0.4e-9,
