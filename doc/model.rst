@@ -13,18 +13,42 @@ Timing
 An access starts at a rising edge of CLK with EN high. The model follows the
 macro's own sequence and computes every term when the wordline rises:
 
-======================  ==========================================================
+======================  ==============================================================
 Term                    Value
-======================  ==========================================================
+======================  ==============================================================
 Wordline rise           ``T_WL`` after the clock edge
-Replica to the trip     t_rep = C_RBL (VDD - V_trip) / (k I_track)
+Strap level             V_TS where k I_t(V_TS) = I_sel(V_TS, V_RBL)
+Replica current         I_rep(V_RBL) = I_sel(V_TS, V_RBL)
+Replica to the trip     t_rep = T_REP_LAG + integral of C_RBL dV / I_rep(V), from
+                        VDD - RBL_DROP down to V_trip
+Trip to SAE             t_det = T_DET + DET_VOLTS C_RBL / I_rep(V_trip)
 Bitline fall            dV(t) = (1 - exp(-d I_cell t / C_BL)) / d
 Split at the trip       split_trip = dV(t_rep - T_CELL_LAG)
-Split at SAE            split_SAE = dV(t_rep - T_CELL_LAG + T_DET)
-Q of a read             T_WL + t_rep + T_DET + T_OUT after the clock edge
+Split at SAE            split_SAE = dV(t_rep - T_CELL_LAG + t_det)
+Q of a read             T_WL + t_rep + t_det + T_OUT after the clock edge
 End of a write          T_WL + t_rep + T_WRITE after the clock edge
 Next accepted edge      ``T_READY`` after the replica's trip
-======================  ==========================================================
+======================  ==============================================================
+
+The replica follows its circuit. RBL discharges through the accessed row's
+select device (gate on the wordline, drain on RBL, source on the row's
+tracking strap TS) into the k enabled tracking cells, which pull TS towards
+the row ground. The select works as a source follower, so TS settles where
+the k cells sink exactly what the select passes. I_t(V_TS) is one tracking
+cell's current with its strap at V_TS, and I_sel(V_TS, V_RBL) is the select's
+current with its gate at VDD. Both come from tables of block simulations, and
+the model interpolates them linearly. It solves for V_TS by bisection at 50
+levels of RBL and integrates the fall by the midpoint rule. At tt, V_TS is
+about 0.30, 0.21 and 0.13 V at k = 2, 4 and 8, so the replica current grows
+much more slowly than k.
+
+TS is held at its row ground in idle and RBL is precharged to VDD. RBL has
+already fallen by ``RBL_DROP`` when the wordline rises, as the precharge
+device turns off. The replica starts ``T_REP_LAG`` of its code behind the
+wordline's half-supply crossing, because the select and the tracking cells
+conduct only as the wordline rises. The detector's trip inverter sees a
+slower input at a weaker code, so the time from the trip to SAE grows with
+the fall time of RBL, which the ``DET_VOLTS`` term holds.
 
 The cell's current rises with its wordline, so the bitline discharge starts
 ``T_CELL_LAG`` behind the wordline's half-supply crossing. As the bitline
@@ -38,7 +62,7 @@ read whose split at SAE is below ``SPLIT_MIN`` gives an unknown Q, and so does
 a read with an unknown address, WE or KSEL. A write with unknown inputs leaves
 the word unknown.
 
-I_cell and I_track are scaled by the offsets of the accessed row's ground and of
+I_cell and I_t are scaled by the offsets of the accessed row's ground and of
 the substrate from VSS, taken when the wordline rises. Each current is
 multiplied by 1 + slope x + curve x^2 for each offset x, with the slope and
 curve characterised from steps of +100 mV and -100 mV.
@@ -48,15 +72,25 @@ Parameters
 
 Every parameter can be given as a module parameter or as a plusarg of the same
 name (``+I_CELL=5.4e-5``), in SI units. A plusarg applies to every instance.
+The tables are comma-separated numbers without spaces. A table with a wrong
+count, a value that is not a number, or a tracking current that does not rise
+with the strap stops the simulation with a fatal error. The defaults are the
+figures of the typical corner.
 
 ==========================  =================================================================
 Parameter                   Meaning
 ==========================  =================================================================
 I_CELL                      Bitcell read current at its row ground, bitlines high
-I_TRACK                     Current that one enabled tracking cell delivers to RBL
-C_BL, C_RBL                 Bitline and replica line capacitance with their loads
+TRACK_TABLE                 I_t at TS = 0 to 0.6 V in 50 mV steps, 13 values
+SELECT_TABLE                I_sel at the same TS levels for RBL = 0.4 to 1.4 V in 200 mV
+                            steps, 78 values, TS stepping fastest
+C_BL, C_RBL                 Bitline and replica line capacitance with their loads, the
+                            strap left out of C_RBL
+RBL_DROP                    Fall of RBL below VDD when the wordline rises
 TRIP_RATIO                  Detector trip over VDD
-T_WL, T_DET, T_OUT          Clock to wordline, trip to SAE, SAE to Q
+T_WL, T_DET, T_OUT          Clock to wordline, trip to SAE on a step input, SAE to Q
+DET_VOLTS                   Trip-to-SAE delay added per unit of RBL fall time, in volts
+T_REP_LAG00, ...            Start of the replica's discharge behind the wordline, per code
 T_WRITE, T_READY            Trip to the end of a write, trip to the next accepted edge
 SPLIT_MIN                   Smallest split at SAE that the sense amplifiers resolve
 T_CELL_LAG                  Start of the bitline discharge behind the wordline at half supply
@@ -69,9 +103,14 @@ Characterisation
 ----------------
 
 The ``model`` testbench (``scripts/model_bench.py``) takes the parameters from
-block simulations at the corner it is given, runs one whole-macro read with the
-extracted array for comparison, and then runs the model and its testbench
-(``model/model_bench.sv``) in Icarus with those parameters.
+block simulations at the corner it is given, reads the whole macro with the
+extracted array at KSEL = 00, 01 and 10 for comparison, and then runs the
+model and its testbench (``model/model_bench.sv``) in Icarus with those
+parameters. The three whole-macro reads run one after the other, beside the
+chain of block runs, so that two ngspice runs are active at a time. The select
+device is taken from ``spice/array.spice`` and every other block from the
+netlists in ``spice/``, so the figures follow the circuits as they are at run
+time.
 
 ============  ==========================================================================
 Run           What it gives
@@ -79,32 +118,41 @@ Run           What it gives
 cells         I_cell and a tracking cell's current at five offsets, k of each KSEL code
               from kdecode driving one row of tracking cells, the detector trip on a
               slow fall, the cell's current against its wordline on a 50 ns wordline
-              ramp, and its current with BL held 0.5 V below VDD, which gives d
-loads         C_BL from a 0.2 V dip of BL0 while idle, and C_RBL (with the accessed
-              strap) from a fall to half supply with the wordline up and the tracking
-              cells off
+              ramp, and its current with BL held 0.5 V below VDD, which gives d.
+              Also TRACK_TABLE and SELECT_TABLE from a tracking cell and a select at
+              each table point, a replica row of each code on the slow wordline
+              ramp with RBL held at VDD, and DET_VOLTS from the detector on falls
+              of 2 and 8 V/ns
+loads         C_BL from a 0.2 V dip of BL0 while idle, and C_RBL from a dip of RBL
+              to the trip while idle, with its precharge held off
 replica       Clock to wordline, wordline to trip and trip to SAE with the periphery,
-              kdecode at KSEL = 00 and the extracted array, the bitlines held, and
-              T_CELL_LAG from this run's wordline and the current table of the cells run
+              kdecode at KSEL = 00 and the extracted array, the bitlines held.
+              T_CELL_LAG and each T_REP_LAG come from this run's wordline and the
+              current tables of the cells run, RBL_DROP from RBL at the wordline's
+              rise, and T_DET from the trip-to-SAE delay less DET_VOLTS over the
+              fall rate of RBL at the trip
 write         T_WRITE and T_READY from a write that flips one cell of word 15 through
               its write driver and the extracted array, the other columns held high
 periphery     SAE to Q, with the bitlines and RBL falling at the rates found above
 sense         SPLIT_MIN from 38 sense amplifiers on static splits of 0.5 to 100 mV of
               both polarities
 read          The whole macro reading word 15 and then word 0, every bit of Q toggling
+read01,       The whole macro reading word 15 at KSEL = 01 and at 10, each stopped
+read10        3 ns after its clock edge, once SAE has risen
 ============  ==========================================================================
-
-The tracking cell's own current overstates what reaches RBL, because the
-select device works as a source follower. The model therefore takes I_TRACK
-as C_RBL (VDD - V_trip) / (k t_rep), with t_rep from the replica run, and the
-bench prints both currents. I_TRACK is an effective current that already holds
-the tracking cells' own rise with the wordline, so the replica has no lag of
-its own.
 
 T_CELL_LAG is the time from the wordline's half-supply crossing to the trip,
 less the charge that the cell has drawn by the trip in units of its full
 current. The charge comes from the replica run's wordline, mapped through the
-cell's current against its wordline from the cells run.
+cell's current against its wordline from the cells run. T_REP_LAG of each code
+is found the same way from that code's replica row, whose current is counted
+against its value with the wordline at VDD and RBL high.
+
+C_RBL leaves out the strap because TS stays close to its settled level while
+RBL falls (by 40 mV at most at tt). The dip runs to the trip, so that the
+detector's input capacitance, which grows near the trip, is counted as it is
+in a read. DET rises during the dip, which only holds the idle control's busy
+latch reset.
 
 T_WRITE runs from the replica's trip to the time at which both nodes of the
 written cell have covered 90 % of their swing.
