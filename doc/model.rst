@@ -188,45 +188,59 @@ Results
 -------
 
 The figures below come from ``signoff sim`` of the bench on the extracted
-array, run on the working branch at commit a886742 and not in CI::
+array, not in CI. The tt run was made on commit b2f1c8d and the slow run on
+commit fcd6886, which has the same bench and model code::
 
     signoff sim signoff/cuatracksram.toml model --corner tt
     signoff sim signoff/cuatracksram.toml model --corner slow
 
-The run at tt took 69 s on the machine's shared cores (1 min 47 s of CPU), and
-the run at slow 68 s.
+The run at tt took 2 min 46 s on the machine's shared cores (5 min 3 s of
+CPU), and the run at slow 3 min 27 s.
 
-==================================  ============  ============  ============  ============
-Figure                              tt, trans.    tt, model     slow, trans.  slow, model
-==================================  ============  ============  ============  ============
-Access time                         1.772 ns      1.772 ns      2.775 ns      2.769 ns
-Clock to wordline                   0.826 ns      0.825 ns      1.273 ns      1.270 ns
-Wordline to the replica's trip      0.158 ns      0.157 ns      0.276 ns      0.277 ns
-Trip to SAE                         0.188 ns      0.189 ns      0.306 ns      0.304 ns
-Split at the replica's trip         229 mV        238 mV        219 mV        230 mV
-Split at SAE                        566 mV        593 mV        535 mV        547 mV
-==================================  ============  ============  ============  ============
+The split is the smallest over the 16 columns of word 15, at the replica's
+trip and at SAE's half-supply crossing.
 
-At tt the access error is 0.05 %, against the specification's 15 %, and the
-split errors are 3.6 % at the trip and 4.9 % at SAE. At slow they are 0.20 %,
-5.2 % and 2.2 %.
+======  ========  ================  ================  ================  ================
+Corner  KSEL (k)  Trip, trans.      Trip, model       SAE, trans.       SAE, model
+======  ========  ================  ================  ================  ================
+tt      01 (2)    369 mV            366 mV (0.8 %)    742 mV            741 mV (0.1 %)
+tt      00 (4)    248 mV            235 mV (5.0 %)    588 mV            585 mV (0.5 %)
+tt      10 (8)    183 mV            174 mV (4.5 %)    502 mV            512 mV (2.0 %)
+slow    01 (2)    372 mV            359 mV (3.4 %)    747 mV            716 mV (4.1 %)
+slow    00 (4)    235 mV            225 mV (4.4 %)    554 mV            538 mV (2.8 %)
+slow    10 (8)    168 mV            163 mV (3.2 %)    453 mV            455 mV (0.4 %)
+======  ========  ================  ================  ================  ================
 
-============  ==========  ==========
-Parameter     tt          slow
-============  ==========  ==========
-T_WRITE       20 ps       3 ps
-T_READY       2.261 ns    3.254 ns
-SPLIT_MIN     1 mV        1 mV
-T_CELL_LAG    37.8 ps     66.8 ps
-CELL_DROOP    0.167 /V    0.190 /V
-============  ==========  ==========
+The project rows model_split_trip_k2 to model_split_sae_k8 hold each error to
+15 % at tt. The access time at KSEL = 00 is 1.785 ns in the transistors and
+1.769 ns in the model at tt (0.9 %), and 2.790 ns against 2.760 ns at slow
+(1.1 %).
 
-The block simulations at tt give k = 4.000, 1.999, 8.001 and 8.001 at
-KSEL = 00, 01, 10 and 11, I_cell = 53.8 uA, 14.0 uA delivered per tracking
-cell, C_BL = 26.5 fF, C_RBL = 14.9 fF and a trip of 0.608 V.
+=============  ==========  ==========
+Parameter      tt          slow
+=============  ==========  ==========
+C_BL           26.5 fF     26.5 fF
+C_RBL          24.9 fF     24.3 fF
+RBL_DROP       35 mV       27 mV
+V_trip         0.608 V     0.499 V
+T_REP_LAG00    47.5 ps     78.3 ps
+T_REP_LAG01    46.5 ps     77.9 ps
+T_REP_LAG10    48.1 ps     78.7 ps
+T_DET          155 ps      216 ps
+DET_VOLTS      148 mV      231 mV
+T_WRITE        8 ps        -14 ps
+T_READY        2.262 ns    3.249 ns
+SPLIT_MIN      1 mV        1 mV
+T_CELL_LAG     38.6 ps     67.5 ps
+CELL_DROOP     0.167 /V    0.190 /V
+=============  ==========  ==========
 
-The model's splits stay a few per cent above the transistors', mostly because
-the model holds the high bitline at VDD. In the transistor read at tt it falls
-by 19 mV by the trip and by 37 mV by SAE while the low bitline falls beside it. The bench's runs sample the wordline's rise at about
-40 ps, which leaves a few picoseconds of doubt in T_CELL_LAG. The project row
-model_split holds the split error at SAE to 15 % at tt.
+The block simulations at tt give k = 3.996, 2.002, 7.999 and 8.005 at
+KSEL = 00, 01, 10 and 11, I_cell = 53.8 uA, and a tracking cell that carries
+30 uA with its strap at 0.2 V against 54 uA with it at VDD.
+
+The model's split at the trip stays about 5 % below the transistors' at
+k = 4 and 8, because its replica trips 5 to 15 ps early at tt (12 ps at
+k = 4). The wordline in the transistor read is still 10 to 30 mV below VDD
+while RBL falls, which slows the select, whereas the model takes its tables
+with the wordline at VDD.
