@@ -43,8 +43,8 @@ about 0.30, 0.21 and 0.13 V at k = 2, 4 and 8, so the replica current grows
 much more slowly than k.
 
 TS is held at its row ground in idle and RBL is precharged to VDD. RBL has
-already fallen by ``RBL_DROP`` when the wordline rises, as the precharge
-device turns off. The replica starts ``T_REP_LAG`` of its code behind the
+already fallen by ``RBL_DROP`` when the wordline rises, in the time between
+the end of the precharge and the wordline's rise. The replica starts ``T_REP_LAG`` of its code behind the
 wordline's half-supply crossing, because the select and the tracking cells
 conduct only as the wordline rises. The detector's trip inverter sees a
 slower input at a weaker code, so the time from the trip to SAE grows with
