@@ -23,9 +23,9 @@ Xbusyb DONEB BUSY BUSYB VDD VSS VSUB control_nand2
 Xbusyl BUSYB BUSYL VDD VSS VSUB control_inv wn=0.6u wp=1.8u lp=0.2u $ long PMOS, off in idle
 Xidle BUSYL IDLE VDD VSS VSUB control_inv wn=0.5u wp=1u $ the 16 strap resets and their wire
 
-* Precharge off, a strong buffer for 17 precharge blocks and 16 straps
+* Precharge off, a strong buffer for 16 precharge blocks
 Xpre1 BUSY PRE1 VDD VSS VSUB control_inv wn=0.6u wp=1.2u $ taper into the PREB driver
-Xpre2 PRE1 PREB VDD VSS VSUB control_inv wn=2.5u wp=7u lp=0.2u $ about 80 fF, long PMOS off in idle
+Xpre2 PRE1 PREB VDD VSS VSUB control_inv wn=2u wp=5.5u lp=0.2u $ about 65 fF, long PMOS off in idle
 XCpreb PREB VSS cparasitic c=20f $ PREB wire across the columns
 
 * Replica precharge, held on until IDLE has fallen
