@@ -60,9 +60,7 @@ Xwp4 WP3 WPULSE VDD VSS VSUB control_inv wn=2u wp=5u lp=0.2u $ 32 write-driver g
 Xd1i DET1 DET1B VDD VSS VSUB control_inv
 Xd2i DET2 DET2B VDD VSS VSUB control_inv
 Xlat1 RD DET DET2B LATB VDD VSS VSUB control_nand3
-Xlat2 LATB LAT2 VDD VSS VSUB control_inv wn=0.6u wp=1.8u lp=0.2u $ taper, long PMOS off in idle
-Xlat3 LAT2 LAT3 VDD VSS VSUB control_inv wn=0.8u wp=1.6u $ taper
-Xlat4 LAT3 LATCH VDD VSS VSUB control_inv wn=2u wp=5u lp=0.2u $ 16 output latches, about 60 fF
+Xlat2 LATB LATCH VDD VSS VSUB control_inv wn=0.3u wp=0.9u lp=0.2u $ one strobe driver in the datapath, long PMOS off in idle
 .ends control
 
 * Inverter

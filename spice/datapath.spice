@@ -45,29 +45,33 @@ Xd15 D15 LEI LEB DL15 DLB15 VDD VSS VSUB datapath_latch
 Xwe WE LEI LEB WEL WELB VDD VSS VSUB datapath_latch
 Xen EN LEI LEB ENL ENLB VDD VSS VSUB datapath_latch
 
+* Output latch strobe, active low along the 16 bits
+Xstrobe LATCH STROBEB VDD VSS VSUB datapath_strobe
+XCstrobe STROBEB VSUB cparasitic c=20f $ STROBEB wire across the columns
+
 * Output latches
-Xq0 OUT0 OUTB0 LATCH Q0 VDD VSS VSUB datapath_outbit
-Xq1 OUT1 OUTB1 LATCH Q1 VDD VSS VSUB datapath_outbit
-Xq2 OUT2 OUTB2 LATCH Q2 VDD VSS VSUB datapath_outbit
-Xq3 OUT3 OUTB3 LATCH Q3 VDD VSS VSUB datapath_outbit
-Xq4 OUT4 OUTB4 LATCH Q4 VDD VSS VSUB datapath_outbit
-Xq5 OUT5 OUTB5 LATCH Q5 VDD VSS VSUB datapath_outbit
-Xq6 OUT6 OUTB6 LATCH Q6 VDD VSS VSUB datapath_outbit
-Xq7 OUT7 OUTB7 LATCH Q7 VDD VSS VSUB datapath_outbit
-Xq8 OUT8 OUTB8 LATCH Q8 VDD VSS VSUB datapath_outbit
-Xq9 OUT9 OUTB9 LATCH Q9 VDD VSS VSUB datapath_outbit
-Xq10 OUT10 OUTB10 LATCH Q10 VDD VSS VSUB datapath_outbit
-Xq11 OUT11 OUTB11 LATCH Q11 VDD VSS VSUB datapath_outbit
-Xq12 OUT12 OUTB12 LATCH Q12 VDD VSS VSUB datapath_outbit
-Xq13 OUT13 OUTB13 LATCH Q13 VDD VSS VSUB datapath_outbit
-Xq14 OUT14 OUTB14 LATCH Q14 VDD VSS VSUB datapath_outbit
-Xq15 OUT15 OUTB15 LATCH Q15 VDD VSS VSUB datapath_outbit
+Xq0 OUT0 OUTB0 STROBEB Q0 VDD VSS VSUB datapath_outbit
+Xq1 OUT1 OUTB1 STROBEB Q1 VDD VSS VSUB datapath_outbit
+Xq2 OUT2 OUTB2 STROBEB Q2 VDD VSS VSUB datapath_outbit
+Xq3 OUT3 OUTB3 STROBEB Q3 VDD VSS VSUB datapath_outbit
+Xq4 OUT4 OUTB4 STROBEB Q4 VDD VSS VSUB datapath_outbit
+Xq5 OUT5 OUTB5 STROBEB Q5 VDD VSS VSUB datapath_outbit
+Xq6 OUT6 OUTB6 STROBEB Q6 VDD VSS VSUB datapath_outbit
+Xq7 OUT7 OUTB7 STROBEB Q7 VDD VSS VSUB datapath_outbit
+Xq8 OUT8 OUTB8 STROBEB Q8 VDD VSS VSUB datapath_outbit
+Xq9 OUT9 OUTB9 STROBEB Q9 VDD VSS VSUB datapath_outbit
+Xq10 OUT10 OUTB10 STROBEB Q10 VDD VSS VSUB datapath_outbit
+Xq11 OUT11 OUTB11 STROBEB Q11 VDD VSS VSUB datapath_outbit
+Xq12 OUT12 OUTB12 STROBEB Q12 VDD VSS VSUB datapath_outbit
+Xq13 OUT13 OUTB13 STROBEB Q13 VDD VSS VSUB datapath_outbit
+Xq14 OUT14 OUTB14 STROBEB Q14 VDD VSS VSUB datapath_outbit
+Xq15 OUT15 OUTB15 STROBEB Q15 VDD VSS VSUB datapath_outbit
 .ends datapath
 
 * Input latch bit
 .subckt datapath_latch D LEI LEB Q QB VDD VSS VSUB
-XNin D LEI X VSUB sg13_lv_nmos w=0.3u l=0.13u $ pin load of one small gate
-XPin D LEB X VDD sg13_lv_pmos w=0.3u l=0.13u $ pin load of one small gate
+XNin D LEI X VSUB sg13_lv_nmos w=0.3u l=0.13u $ passes a falling input, sets the ENL margin after a read
+XPin D LEB X VDD sg13_lv_pmos w=0.2u l=0.13u $ small on LEB, the NMOS helps a rising input
 XNfb Q LEB X VSUB sg13_lv_nmos w=0.15u l=0.13u $ hold only, minimum
 XPfb Q LEI X VDD sg13_lv_pmos w=0.15u l=0.13u $ hold only, minimum
 XNb QB X VSS VSUB sg13_lv_nmos w=0.3u l=0.13u $ 10 fF of decoder or write-driver gates and wire
@@ -77,51 +81,38 @@ XPq Q QB VDD VDD sg13_lv_pmos w=0.5u l=0.3u $ long L for leakage, output settles
 .ends datapath_latch
 
 * Output latch bit
-* The buffer PMOS sources sit on LATCH, so OA and OB stay low while the latch
-* is closed and the buffers draw no standby current. The strong Q pull-up is
-* gated by SB and the strong pull-down by OA, so Q moves one gate after the
-* strobe gate or the buffer. A weak inverter from QB holds Q in between.
-.subckt datapath_outbit OUT OUTB LATCH Q VDD VSS VSUB
-XNa OA OUT VSS VSUB sg13_lv_nmos w=0.4u l=0.13u $ trip near mid-supply
-XPa OA OUT LATCH VDD sg13_lv_pmos w=0.5u l=0.13u $ drives one strobe gate and the reset stack, small on LATCH
-XNb OB OUTB VSS VSUB sg13_lv_nmos w=0.4u l=0.13u $ same as OUT, for equal sense amplifier loads
-XPb OB OUTB LATCH VDD sg13_lv_pmos w=0.5u l=0.13u $ same as OUT
-Xset OB LATCH SB VDD VSS VSUB datapath_gate
-Xreset OA LATCH RB VDD VSS VSUB datapath_gate
-Xq SB QB QI VDD VSS VSUB datapath_keep
-Xqb RB QI QB VDD VSS VSUB datapath_keep
-XPset Q SB VDD VDD sg13_lv_pmos w=1.2u l=0.2u $ 10 fF pin load, long L for leakage
-XPhold Q QB VDD VDD sg13_lv_pmos w=0.3u l=0.3u $ holds Q high, weak against the reset stack
-XNhold Q SB N1 VSUB sg13_lv_nmos w=0.3u l=0.13u $ holds Q low, released by a set
-XNholdb N1 QB VSS VSUB sg13_lv_nmos w=0.3u l=0.13u $ holds Q low
-XNreset Q OA N2 VSUB sg13_lv_nmos w=1u l=0.13u $ 10 fF pin load, overrides the weak hold
-XNresetb N2 LATCH VSS VSUB sg13_lv_nmos w=0.4u l=0.13u $ stacked for standby leakage, narrow on LATCH
+* The sense output that falls pulls QI (OUTB, a 1) or QB (OUT, a 0) up through
+* the strobe PMOS, which both sides share. The same sense output cuts the
+* pull-down of the node that it pulls up, so a flip never fights the keeper,
+* and a bit whose sense outputs both stay high keeps its value.
+.subckt datapath_outbit OUT OUTB STROBEB Q VDD VSS VSUB
+XPstrobe S STROBEB VDD VDD sg13_lv_pmos w=0.4u l=0.13u $ the only gate of a bit on the strobe, shared by set and reset
+XPset QI OUTB S VDD sg13_lv_pmos w=0.4u l=0.13u $ flips QI within the strobe at 0.96 V, slow and cold
+XPreset QB OUT S VDD sg13_lv_pmos w=0.4u l=0.13u $ same as the set side, equal sense amplifier loads
+XNqi QI QB N1 VSUB sg13_lv_nmos w=0.3u l=0.13u $ holds QI low
+XNqiout N1 OUTB VSS VSUB sg13_lv_nmos w=0.3u l=0.13u $ released by a set, so the set never fights it
+XNqb QB QI N2 VSUB sg13_lv_nmos w=0.3u l=0.13u $ holds QB low and pulls it down in a set, on the Q path
+XNqbout N2 OUT VSS VSUB sg13_lv_nmos w=0.3u l=0.13u $ released by a reset
+XPqi QI QB VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ holds QI high, minimum
+XPqb QB QI VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ holds QB high, minimum
+XNq Q QB VSS VSUB sg13_lv_nmos w=0.3u l=0.13u $ 10 fF pin load, small to keep QB light
+XPq Q QB VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ 10 fF pin load, small to keep QB light
 .ends datapath_outbit
 
-* Strobe gate, late input A next to the output
-.subckt datapath_gate A B Y VDD VSS VSUB
-XNa Y A N1 VSUB sg13_lv_nmos w=0.5u l=0.13u $ drives the strong Q pull-up gate
-XNb N1 B VSS VSUB sg13_lv_nmos w=0.4u l=0.13u $ LATCH, settled before A, narrow for the LATCH load
-XPa Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ on in standby
-XPb Y B VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ on in standby, minimum on LATCH
-.ends datapath_gate
-
-* Set-reset latch gate
-.subckt datapath_keep A B Y VDD VSS VSUB
-XNa Y A N1 VSUB sg13_lv_nmos w=0.3u l=0.13u $ minimum, not on the Q path
-XNb N1 B VSS VSUB sg13_lv_nmos w=0.3u l=0.13u $ minimum, not on the Q path
-XPa Y A VDD VDD sg13_lv_pmos w=0.4u l=0.3u $ flips within the strobe, long L for leakage
-XPb Y B VDD VDD sg13_lv_pmos w=0.3u l=0.3u $ holds the state, long L for leakage
-.ends datapath_keep
+* Output latch strobe driver
+.subckt datapath_strobe A Y VDD VSS VSUB
+XN Y A VSS VSUB sg13_lv_nmos w=0.4u l=0.13u $ 16 strobe gates and 100 um of wire, off in standby
+XP Y A VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ closes the strobe ahead of the SAE fall
+.ends datapath_strobe
 
 * Latch phase drivers
 .subckt datapath_leb A Y VDD VSS VSUB
-XN Y A VSS VSUB sg13_lv_nmos w=1u l=0.13u $ 44 gates and 100 um of wire
-XP Y A VDD VDD sg13_lv_pmos w=3u l=0.2u $ 44 gates and wire, off in standby, long L for leakage
+XN Y A VSS VSUB sg13_lv_nmos w=1u l=0.13u $ opens the input gates, 44 gates and 100 um of wire
+XP Y A VDD VDD sg13_lv_pmos w=2u l=0.2u $ closes the input PMOS, off in standby, long L for leakage
 .ends datapath_leb
 
 .subckt datapath_lei A Y VDD VSS VSUB
-XN Y A VSS VSUB sg13_lv_nmos w=1u l=0.13u $ off in standby
-XP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u $ 44 gates and 100 um of wire
+XN Y A VSS VSUB sg13_lv_nmos w=0.8u l=0.13u $ closes the input NMOS after LEB, off in standby
+XP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u $ opens the input gates, 44 gates and 100 um of wire
 .ends datapath_lei
 
