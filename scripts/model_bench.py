@@ -397,9 +397,9 @@ def sense_deck(header, netlist, supply, c_bl, t_out):
                   f"Rsae{index} SAE SAE{index} 100",
                   f"Xsense{index} BL{index} BLB{index} SAE{index} OUT{index} OUTB{index} VDD 0 0 senseamp",
                   f"Xlatch{index} LATCH{index} OUT{index} 0 0 sg13_lv_nmos w=0.3u l=0.13u",
-                  f"Xlatchp{index} LATCH{index} OUT{index} VDD VDD sg13_lv_pmos w=0.6u l=0.13u",
+                  f"Xlatchp{index} LATCH{index} OUT{index} VDD VDD sg13_lv_pmos w=0.4u l=0.13u",
                   f"Xlatchb{index} LATCHB{index} OUTB{index} 0 0 sg13_lv_nmos w=0.3u l=0.13u",
-                  f"Xlatchbp{index} LATCHB{index} OUTB{index} VDD VDD sg13_lv_pmos w=0.6u l=0.13u"]
+                  f"Xlatchbp{index} LATCHB{index} OUTB{index} VDD VDD sg13_lv_pmos w=0.4u l=0.13u"]
         save += [f"v(out{index})", f"v(outb{index})"]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(save),
               f"tran 5p {(SENSE_TIME + t_out) * 1e9:.3f}n 0 10p", "wrdata sense.txt " + " ".join(save),
