@@ -441,6 +441,188 @@ A spurious read after a read at the slow corner, hot
    cycle bench has no cycle with EN low, so the read bench is what covers
    this case.
 
+Energy on the extracted array
+-----------------------------
+
+``make energy-split`` now gives every line inside each block its own supply
+branch as well, in a copy of the energy bench at tt on the extracted array,
+and lists the fifteen lines with the most charge in the read and in the
+write. A line is an instance of a block, or the instances that differ only
+in a trailing number (the 16 output bits, the stages of a driver), and
+carries the charge of the nets that it drives. The 16 columns of the
+precharge and the sense amplifiers are summed. Before this work (commit
+400ca9d, the energy bench at 2.308 pJ, read 2.657 and write 1.958) the
+account was as follows, in pC and pJ of one access.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read
+     - pC
+     - pJ
+     - Write
+     - pC
+     - pJ
+   * - 16 output bits with their Q loads (datapath.q)
+     - 0.318
+     - 0.382
+     - precharge pull-ups on BL, 16 columns (precharge.pull)
+     - 0.227
+     - 0.272
+   * - precharge pull-ups on BL (precharge.pull)
+     - 0.271
+     - 0.326
+     - precharge pull-ups on BLB (precharge.pullb)
+     - 0.226
+     - 0.272
+   * - precharge pull-ups on BLB (precharge.pullb)
+     - 0.271
+     - 0.326
+     - PREB driver (control.pre)
+     - 0.120
+     - 0.145
+   * - LATCH driver and the output buffers on it (control.lat)
+     - 0.197
+     - 0.237
+     - WPULSE driver (control.wp)
+     - 0.110
+     - 0.132
+   * - PREB driver (control.pre)
+     - 0.120
+     - 0.144
+     - TEN line drivers (kdecode.ten)
+     - 0.103
+     - 0.124
+   * - TEN line drivers (kdecode.ten)
+     - 0.102
+     - 0.122
+     - wordline header, the wordline itself (rowdec.ph)
+     - 0.078
+     - 0.094
+   * - SAE driver (detector.drivep)
+     - 0.091
+     - 0.109
+     - 16 data latches (datapath.d)
+     - 0.078
+     - 0.093
+   * - wordline header, the wordline itself (rowdec.ph)
+     - 0.078
+     - 0.093
+     - sense amplifier load on OUT (senseamp.load)
+     - 0.059
+     - 0.071
+   * - sense amplifier load on OUTB (senseamp.loadb)
+     - 0.054
+     - 0.064
+     - sense amplifier load on OUTB (senseamp.loadb)
+     - 0.059
+     - 0.070
+   * - sense amplifier load on OUT (senseamp.load)
+     - 0.054
+     - 0.064
+     - array cells (array)
+     - 0.057
+     - 0.068
+   * - LEB driver (datapath.leb)
+     - 0.053
+     - 0.064
+     - LEB driver (datapath.leb)
+     - 0.055
+     - 0.066
+   * - sense amplifiers' tail drivers (senseamp.firep)
+     - 0.048
+     - 0.058
+     - LEI driver (datapath.lei)
+     - 0.049
+     - 0.059
+   * - LEI driver (datapath.lei)
+     - 0.045
+     - 0.054
+     - header gate driver (rowdec.hg)
+     - 0.040
+     - 0.048
+   * - RD side of the detector's NAND (detector.nandrdp)
+     - 0.044
+     - 0.053
+     - delay stages (control.d)
+     - 0.036
+     - 0.044
+   * - sense amplifiers' tail delay inverters (senseamp.delayp)
+     - 0.042
+     - 0.050
+     - IDLE driver (control.idle)
+     - 0.031
+     - 0.037
+
+The read's two largest items are the output path (0.62 pJ for 0.115 pJ of
+Q load) and the bitline restore of a low side that reaches ground (4.1 mV).
+Each change below was measured with the same bench and split, on the
+design named, at tt.
+
+Static TEN lines
+   KSEL is static, so the TEN lines are now driven by static inverters, and
+   IDLE leaves kdecode. An unselected line holds its cells' pull-downs off,
+   so their inner nodes float between accesses of the row, the history that
+   the idle reset was there to remove. In the ksel bench at the slow corner,
+   three reads at k = 2 after a write, a read and two idle cycles put the
+   replica's time from the wordline to the trip within 0.35 ps of each
+   other (``signoff sim ... ksel --corner slow`` at commit a43c0e7), and the
+   project row trip_history_k2 now holds that spread to 5 ps at slow and
+   sf. The IDLE driver, which now drives only the 16 strap resets, shrank
+   from 1.5 / 3 um to 0.5 / 1 um. kdecode's 0.122 pJ went, and with the
+   replica's precharge held (below) the mean fell from 2.308 pJ to 2.151 pJ
+   (read 2.500, write 1.803, commit a43c0e7).
+
+Narrower bitline precharge
+   The pull-ups went from 0.6 um to 0.45 um and the PREB driver from
+   2.5 / 7 um to 2 / 5.5 um. A pull-up still restores a written bitline
+   well inside the 6 ns cycle, and the cycle bench at the slow corner gave
+   0 errors. The mean fell to 2.119 pJ (read 2.471, write 1.767, commit
+   43b08bb).
+
+Output latch
+   The old output bit buffered each sense output through an inverter whose
+   PMOS source sat on LATCH, a strobe gate, a set-reset latch and a strong Q
+   stage, and the LATCH line with its three-stage driver charged 32 buffers
+   in every read. Each bit now has one strobe PMOS on an active-low line
+   STROBEB, shared by its set and reset sides. The sense output that falls
+   pulls QI or QB up through it and cuts the pull-down of the node that it
+   raises, so a flip never fights the keeper, and a bit whose sense outputs
+   both stay high keeps its value. Q is a small inverter from QB. LATCH now
+   drives only the datapath's STROBEB inverter, with 20 fF of estimated
+   wire on STROBEB. The input latches' PMOS gates went from 0.3 um to
+   0.2 um and the closing edges of LEB and LEI were weakened. The output
+   path fell from 0.619 pJ to 0.264 pJ of each read and the mean to
+   1.932 pJ (read 2.103, write 1.761, commit 71d350c). Q still settles
+   351 ps before the strobe closes at 0.96 V, slow and cold (374 ps before),
+   the read bench at the slow corner gave 0 errors and 2.889 ns at -40 C
+   and 2.831 ns at 85 C, and standby at fast rose from 0.848 uA to
+   0.858 uA (runs by hand on the branch of this change). Scaling the input
+   latches further saved another 0.015 pJ, but ENL then fell only 0.419 ns
+   before the next clock edge at slow, 85 C, against 0.522 ns, and it was
+   dropped.
+
+RBL's fall before the wordline
+------------------------------
+
+Once the precharge was off, RBL fell while IDLE fell, about half a
+nanosecond before the wordline rose, so the replica started part of its
+swing closer to the trip. The extracted array holds 1.27 fF between IDLE and
+RBL, which run 1 um apart on Metal2 down the select strap. IDLE drives the
+strap resets, so it cannot leave the strap. The replica's precharge now has
+its own gate line PREBR, made in the control by a NOR of the precharge
+buffer's input and IDLE, so the replica stays precharged until IDLE has
+fallen and is released one gate later, still about half a nanosecond before
+the wordline rises. The bitlines' precharge keeps PREB. The track bench now
+prints RBL's level below VDD when the accessed wordline crosses half supply
+(``rbl_droop_mv``). At the slow corner it was 33 mV at commit 400ca9d and
+-6.7 mV at commit a43c0e7, where RBL sits slightly above VDD after the
+rise of PREBR couples into it (``signoff sim ... track --corner slow
+--samples 0`` on both commits; the figure of 400ca9d was read from its run
+by the present measurement). At tt it was 7.1 mV at commit a43c0e7. The
+split at the replica's trip rose with the later start, from 206 mV to
+222 mV at slow.
+
 Crossings
 ---------
 
@@ -786,6 +968,38 @@ Unconnected supplies in the self-test testbench
    unconnected, so VDD read 0 and the replica timed nothing, while every
    check still passed. The testbench now ties VDD to 1.2 V and VSS and VSUB
    to 0 V.
+
+Replica at every KSEL code
+   The model's replica time C_RBL (VDD - V_trip) / (k I_track), with
+   I_track fitted to the replica run at k = 4, did not follow k. At tt its
+   split at the trip was 574 mV at k = 2 and 92 mV at k = 8, against 369 and
+   183 mV in the transistors, 56 % and 50 % off (the old model run in Icarus
+   with the tt parameters of the bench run of commit dca2f92, against the
+   transistor reads of the model bench at commit b2f1c8d). The select works
+   as a source follower, and the strap settles at about 0.30, 0.21 and
+   0.13 V at k = 2, 4 and 8, so the replica current grows far more slowly
+   than k. The old C_RBL (14.9 fF) had also counted the charge that the held
+   RBL source took back while the wordline rose. RBL in a read sees about
+   25 fF, and the fitted I_track had absorbed the difference. The model now
+   solves the strap level where k I_t(V_TS) equals I_sel(V_TS, V_RBL), from
+   tables of one tracking cell and of the array's select device, and
+   integrates RBL's fall. Each code has its own start lag from a replica row
+   on a slow wordline ramp, the detector's delay grows with RBL's fall time,
+   and C_RBL comes from a dip of RBL to the trip while idle. The bench reads
+   the whole macro at KSEL = 01 and 10 as well, and six project rows hold
+   the split errors at the trip and at SAE at each code to 15 % at tt. With
+   this, one attempt, the errors were at most 5.0 % at tt (commit b2f1c8d)
+   and 4.4 % at slow (commit fcd6886). The two added reads took the bench
+   from 2.3 to 2.8 minutes of wall time at tt. With ksel_slip applied to a
+   copy, model_k_nominal still failed (k = 7.99).
+
+   The model bench's reads give 372, 235 and 168 mV at the trip at slow for
+   k = 2, 4 and 8 (commit fcd6886), where the ksel bench gives 326, 220 and
+   166 mV (commit a43c0e7). The two benches read different words, from
+   different histories: the model bench reads word 15 once after power-up,
+   and the ksel bench reads word 9 after writes of the same word. The cause
+   of the 12 % difference at k = 2 was not looked for. The datasheet gives
+   both and names each.
 
 March C- engine and its flow
 ----------------------------
