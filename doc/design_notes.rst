@@ -602,6 +602,36 @@ Output latch
    before the next clock edge at slow, 85 C, against 0.522 ns, and it was
    dropped.
 
+Read wordline ended at SAE
+   Two more ways of ending the read wordline early were built on commit
+   400ca9d and measured with the energy bench and its split at tt.
+
+   a. Pulling VWL down when SAE rises, with the header turned off at the
+      same moment. The driver PMOS sits in a well at VDD, so it left the
+      wordline at about 0.6 V, and VWL carries about 110 fF, mostly the 16
+      drivers' sources, so its pull-down drew 184 fC in a test circuit of
+      the row decoder alone. The energy bench gave 2.408 pJ (read 2.815,
+      write 2.002) with the lowest read bitline at 71 mV.
+   b. SAE cutting the group drivers' supply through one 6 um PMOS and
+      clearing the selected A3 A2 group line through a 1.5 um NMOS in each
+      of the four group gates, with the row gate's fall devices widened
+      (PMOS 1 um, driver NMOS 2 um) and a 4 um RD device in the detector's
+      NAND. At tt the read wordline fell 211 ps after SAE instead of 529 ps
+      and the lowest read bitline rose from 4.1 mV to 235 mV. The precharge's
+      read energy fell from 0.651 to 0.595 pJ, about half of what
+      16 C_BL VDD (VDD - V_low) predicts, and the new SAE load (+0.031 pJ in
+      the detector) and the wider devices (+0.015 pJ in the row decoder in
+      every access) took most of that back: 2.302 pJ (read 2.640, write
+      1.964) against 2.308 pJ. The write's wordline rose about 60 ps later
+      and was 48 ps shorter at tt and 68 ps shorter at slow, and read access
+      at slow went from 2.94 ns to 3.04 ns (read bench, 0 errors).
+
+   Both were dropped: b saved 6 fJ of the mean for a shorter write wordline
+   and a slower read. The read wordline is still ended through WLEN, and the
+   lowest read bitline is printed by the energy bench. The detector's trip
+   inverter lags a slow RBL by about 70 ps, which no sizing after it
+   removes, so the SAE taper was left as it is.
+
 RBL's fall before the wordline
 ------------------------------
 

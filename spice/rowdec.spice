@@ -21,7 +21,7 @@ Xhi3 A3 A2 WLEN HI3 VWL VDD VSS VSUB rowdec_and3
 * about 0.1 V in standby and after a supply ramp it charges through the
 * header's leakage alone, within about 100 ns at the fast corner.
 Xhg WLEN HGB VDD VSS VSUB rowdec_inv
-XPh VWL HGB VDD VDD sg13_lv_pmos w=16u l=0.2u ng=4 $ twice a row driver, long L for leakage
+XPh VWL HGB VDD VDD sg13_lv_pmos w=8u l=0.2u ng=2 $ one row driver at a time, long L for leakage
 XCvwl VWL VSUB cparasitic c=10f
 
 * Row gates and wordline drivers
@@ -79,6 +79,6 @@ XCy Y VSUB cparasitic c=8f
 
 * Header gate inverter
 .subckt rowdec_inv A Y VDD VSS VSUB
-XN Y A VSS VSUB sg13_lv_nmos w=1u l=0.13u $ 45 fF header gate
+XN Y A VSS VSUB sg13_lv_nmos w=0.6u l=0.13u $ 23 fF header gate
 XP Y A VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ header turn-off, not timed
 .ends rowdec_inv
