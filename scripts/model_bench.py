@@ -81,6 +81,9 @@ def instances(names, renames=None):
     for name in names:
         if name not in lines:
             raise MeasureError(f"the macro has no instance {name}")
+        missing = set(renames.get(name, {})) - set(lines[name])
+        if missing:
+            raise MeasureError(f"{name} has no node {', '.join(sorted(missing))} to rename")
         tokens = [renames.get(name, {}).get(token, token) for token in lines[name]]
         text.append(" ".join(tokens))
     return text
@@ -268,7 +271,7 @@ def loads_deck(header, netlist, supply, v_trip):
     tens = {f"TEN{line}": "TENOFF" for line in range(8)}
     names = ["Xdatapath", "Xcontrol", "Xrowdec", "Xarray", "Xprecharge_replica", "Xdetector", "Xwritedriver0"]
     names += [f"Xsenseamp{bit}" for bit in range(BITS)] + [f"Xprecharge{bit}" for bit in range(BITS)]
-    renames = {"Xarray": tens, "Xprecharge0": {"PREB": "PREBOFF"}, "Xprecharge_replica": {"PREB": "PREBOFF"}}
+    renames = {"Xarray": tens, "Xprecharge0": {"PREB": "PREBOFF"}, "Xprecharge_replica": {"PREBR": "PREBOFF"}}
     lines += ["", "* Blocks"] + instances(names, renames)
     lines += [f"Cq{bit} Q{bit} 0 10f" for bit in range(BITS)]
     lines += ["", "* Power-up state of the cells"] + cell_states("", supply)

@@ -301,6 +301,13 @@ class Decks(unittest.TestCase):
         with self.assertRaises(MeasureError):
             model_bench.instances(["Xnothing"])
 
+    def test_rename_of_a_missing_node_fails(self):
+        print("a block deck renaming a node that the instance does not have")
+        with self.assertRaises(MeasureError):
+            model_bench.instances(["Xprecharge_replica"], {"Xprecharge_replica": {"PREBX": "PREBOFF"}})
+        line = model_bench.instances(["Xprecharge_replica"], {"Xprecharge_replica": {"PREBR": "PREBOFF"}})[0]
+        self.assertEqual(line, "Xprecharge_replica RBL RBLDUMMY PREBOFF VDD precharge")
+
 
 class Model(unittest.TestCase):
     # Tables with a known replica: 100 uA/V in the tracking cell, and a select passing 120 uA less
