@@ -144,6 +144,13 @@ class Discharge(unittest.TestCase):
         lag = model_figures.discharge_lag(waves("wordline.txt"), "wl15", 0.6, [0, VDD], [0, 1], 2 * NS)
         self.assertAlmostEqual(lag / 1e-12, 0.0, delta=0.5)
 
+    def test_lag_with_the_wordline_nearly_up(self):
+        print("a ramp sampled every 10 ps: 49.3 ps with the cell at 88 % of its current, and 50 % fails")
+        lag = model_figures.discharge_lag(waves("wordline_fine.txt"), "wl15", 0.6, [0, 0.6, VDD], [0, 0, 1], 1.188 * NS)
+        self.assertAlmostEqual(lag / 1e-12, 49.28, delta=0.3)
+        with self.assertRaises(MeasureError):
+            model_figures.discharge_lag(waves("wordline_fine.txt"), "wl15", 0.6, [0, 0.6, VDD], [0, 0, 1], 1.15 * NS)
+
     def test_lag_before_the_wordline_is_up_fails(self):
         print("a lag taken while the wordline is still rising, a missing wordline and a falling table")
         with self.assertRaises(MeasureError):

@@ -61,6 +61,9 @@ def main():
 
     # Wordline rising linearly from 1.0 to 1.2 ns, through half supply at 1.1 ns
     write("wordline.txt", {"v(wl15)": [(0, 0), (1.0 * NS, 0), (1.2 * NS, VDD), (3 * NS, VDD)]})
+    # The same ramp sampled every 10 ps, for a lag taken while it rises
+    write("wordline_fine.txt", {"v(wl15)": [(0, 0)] + [((1.0 + step * 0.01) * NS, VDD * step / 20) for step in range(21)]
+                                + [(3 * NS, VDD)]})
 
     # Slow wordline ramp from 1 to 11 ns, the cell conducting from 0.4 V and 50 uA at VDD
     ramp = [(0, 0), (1 * NS, 0)] + [(1 * NS + step * 1e-9, VDD * step / 10) for step in range(1, 11)]
