@@ -11,7 +11,7 @@ together, so the bitline split at sense enable holds without fixed delay
 padding.
 
 Unless a row says otherwise, every figure below comes from the clean-clone CI
-run of commit 08fcefd (``bash .ci/run``), with the drawn array core extracted
+run of commit 334a7dc (``bash .ci/run``), with the drawn array core extracted
 with its wire capacitance and the periphery as schematics.
 
 Pins
@@ -94,13 +94,13 @@ precharge is ignored.
    Access time and the smallest split at sense enable of the read bench at
    each corner, under the steps (drawn by ``scripts/plot_datasheet.py``, as
    ``make plots`` does, from the run folders of the clean-clone CI run of
-   commit 08fcefd).
+   commit 334a7dc).
 
 Specification and project rows
 -------------------------------
 
 Every row that the sign-off holds, in the order of its configuration, from the
-clean-clone CI run of commit 08fcefd. *Extracted* rows simulate the drawn
+clean-clone CI run of commit 334a7dc. *Extracted* rows simulate the drawn
 array core extracted with its wire capacitance and the periphery as
 schematics. *Schematic* rows come from the transistor netlists of blocks that
 hold no array. The split at the trip of the array alone comes from the array's
@@ -131,12 +131,12 @@ own configuration in the same run.
      - extracted
    * - Clock to Q under the steps
      - at most 5 ns
-     - 2.940 ns (2.919 ns at 85 C)
+     - 2.940 ns (2.878 ns at 85 C)
      - slow, -40 C
      - extracted
    * - Bitline split at sense enable under the steps
      - at least 90 mV
-     - 402 mV (tt 497, slow 439, fast 526, fs 488)
+     - 422 mV (tt 516, slow 459, fast 546, fs 506)
      - sf
      - extracted
    * - Sense-amplifier offset sigma, 50 samples
@@ -151,17 +151,17 @@ own configuration in the same run.
      - schematic
    * - Standby current, clock stopped
      - at most 1 uA
-     - 0.848 uA
+     - 0.840 uA
      - fast, 1.32 V, 85 C
      - extracted
    * - Energy, mean of one read and one write
      - at most 2 pJ
-     - 2.308 pJ, not met
+     - 1.898 pJ
      - tt
      - extracted
    * - Model access time against the transistors
      - within 15 %
-     - 0.046 %
+     - 1.11 %
      - tt
      - model against extracted
    * - March C- bench failures
@@ -206,12 +206,12 @@ own configuration in the same run.
      -
    * - Tracking ratio at the replica's trip, +-100 mV row step
      - at least 90 %
-     - 95.6 % (up to 98.6 % over the corners)
+     - 96.0 % (up to 99.0 % over the corners)
      - slow
      - extracted
    * - Split at sense enable, 16 mismatch samples
      - at least 90 mV
-     - 288 mV (sample 3)
+     - 285 mV (sample 10)
      - sf
      - extracted
    * - Bit errors at the 6 ns minimum cycle
@@ -226,7 +226,7 @@ own configuration in the same run.
      - extracted
    * - Least fall of the split from k = 2 to 4 and from 4 to 8
      - at least 0 mV
-     - 81 mV
+     - 89 mV
      - slow
      - extracted
    * - Tracking strength k at KSEL = 00
@@ -241,12 +241,27 @@ own configuration in the same run.
      - model
    * - Model split at sense enable against the transistors
      - at most 15 %
-     - 4.86 %
+     - 0.41 %
      - tt
      - model against extracted
+   * - Model split at the replica's trip, k = 2, 4 and 8
+     - at most 15 % each
+     - 0.18, 3.27 and 1.53 %
+     - tt
+     - model against extracted
+   * - Model split at sense enable, k = 2, 4 and 8
+     - at most 15 % each
+     - 0.18, 0.41 and 3.57 %
+     - tt
+     - model against extracted
+   * - Spread of the replica's time at k = 2 after a write, a read and idle
+     - at most 5 ps
+     - 0.38 ps (0.30 ps at sf)
+     - slow, sf
+     - extracted
    * - Split at the replica's trip, array alone, +100 mV row step
      - at least 150 mV
-     - 210 mV (array configuration)
+     - 211 mV (array configuration)
      - slow
      - extracted
    * - **Project goals**
@@ -256,12 +271,12 @@ own configuration in the same run.
      -
    * - Split at the replica's trip, k = 4
      - 100 to 200 mV
-     - 234 mV, not met
+     - 254 mV, not met
      - tt
      - extracted
    * - Tracking ratio at sense enable, +-100 mV row step
      - at least 90 %
-     - 86.7 %, not met (80.9 to 90.7 % over the corners)
+     - 87.8 %, not met (81.5 to 91.5 % over the corners)
      - tt
      - extracted
    * - **Project figures, no limit**
@@ -271,42 +286,47 @@ own configuration in the same run.
      -
    * - Split at the replica's trip, k = 4, no step
      - none
-     - 234 mV (206 to 260 mV over the corners)
+     - 254 mV (223 to 284 mV over the corners)
      - tt
      - extracted
    * - Smallest split at the trip over the read bench's reads
      - none
-     - 232 mV (203 to 256 mV)
+     - 251 mV (221 to 281 mV)
      - tt
      - extracted
    * - Time from the replica's trip to sense enable
      - none
-     - 201 ps (134 to 390 ps)
+     - 202 ps (133 to 388 ps)
      - tt
      - extracted
    * - Lowest bitline voltage in a read
      - none
-     - 4.1 mV
+     - 1.1 mV
+     - tt
+     - extracted
+   * - RBL below VDD as the accessed wordline crosses half supply
+     - none
+     - 23.3 mV (2.1 to 25.3 mV)
      - tt
      - extracted
    * - Split at sense enable, k = 2 and k = 8
      - none
-     - 692 mV and 496 mV
+     - 733 mV and 508 mV
      - tt
      - extracted
    * - Split at the trip, k = 2, 4 and 8
      - none
-     - 295, 204 and 157 mV
+     - 325, 221 and 167 mV
      - slow
      - extracted
    * - Split at sense enable, k = 2, 4 and 8
      - none
-     - 696, 537 and 453 mV
+     - 728, 556 and 467 mV
      - slow
      - extracted
    * - 64-column row: wordline driver input to data
      - none
-     - 1.474 ns
+     - 1.462 ns
      - slow
      - schematic
    * - 64-column row: smallest split at sense enable
@@ -321,7 +341,7 @@ own configuration in the same run.
      - schematic
    * - 64-column row: tracking ratio at the trip and at sense enable
      - none
-     - 95.7 % and 89.1 %
+     - 96.3 % and 89.2 %
      - slow
      - schematic
    * - 64-column row: full-column outputs read wrong
@@ -338,12 +358,13 @@ own configuration in the same run.
 Energy and standby
 ------------------
 
-A read takes 2.657 pJ and a write 1.958 pJ at tt, 1.2 V and 27 C, a mean of
-2.308 pJ against the specification's 2 pJ. Most of a read goes into restoring
-bitlines that swing nearly full, because the read wordline is ended through
-the control's delayed DET rather than at the detector's trip (design notes,
-energy). Standby current with the clock stopped is 0.848 uA at the fast
-corner, 1.32 V and 85 C.
+A read takes 2.072 pJ and a write 1.725 pJ at tt, 1.2 V and 27 C, a mean of
+1.898 pJ against the specification's 2 pJ. The largest item of both is the
+bitline restore, 0.62 pJ of a read and 0.53 pJ of a write, because the read
+wordline is ended through the control's delayed DET and the low bitline of a
+read reaches 1.1 mV. The output path takes 0.26 pJ of a read. Standby current
+with the clock stopped is 0.840 uA at the fast corner, 1.32 V and 85 C. The
+design notes give the energy by block and by line (``make energy-split``).
 
 Ground and substrate steps
 --------------------------
@@ -355,12 +376,12 @@ with 2 pF of substrate capacitance. Every other row ground returns to ground
 through its own 20 ohm.
 
 The replica slows with the accessed row. Under a +-100 mV row step the
-split at the replica's trip keeps 95.6 % to 98.6 % of its unstepped value
-over the corners, and the split at sense enable keeps 80.9 % to 90.7 %. With
+split at the replica's trip keeps 96.0 % to 99.0 % of its unstepped value
+over the corners, and the split at sense enable keeps 81.5 % to 91.5 %. With
 the tracking cells' sources moved to VSS, which makes the replica an edge
 replica that the row's ground never reaches, the ratio at the trip falls to
-75.3 % at tt and 61.9 % at slow (61.9 % to 81.8 % over the corners), and the
-ratio at sense enable to 60.4 % to 82.9 % (fault tracking_on_vss, run by
+75.7 % at tt and 62.0 % at slow (62.0 % to 81.4 % over the corners), and the
+ratio at sense enable to 60.5 % to 81.6 % (fault tracking_on_vss, run by
 the sign-off in the same CI run).
 
 .. list-table::
@@ -371,13 +392,13 @@ the sign-off in the same CI run).
      - Ratio at the trip, slow
      - Ratio at sense enable, over the corners
    * - Tracking cells on the row's ground
-     - 97.1 %
-     - 95.6 %
-     - 80.9 % to 90.7 %
+     - 97.9 %
+     - 96.0 %
+     - 81.5 % to 91.5 %
    * - Edge replica (tracking cells on VSS)
-     - 75.3 %
-     - 61.9 %
-     - 60.4 % to 82.9 %
+     - 75.7 %
+     - 62.0 %
+     - 60.5 % to 81.6 %
 
 .. figure:: read_waveforms.png
    :alt: A read at tt with and without a row-ground step
@@ -386,7 +407,7 @@ the sign-off in the same CI run).
    +100 mV at the wordline's rise. BLB0 is the falling bitline of column 0.
    The step slows the cells and the replica together, so the trip and SAE
    come later (track bench, ``make plots`` in the
-   clean-clone CI run of commit 08fcefd).
+   clean-clone CI run of commit 334a7dc).
 
 Start-up
 --------
@@ -412,32 +433,43 @@ the bitlines build before sense enable. Run March C- with the self-test engine
    stuck or coupling fault stays.
 
 Change KSEL only while the macro is idle. The split that each k gives at the
-slow corner (ksel bench):
+slow corner (ksel bench), and at tt in the transistors and in the real-number
+model (model bench, the smallest of the far word's columns):
 
 .. list-table::
    :header-rows: 1
 
    * - KSEL
      - k
-     - Split at the replica's trip
-     - Split at sense enable
+     - Trip, slow
+     - Sense enable, slow
+     - Trip, tt, transistors / model
+     - Sense enable, tt, transistors / model
    * - 01
      - 2
-     - 295 mV
-     - 696 mV
+     - 325 mV
+     - 728 mV
+     - 387 / 388 mV
+     - 761 / 760 mV
    * - 00
      - 4
-     - 204 mV
-     - 537 mV
+     - 221 mV
+     - 556 mV
+     - 261 / 252 mV
+     - 597 / 599 mV
    * - 10
      - 8
-     - 157 mV
-     - 453 mV
+     - 167 mV
+     - 467 mV
+     - 192 / 189 mV
+     - 506 / 524 mV
 
-Going from k = 4 to k = 8 removes 84 mV, 16 % of the split at sense enable.
-The detector's fixed delay from the trip to sense enable (390 ps at the slow
+Going from k = 4 to k = 8 removes 89 mV, 16 % of the split at sense enable.
+The detector's fixed delay from the trip to sense enable (388 ps at the slow
 corner) keeps most of the split at any k, so k = 8 is a mild screen: it finds
-parts whose margin is short by tens of millivolts, not by hundreds.
+parts whose margin is short by tens of millivolts, not by hundreds. The model
+follows the transistors within 3.6 % at every code, so a tester program can
+take the split at each k from it.
 
 .. figure:: ksel_split.png
    :alt: Bitline split against time at k = 2, 4 and 8
@@ -446,7 +478,7 @@ parts whose margin is short by tens of millivolts, not by hundreds.
    each k; the table above gives the smallest over the bench's reads. Every
    k sees the same bitline slope, and k only moves the trip and, with it,
    sense enable (ksel bench, ``make plots`` in the clean-clone CI run of
-   commit 08fcefd).
+   commit 334a7dc).
 
 Layout
 ------

@@ -602,6 +602,29 @@ Output latch
    before the next clock edge at slow, 85 C, against 0.522 ns, and it was
    dropped.
 
+Wordline header
+   Only one wordline is high at a time, so the header that supplies the
+   drivers needs one driver's share, not twice it. It went from 16 um to
+   8 um (L = 0.2 um, two fingers) and the NMOS of its gate inverter from
+   1 um to 0.6 um, for 23 fF of gate instead of 45 fF. The mean fell from
+   1.932 pJ to 1.910 pJ (read 2.079, write 1.741, commit bf2e08c). The
+   header keeps its turn-off between accesses, which holds the row
+   drivers' standby leakage; the header held on saved more but raised
+   standby at fast past its limit (plan, energy).
+
+Narrower precharge and write drivers, second step
+   The precharge pull-ups went from 0.45 um to 0.4 um, and the write
+   drivers' data devices from 2 um to 1.5 um, still wider than the 1 um
+   pulse device in series. The mean fell to 1.898 pJ (read 2.072, write
+   1.725, commit 16b9460), with the lowest read bitline at 1.1 mV.
+   The write's wordline and its pulse are unchanged by every cut, so no
+   mismatch write bench was added. In copies of the energy bench at the
+   slow corner and at sf with row 7's cells saved (nominal devices, commit
+   16b9460), the 16 cells of the written word flip 222 ps (slow) and 215 ps
+   (sf) after the wordline crosses half supply, 11 and 13 ps later than
+   with 2 um data devices, and the wordline falls 1.72 ns (slow) and
+   1.36 ns (sf) after the last of them.
+
 Read wordline ended at SAE
    Two more ways of ending the read wordline early were built on commit
    400ca9d and measured with the energy bench and its split at tt.
@@ -631,6 +654,162 @@ Read wordline ended at SAE
    lowest read bitline is printed by the energy bench. The detector's trip
    inverter lags a slow RBL by about 70 ps, which no sizing after it
    removes, so the SAE taper was left as it is.
+
+The account after the cuts
+   ``make energy-split`` on commit 16b9460 (energy bench 1.898 pJ, read
+   2.072, write 1.725, lowest read bitline 1.1 mV), by block and by line,
+   against the same split of commit 400ca9d (its energy bench run again
+   and split by the present script), in pJ, read / write:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - 400ca9d
+        - 16b9460
+      * - datapath
+        - 0.501 / 0.226
+        - 0.360 / 0.210
+      * - control
+        - 0.719 / 0.590
+        - 0.450 / 0.542
+      * - rowdec
+        - 0.176 / 0.177
+        - 0.156 / 0.156
+      * - kdecode
+        - 0.143 / 0.144
+        - 0.000 / 0.000
+      * - array
+        - 0.001 / 0.068
+        - 0.000 / 0.074
+      * - precharge, 16 columns
+        - 0.651 / 0.543
+        - 0.622 / 0.525
+      * - sense amplifiers, 16
+        - 0.237 / 0.141
+        - 0.256 / 0.149
+      * - replica precharge
+        - 0.037 / 0.037
+        - 0.038 / 0.038
+      * - detector
+        - 0.191 / 0.030
+        - 0.191 / 0.030
+      * - total
+        - 2.657 / 1.958
+        - 2.072 / 1.725
+
+   The control fell most, by the LATCH line and the buffers on it
+   (0.237 pJ of the read before, 0.016 pJ after) and the narrower PREB
+   driver (0.144 to 0.118 pJ); kdecode's static TEN lines draw nothing in
+   an access. The fifteen lines with the most charge after the cuts:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Read
+        - pC
+        - pJ
+        - Write
+        - pC
+        - pJ
+      * - precharge pull-ups on BLB, 16 columns (precharge.pullb)
+        - 0.259
+        - 0.311
+        - precharge pull-ups on BLB, 16 columns (precharge.pullb)
+        - 0.219
+        - 0.263
+      * - precharge pull-ups on BL, 16 columns (precharge.pull)
+        - 0.259
+        - 0.311
+        - precharge pull-ups on BL, 16 columns (precharge.pull)
+        - 0.219
+        - 0.263
+      * - 16 output bits with their Q loads (datapath.q)
+        - 0.169
+        - 0.203
+        - WPULSE driver (control.wp)
+        - 0.110
+        - 0.132
+      * - PREB driver (control.pre)
+        - 0.098
+        - 0.118
+        - PREB driver (control.pre)
+        - 0.099
+        - 0.118
+      * - SAE driver (detector.drivep)
+        - 0.090
+        - 0.108
+        - wordline header, the wordline itself (rowdec.ph)
+        - 0.080
+        - 0.096
+      * - wordline header, the wordline itself (rowdec.ph)
+        - 0.079
+        - 0.095
+        - 16 data latches (datapath.d)
+        - 0.068
+        - 0.082
+      * - sense amplifier load on OUTB (senseamp.loadb)
+        - 0.061
+        - 0.073
+        - sense amplifier load on OUT (senseamp.load)
+        - 0.062
+        - 0.075
+      * - sense amplifier load on OUT (senseamp.load)
+        - 0.061
+        - 0.073
+        - sense amplifier load on OUTB (senseamp.loadb)
+        - 0.062
+        - 0.074
+      * - sense amplifiers' tail drivers (senseamp.firep)
+        - 0.050
+        - 0.059
+        - array cells (array)
+        - 0.062
+        - 0.074
+      * - LEB driver (datapath.leb)
+        - 0.048
+        - 0.058
+        - LEB driver (datapath.leb)
+        - 0.049
+        - 0.059
+      * - LEI driver (datapath.lei)
+        - 0.045
+        - 0.054
+        - LEI driver (datapath.lei)
+        - 0.049
+        - 0.059
+      * - RD side of the detector's NAND (detector.nandrdp)
+        - 0.043
+        - 0.052
+        - delay stages (control.d)
+        - 0.036
+        - 0.043
+      * - sense amplifiers' tail delay inverters (senseamp.delayp)
+        - 0.042
+        - 0.050
+        - replica precharge on RBL (precharge_replica.pull)
+        - 0.023
+        - 0.028
+      * - STROBEB driver and the 16 strobe PMOS (datapath.strobe)
+        - 0.037
+        - 0.044
+        - WLEN's delayed copy (control.wlend)
+        - 0.023
+        - 0.028
+      * - delay stages (control.d)
+        - 0.036
+        - 0.043
+        - WLEN driver (control.wlen)
+        - 0.021
+        - 0.025
+
+   The bitline restore is now the largest item of both the read and the
+   write. A read bitline still reaches ground (1.1 mV), so the read pays
+   its full restore; the two ways of ending the read wordline earlier
+   (above) did not pay for their own lines. The mean of 1.898 pJ leaves
+   0.102 pJ under the limit, of which 0.05 pJ is kept for the column
+   periphery's wiring. The energy bench of the clean-clone CI run of commit
+   334a7dc gave the same 1.898 pJ.
 
 RBL's fall before the wordline
 ------------------------------
@@ -1023,13 +1202,33 @@ Replica at every KSEL code
    from 2.3 to 2.8 minutes of wall time at tt. With ksel_slip applied to a
    copy, model_k_nominal still failed (k = 7.99).
 
-   The model bench's reads give 372, 235 and 168 mV at the trip at slow for
-   k = 2, 4 and 8 (commit fcd6886), where the ksel bench gives 326, 220 and
-   166 mV (commit a43c0e7). The two benches read different words, from
-   different histories: the model bench reads word 15 once after power-up,
-   and the ksel bench reads word 9 after writes of the same word. The cause
-   of the 12 % difference at k = 2 was not looked for. The datasheet gives
-   both and names each.
+   Once the replica's precharge had its own line PREBR, the load deck still
+   renamed a port PREB on that instance, which it no longer had, so RBL's
+   load was read with its precharge on the control's line. The block decks
+   now fail when a rename names a node that the instance lacks. On the
+   final design the errors are at most 3.6 % at tt (clean-clone CI run of
+   commit 7d2f425) and 3.8 % at slow (``signoff sim`` on the same commit);
+   the model guide, Results, gives the table.
+
+   The model bench's reads give 393, 250 and 179 mV at the trip at slow for
+   k = 2, 4 and 8 (``signoff sim`` at commit 7d2f425), where the ksel bench
+   gives 325, 221 and 167 mV (CI run of the same commit). The two benches
+   read different words, from different histories: the model bench reads
+   word 15 once after power-up, and the ksel bench reads word 9 after writes
+   of the same word. The cause of the 17 % difference at k = 2 was not
+   looked for. The datasheet gives both and names each.
+
+ksel_slip stopped the model bench
+   In the clean-clone CI run of commit 7d2f425 the fault ksel_slip was not
+   caught: under it KSEL = 00 turns on eight tracking cells, the replica
+   deck's trip came with the cell at 87 % of its current, and the cell lag
+   refused any trip before 90 %, so the bench stopped before it printed k.
+   The halved wordline header had slowed the wordline's last tenth. A k = 8
+   replica trips this way in the design too, and the lag, an equal-charge
+   step, holds at any point of the rise, so it now needs three quarters of
+   the cell's current. ``signoff run --only faults`` then caught ksel_slip
+   with k = 7.99 at KSEL = 00 (``signoff sim`` of the model bench on a
+   patched copy of commit 334a7dc, and the CI run of that commit).
 
 March C- engine and its flow
 ----------------------------
@@ -1334,3 +1533,16 @@ flow and the 64-column variant added, took 52 minutes alone on the 8 cores:
 44 minutes in the macro's benches, 7 in its three faults (426 s, one
 ngspice run at a time) and under a minute in the array's configuration.
 Core-minutes were not summed for that run.
+
+The energy work added two kinds of whole-macro run, each counted before it
+entered CI. The ksel bench reads k = 2 three more times (after a read, and
+twice after idle) at slow and sf, which the bench's cycle cost of about
+14 core-seconds a cycle puts at 1.4 core-minutes. The model
+bench reads the whole macro at KSEL = 01 and 10 as well, two short reads
+that took the bench from 2.3 to 2.8 minutes of wall time at tt. In the
+clean-clone CI run of commit 334a7dc (CPU time of every ngspice process,
+read from the process table every 10 s as above) the ksel bench took
+10.9 core-minutes at its two corners and the model bench 3.6, and the
+whole run took 52 minutes, 45 of them in the macro's benches and 6 in its
+faults, with 316 ngspice core-minutes in all. Another job shared the
+machine's cores during that run.

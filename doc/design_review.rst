@@ -5,8 +5,10 @@ The plan of cuatracksram was reviewed twice before and during the first
 transistor-level work, by reading the plan against the specification. Each
 finding below names the failing case, its severity, the fix as built, and the
 testbench or run that covers it. Findings R1 to R11 come from the first review,
-C1 to C4 from the second, L1 to L6 from the review of the first working macro
-and V1 to V5 from the review of the revised plan. A status of *open* means that the covering run exists
+C1 to C4 from the second, L1 to L6 from the review of the first working macro,
+V1 to V5 from the review of the revised plan, M1 to M6 from the review of the
+macro as built and P1 to P5 from the review of the plan beyond the
+specification. A status of *open* means that the covering run exists
 but does not yet show the fix, and the reason is given.
 
 First review
@@ -292,3 +294,146 @@ V1 to V5 come from that review.
      - The write's wordline pulse is unchanged. The write driver's pulse now ends at the delayed DET with the wordline, instead of overlapping the precharge, so the ksel bench also runs at sf.
      - ksel
      - ksel at slow and sf gave 0 errors (clean-clone CI of commit e9802c8)
+
+Review of the macro as built
+----------------------------
+
+The whole specification stood at this review, with energy its one open row.
+It read the netlists, a read and a write of row 5 at the slow corner on the
+extracted array with the control's nodes saved, and the model at each KSEL
+code. Findings M1 to M6 come from that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 16 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+     - Status
+   * - M1
+     - Energy was 2.307 pJ at tt on the extracted array, and a read (2.657 pJ)
+       cost more than a write (1.958 pJ).
+     - high
+     - An account of every line inside each block (make energy-split), then
+       static TEN lines, an output latch strobed through one PMOS a bit from a
+       local STROBEB driver, lighter input latch phase lines, a narrower
+       precharge and PREB driver, a header of one row driver's share and
+       narrower write-driver data devices. The read wordline ended at SAE
+       was built and dropped (design notes, energy on the extracted array).
+     - energy with its lowest read bitline; the account before and after in
+       the design notes
+     - met: 1.898 pJ at tt (read 2.072, write 1.725), lowest read
+       bitline 1.1 mV (clean-clone CI run of commit 334a7dc)
+   * - M2
+     - The model's replica followed 1/k and the transistors did not, so its
+       k = 2 and k = 8 splits were 50 % off.
+     - high
+     - The model solves the strap level where k tracking cells sink what the
+       select passes, from tables of both devices taken in block runs, and
+       integrates RBL's fall. The model bench reads the whole macro at
+       KSEL = 00, 01 and 10.
+     - model (rows model_split_trip_k2 to model_split_sae_k8, each 15 % at
+       tt); fault ksel_slip
+     - met: 3.57 % at worst (k = 8 at SAE) in the same run, and
+       ksel_slip caught by model_k_nominal (k = 7.99 at KSEL = 00 with the fault applied, and
+       caught in the CI run of commit 334a7dc)
+   * - M3
+     - RBL fell 65 mV when IDLE fell, before the wordline rose.
+     - medium
+     - IDLE couples 1.27 fF into RBL down the select strap. The replica's
+       precharge has its own line PREBR, held on until IDLE has fallen.
+     - track (rbl_droop_mv at every corner)
+     - built: RBL 23.3 mV below VDD at the wordline's rise at tt and
+       2.1 to 25.3 mV over the corners, against 65 mV at slow before (same
+       run)
+   * - M4
+     - The write was checked with nominal devices only, so a cut that ends
+       the write's wordline or pulse earlier would take a weak cell's margin.
+     - medium
+     - The write's wordline and pulse are unchanged, so no mismatch write
+       bench was added. The write drivers' data devices went from 2 um to
+       1.5 um, still wider than the pulse device in series with them.
+     - ksel at slow and sf, pattern at every corner, the model bench's
+       T_WRITE
+     - held: the written cells flip 222 ps after the wordline at slow
+       and 215 ps at sf, and the wordline falls 1.72 ns and 1.36 ns after
+       them (copies of the energy bench at commit 16b9460); ksel and the
+       pattern gave 0 errors in the CI run of commit 334a7dc
+   * - M5
+     - CI cost grows with every new bench, and past 120 minutes a submission
+       does not land.
+     - medium
+     - Each new whole-macro run was counted before it entered CI: two short
+       model reads at tt and three more ksel cycles at slow and sf.
+     - the CI wall time printed by .ci/run
+     - built: 52 minutes for the clean-clone CI run of commit 334a7dc,
+       under 75
+   * - M6
+     - make pattern stopped in a fresh clone, because no simulation target
+       built the drawn array.
+     - high
+     - Every make target that simulates the macro depends on make layout,
+       and .ci/run reaches the sign-off through make signoff.
+     - .ci/run (make signoff on a clean clone)
+     - built: the clean-clone CI run of commit 334a7dc drew the array
+       through make signoff
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+One reviewer read the plan's sections on energy, the model, the retention
+mode and the drawn column periphery. Findings P1 to P5 come from that
+review. The retention mode (P3, P4) and the drawn column periphery (P5) are
+later work, and their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 16 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+     - Status
+   * - P1
+     - The energy cuts as first budgeted reached 1.9 to 2.0 pJ, and an early
+       read wordline pays for its own kill line.
+     - high
+     - Every cut was measured by line before and after, the kill line
+       included, and the lowest read bitline is printed. The wordline ended
+       at SAE saved 6 fJ of the mean and was dropped.
+     - energy and its split; bitline_low
+     - met: 1.898 pJ, with 0.05 pJ kept for the column periphery's
+       wiring
+   * - P2
+     - Isolating the sense amplifiers in writes saves nothing, because the
+       precharge pays the same charge afterwards.
+     - medium
+     - The amplifiers are not isolated in writes.
+     - energy split (sense amplifier lines in the write)
+     - built as reviewed
+   * - P3
+     - RET acting on the wordlines or the control could destroy a retained
+       word.
+     - high
+     - For the retention mode, which is not built yet.
+     - the retention bench, not built yet
+     - open: later work, in the pending list
+   * - P4
+     - The current at the retention supply would be read from VDD alone,
+       while the inputs forward-bias their transmission gates.
+     - medium
+     - For the retention mode, which is not built yet.
+     - the retention current deck, not built yet
+     - open: later work, in the pending list
+   * - P5
+     - The mean of 50 offset samples on the extracted amplifier is mostly
+       sampling noise.
+     - medium
+     - For the drawn column periphery, which is not built yet.
+     - the offset bench on the extracted periphery, not built yet
+     - open: later work, in the pending list

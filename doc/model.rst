@@ -187,15 +187,13 @@ Run it at one corner with::
 Results
 -------
 
-The figures below come from ``signoff sim`` of the bench on the extracted
-array, not in CI. The tt run was made on commit b2f1c8d and the slow run on
-commit fcd6886, which has the same bench and model code::
+The tt figures below come from the model bench in the clean-clone CI run of
+commit 334a7dc, and the slow figures from ``signoff sim`` of the bench on
+commit 7d2f425, whose circuit and model are the same, not in CI::
 
-    signoff sim signoff/cuatracksram.toml model --corner tt
     signoff sim signoff/cuatracksram.toml model --corner slow
 
-The run at tt took 2 min 46 s on the machine's shared cores (5 min 3 s of
-CPU), and the run at slow 3 min 27 s.
+A run at tt by hand on commit 7d2f425 took 2 min 20 s (4 min 26 s of CPU).
 
 The split is the smallest over the 16 columns of word 15, at the replica's
 trip and at SAE's half-supply crossing.
@@ -203,35 +201,35 @@ trip and at SAE's half-supply crossing.
 ======  ========  ================  ================  ================  ================
 Corner  KSEL (k)  Trip, trans.      Trip, model       SAE, trans.       SAE, model
 ======  ========  ================  ================  ================  ================
-tt      01 (2)    369 mV            366 mV (0.8 %)    742 mV            741 mV (0.1 %)
-tt      00 (4)    248 mV            235 mV (5.0 %)    588 mV            585 mV (0.5 %)
-tt      10 (8)    183 mV            174 mV (4.5 %)    502 mV            512 mV (2.0 %)
-slow    01 (2)    372 mV            359 mV (3.4 %)    747 mV            716 mV (4.1 %)
-slow    00 (4)    235 mV            225 mV (4.4 %)    554 mV            538 mV (2.8 %)
-slow    10 (8)    168 mV            163 mV (3.2 %)    453 mV            455 mV (0.4 %)
+tt      01 (2)    387 mV            388 mV (0.2 %)    761 mV            760 mV (0.2 %)
+tt      00 (4)    261 mV            252 mV (3.3 %)    597 mV            599 mV (0.4 %)
+tt      10 (8)    192 mV            189 mV (1.5 %)    506 mV            524 mV (3.6 %)
+slow    01 (2)    393 mV            381 mV (3.0 %)    769 mV            740 mV (3.8 %)
+slow    00 (4)    250 mV            241 mV (3.5 %)    570 mV            557 mV (2.3 %)
+slow    10 (8)    179 mV            177 mV (1.2 %)    466 mV            471 mV (1.2 %)
 ======  ========  ================  ================  ================  ================
 
 The project rows model_split_trip_k2 to model_split_sae_k8 hold each error to
-15 % at tt. The access time at KSEL = 00 is 1.785 ns in the transistors and
-1.769 ns in the model at tt (0.9 %), and 2.790 ns against 2.760 ns at slow
-(1.1 %).
+15 % at tt. The access time at KSEL = 00 is 1.711 ns in the transistors and
+1.692 ns in the model at tt (1.1 %), and 2.782 ns against 2.754 ns at slow
+(1.0 %).
 
 =============  ==========  ==========
 Parameter      tt          slow
 =============  ==========  ==========
-C_BL           26.5 fF     26.5 fF
-C_RBL          24.9 fF     24.3 fF
-RBL_DROP       35 mV       27 mV
+C_BL           26.1 fF     26.1 fF
+C_RBL          24.7 fF     24.2 fF
+RBL_DROP       15 mV       3 mV
 V_trip         0.608 V     0.499 V
-T_REP_LAG00    47.5 ps     78.3 ps
-T_REP_LAG01    46.5 ps     77.9 ps
-T_REP_LAG10    48.1 ps     78.7 ps
-T_DET          155 ps      216 ps
+T_REP_LAG00    64.7 ps     106.6 ps
+T_REP_LAG01    63.1 ps     105.6 ps
+T_REP_LAG10    65.5 ps     107.4 ps
+T_DET          151 ps      215 ps
 DET_VOLTS      148 mV      231 mV
-T_WRITE        8 ps        -14 ps
-T_READY        2.262 ns    3.249 ns
-SPLIT_MIN      1 mV        1 mV
-T_CELL_LAG     38.6 ps     67.5 ps
+T_WRITE        4 ps        -23 ps
+T_READY        2.249 ns    3.219 ns
+SPLIT_MIN      4 mV        2 mV
+T_CELL_LAG     52.2 ps     90.9 ps
 CELL_DROOP     0.167 /V    0.190 /V
 =============  ==========  ==========
 
@@ -239,8 +237,8 @@ The block simulations at tt give k = 3.996, 2.002, 7.999 and 8.005 at
 KSEL = 00, 01, 10 and 11, I_cell = 53.8 uA, and a tracking cell that carries
 30 uA with its strap at 0.2 V against 54 uA with it at VDD.
 
-The model's split at the trip stays about 5 % below the transistors' at
-k = 4 and 8, because its replica trips 5 to 15 ps early at tt (12 ps at
-k = 4). The wordline in the transistor read is still 10 to 30 mV below VDD
+The model's split at the trip stays 1 to 4 % below the transistors' at
+k = 4 and 8, because its replica trips early: at k = 4 and tt it takes
+177 ps from the wordline to the trip against 190 ps in the transistors. The wordline in the transistor read is still 10 to 30 mV below VDD
 while RBL falls, which slows the select, whereas the model takes its tables
 with the wordline at VDD.
