@@ -103,5 +103,53 @@ class ArrayBench(unittest.TestCase):
             self.assertIn(f".ic v(xarray.xb5_{bit}.{high})=0.3 v(xarray.xb5_{bit}.{low})=0", self.lines)
 
 
+def pwl_level(line, time):
+    """Level of a generated PWL source at a time, a rail given as 1 or 0."""
+    values = line.split("pwl(")[1].rstrip(")").split()
+    level = None
+    for point, value in zip(values[::2], values[1::2]):
+        if float(point.rstrip("n")) * 1e-9 > time:
+            break
+        level = 0 if value == "0" else 1
+    return level
+
+
+class RegisteredDeck(unittest.TestCase):
+    def setUp(self):
+        self.deck = benches.RegisteredDeck("registered", benches.registered_sequence(), 6e-9)
+        self.lines = self.deck.text(["v(vdd)"]).splitlines()
+
+    def source(self, name):
+        return next(line for line in self.lines if line.startswith(f"V{name.lower()} "))
+
+    def test_each_register_holds_the_next_access_at_each_edge(self):
+        print("at every edge each register's D carries the access after the one that the edge starts")
+        following = self.deck.accesses[1:] + [benches.Access("N")]
+        for name, value_of in self.deck.inputs():
+            if name not in benches.RegisteredDeck.REGISTERED:
+                continue
+            self.assertIn(f"Xregister_{name.lower()} {name} CLK {name}NEXT RESETB VDD 0 sg13g2_dfrbpq_1", self.lines)
+            for index, access in enumerate(following):
+                edge = self.deck.clock_time(index)
+                for time in (edge - 0.5e-9, edge + 0.5e-9):
+                    self.assertEqual(pwl_level(self.source(name), time), int(bool(value_of(access))), (name, index))
+
+    def test_reset_is_released_after_the_ramp_and_before_the_first_edge(self):
+        print("the registers leave reset between the supply ramp and the first clock edge")
+        reset = self.source("reset")
+        self.assertEqual(pwl_level(reset, benches.RAMP), 0)
+        self.assertEqual(pwl_level(reset, self.deck.clock_time(0) - 1e-9), 1)
+        self.assertEqual(self.deck.accesses[0].kind, "N")
+
+    def test_table_checks_the_reads_just_before_the_next_edge(self):
+        print("only the six reads are checked, each 50 ps before the next edge")
+        rows = self.deck.table()
+        checked = [row for row in rows if row["expected"] != "-"]
+        self.assertEqual([row["kind"] for row in checked], ["R"] * 6)
+        self.assertEqual([int(row["expected"], 16) for row in checked], [0xAAAA, 0x5555, 0x3C3C, 0xC3C3, 0x0F0F, 0xF0F0])
+        for row in checked:
+            self.assertAlmostEqual(float(row["sample_ns"]), float(row["clock_ns"]) + 6.0 - 0.05, places=4)
+
+
 if __name__ == "__main__":
     unittest.main(verbosity=2)
