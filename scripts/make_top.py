@@ -37,7 +37,7 @@ def main():
               f".subckt sram16x16 {pins} {bus('VSSR', WORDS)}", ""]
 
     lines += ["* Input latches and output latches",
-              f"Xdatapath VDD VSS VSUB LOPEN {bus('A', 4)} {bus('D', BITS)} WE EN {bus('OUT', BITS)} {bus('OUTB', BITS)} LATCH "
+              f"Xdatapath VDD VSS VSUB LOPEN CLK {bus('A', 4)} {bus('D', BITS)} WE EN {bus('OUT', BITS)} {bus('OUTB', BITS)} LATCH "
               f"{bus('AL', 4)} {bus('ALB', 4)} {bus('DL', BITS)} {bus('DLB', BITS)} WEL ENL {bus('Q', BITS)} datapath",
               "",
               "* Access control",

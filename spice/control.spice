@@ -7,7 +7,7 @@
 Xready BUSYL DET2 READYB VDD VSS VSUB control_or2
 Xle CLK READYB LEI VDD VSS VSUB control_nor2 wn=0.3u wp=1.2u $ series PMOS, minimum NMOS
 Xleb LEI LEB VDD VSS VSUB control_inv wn=0.3u wp=0.6u
-Xled LEB LOPEN VDD VSS VSUB control_inv wn=1u wp=2u $ 22 input latches, about 10 fF
+Xled LEB LOPEN VDD VSS VSUB control_inv wn=0.5u wp=1u $ the arm latch and the datapath's LEB gate
 
 * Arm latch, set while the latches are open, cleared once busy locks
 Xarm BUSYL ARMB ARM VDD VSS VSUB control_nor2

@@ -1,5 +1,5 @@
 * Input latches and output latches
-.subckt datapath VDD VSS VSUB LOPEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14
+.subckt datapath VDD VSS VSUB LOPEN CLK A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14
 + D15 WE EN OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13 OUT14 OUT15
 + OUTB0 OUTB1 OUTB2 OUTB3 OUTB4 OUTB5 OUTB6 OUTB7 OUTB8 OUTB9 OUTB10 OUTB11 OUTB12 OUTB13 OUTB14
 + OUTB15 LATCH AL0 AL1 AL2 AL3 ALB0 ALB1 ALB2 ALB3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11
@@ -9,11 +9,13 @@
 * The supplies lead the port list, because ngspice reads a node past the 99th of
 * a subcircuit call as a parameter when a parameter of that name exists.
 
-* Make both latch phases from LOPEN
-* When LOPEN falls, LEB turns the input gate PMOS off one gate before LEI turns
-* the NMOS off, so the hold time is about one inverter delay.
-Xleb LOPEN LEB VDD VSS VSUB datapath_leb
-Xlei LEB LEI VDD VSS VSUB datapath_lei
+* Close the input latches straight from CLK
+* LEI falls one gate after CLK and LEB two, well inside a kit flip-flop's
+* clock-to-output, so a register on CLK can drive the pins. LOPEN only
+* reopens the latches, once CLK is low and the macro is ready.
+Xclkb CLK CLKB VDD VSS VSUB datapath_clkb
+Xleb CLKB LOPEN LEB VDD VSS VSUB datapath_leb
+Xlei CLK LEB LEI VDD VSS VSUB datapath_lei
 XCleb LEB VSUB cparasitic c=20f
 XClei LEI VSUB cparasitic c=20f
 
@@ -106,13 +108,21 @@ XP Y A VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ closes the strobe ahead of the SAE 
 .ends datapath_strobe
 
 * Latch phase drivers
-.subckt datapath_leb A Y VDD VSS VSUB
-XN Y A VSS VSUB sg13_lv_nmos w=1u l=0.13u $ opens the input gates, 44 gates and 100 um of wire
-XP Y A VDD VDD sg13_lv_pmos w=2u l=0.2u $ closes the input PMOS, off in standby, long L for leakage
+.subckt datapath_clkb A Y VDD VSS VSUB
+XN Y A VSS VSUB sg13_lv_nmos w=2u l=0.13u $ its fall closes the input PMOS through LEB
+XP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
+.ends datapath_clkb
+
+.subckt datapath_leb CLKB OPEN Y VDD VSS VSUB
+XPclk Y CLKB VDD VDD sg13_lv_pmos w=4u l=0.13u $ closes the input PMOS, 44 gates and 100 um of wire
+XPopen Y OPEN VDD VDD sg13_lv_pmos w=0.6u l=0.2u $ holds the latches closed while busy, long L for leakage
+XNclk Y CLKB N1 VSUB sg13_lv_nmos w=1.5u l=0.13u $ opens the input gates
+XNopen N1 OPEN VSS VSUB sg13_lv_nmos w=1.5u l=0.13u
 .ends datapath_leb
 
-.subckt datapath_lei A Y VDD VSS VSUB
-XN Y A VSS VSUB sg13_lv_nmos w=0.8u l=0.13u $ closes the input NMOS after LEB, off in standby
-XP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u $ opens the input gates, 44 gates and 100 um of wire
+.subckt datapath_lei CLK LEB Y VDD VSS VSUB
+XNclk Y CLK VSS VSUB sg13_lv_nmos w=2.5u l=0.13u $ closes the input NMOS one gate after CLK
+XNleb Y LEB VSS VSUB sg13_lv_nmos w=0.4u l=0.13u $ holds the latches closed while busy
+XPclk N1 CLK VDD VDD sg13_lv_pmos w=3u l=0.13u $ opens the input gates, series pair
+XPleb Y LEB N1 VDD sg13_lv_pmos w=3u l=0.13u
 .ends datapath_lei
-
