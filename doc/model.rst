@@ -59,8 +59,16 @@ replica trips, and then ``T_WRITE`` is negative.
 Q holds its value until the next read. A rising edge that arrives before the
 access has ended is ignored, as the input latches of the macro stay closed. A
 read whose split at SAE is below ``SPLIT_MIN`` gives an unknown Q, and so does
-a read with an unknown address, WE or KSEL. A write with unknown inputs leaves
-the word unknown.
+a read with an unknown address, WE or KSEL. A write with an unknown address,
+WE, EN or KSEL leaves unknown every word that its address could reach, and an
+unknown WE leaves Q unknown as well.
+
+The input latches close ``T_HOLD`` after the clock edge, so you must hold A, D,
+WE and EN until then. If A, WE or EN changes inside that window, a read gives
+an all-X Q and a possible write leaves unknown every word that the address
+could have reached, while a change of D in a write leaves only the changed
+bits unknown. An access is a possible write where WE is 1 or unknown at the
+edge or at any time inside the window.
 
 I_cell and I_t are scaled by the offsets of the accessed row's ground and of
 the substrate from VSS, taken when the wordline rises. Each current is
@@ -92,6 +100,8 @@ T_WL, T_DET, T_OUT          Clock to wordline, trip to SAE on a step input, SAE 
 DET_VOLTS                   Trip-to-SAE delay added per unit of RBL fall time, in volts
 T_REP_LAG00, ...            Start of the replica's discharge behind the wordline, per code
 T_WRITE, T_READY            Trip to the end of a write, trip to the next accepted edge
+T_HOLD                      Clock edge to the close of the input latches, 150 ps as a
+                            placeholder until set-up and hold are characterised
 SPLIT_MIN                   Smallest split at SAE that the sense amplifiers resolve
 T_CELL_LAG                  Start of the bitline discharge behind the wordline at half supply
 CELL_DROOP                  Relative loss of cell current per volt of bitline fall

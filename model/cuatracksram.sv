@@ -14,6 +14,7 @@ module sram16x16 #(
     parameter real T_OUT = 0.7e-9,         // SAE to Q (s)
     parameter real T_WRITE = 0.4e-9,       // replica trip to the end of the write (s)
     parameter real T_READY = 2.0e-9,       // replica trip to the next accepted edge (s)
+    parameter real T_HOLD = 150e-12,       // clock edge to the close of the input latches, placeholder (s)
     parameter real SPLIT_MIN = 0.045,      // smallest split at SAE that the sense amplifier resolves (V)
     parameter real T_CELL_LAG = 0.0,       // cell discharge start behind the wordline at half supply (s)
     parameter real CELL_DROOP = 0.0,       // relative loss of cell current per volt of bitline fall (1/V)
@@ -60,6 +61,7 @@ module sram16x16 #(
 
     real i_cell = I_CELL, c_bl = C_BL, c_rbl = C_RBL, rbl_drop = RBL_DROP, trip_ratio = TRIP_RATIO;
     real t_wl = T_WL, t_det = T_DET, det_volts = DET_VOLTS, t_out = T_OUT, t_write = T_WRITE, t_ready = T_READY;
+    real t_hold = T_HOLD;
     real split_min = SPLIT_MIN, t_cell_lag = T_CELL_LAG, cell_droop = CELL_DROOP;
     real k00 = K00, k01 = K01, k10 = K10, k11 = K11;
     real lag00 = T_REP_LAG00, lag01 = T_REP_LAG01, lag10 = T_REP_LAG10, lag11 = T_REP_LAG11;
@@ -76,6 +78,13 @@ module sram16x16 #(
 
     logic [15:0] memory [0:15];
     logic busy = 1'b0;
+
+    // Inputs taken at the last accepted edge, and what moved before the latches closed
+    logic [3:0] latched_address, address_moved;
+    logic [15:0] latched_data, data_moved;
+    logic latched_write, latched_enable, write_moved, enable_moved;
+    logic could_read, could_write;
+    real hold_end = 0.0;
 
     // State of the last access, kept for benches and debugging
     real strength;
@@ -109,6 +118,7 @@ module sram16x16 #(
         void'($value$plusargs("T_OUT=%g", t_out));
         void'($value$plusargs("T_WRITE=%g", t_write));
         void'($value$plusargs("T_READY=%g", t_ready));
+        void'($value$plusargs("T_HOLD=%g", t_hold));
         void'($value$plusargs("SPLIT_MIN=%g", split_min));
         void'($value$plusargs("T_CELL_LAG=%g", t_cell_lag));
         void'($value$plusargs("CELL_DROOP=%g", cell_droop));
@@ -120,6 +130,10 @@ module sram16x16 #(
         void'($value$plusargs("TRACK_ROW_CURVE=%g", track_row_curve));
         void'($value$plusargs("TRACK_SUB_SLOPE=%g", track_sub_slope));
         void'($value$plusargs("TRACK_SUB_CURVE=%g", track_sub_curve));
+
+        // Close the latches before the wordline rises, where the access takes its address
+        if (t_hold >= t_wl)
+            $fatal(1, "T_HOLD (%g s) must end before the wordline rises at T_WL (%g s)", t_hold, t_wl);
     end
 
     function automatic real row_ground(input logic [3:0] row);
@@ -274,13 +288,57 @@ module sram16x16 #(
         return seconds > 0.0 ? seconds * 1e12 : 0.0;
     endfunction
 
+    // Bits that differ, an unknown bit differing from a known one
+    function automatic logic [15:0] differing(input logic [15:0] present, input logic [15:0] taken);
+        integer index;
+        for (index = 0; index < 16; index++)
+            differing[index] = present[index] !== taken[index];
+    endfunction
+
+    // Words that an address reaches when its free and unknown bits may take either value
+    function automatic logic [15:0] reachable(input logic [3:0] word, input logic [3:0] free);
+        integer row, index;
+        logic [3:0] target;
+        for (row = 0; row < 16; row++) begin
+            target = row;
+            reachable[row] = 1'b1;
+            for (index = 0; index < 4; index++)
+                if (!free[index] && !$isunknown(word[index]) && target[index] != word[index])
+                    reachable[row] = 1'b0;
+        end
+    endfunction
+
+    // Leave every word that the latched address could have reached unknown
+    task automatic lose_words(input logic [3:0] word, input logic [3:0] free);
+        logic [15:0] words;
+        integer row;
+        words = reachable(word, free);
+        for (row = 0; row < 16; row++)
+            if (words[row])
+                memory[row] = 'x;
+    endtask
+
+    // Note inputs that move before the input latches close
+    // A change in the same time step as the edge, after the access has taken its inputs, counts as
+    // inside the window, as it does for a register clocked by the same edge with no delay.
+    always @(A, D, WE, EN)
+        if ($realtime < hold_end) begin
+            address_moved = address_moved | differing({12'b0, A}, {12'b0, latched_address});
+            data_moved = data_moved | differing(D, latched_data);
+            write_moved = write_moved | (WE !== latched_write);
+            enable_moved = enable_moved | (EN !== latched_enable);
+            could_read = could_read | (WE !== 1'b1);
+            could_write = could_write | (WE !== 1'b0);
+        end
+
     // Run one access per accepted edge
     // The process is blocked for the whole access, so an edge that arrives while busy
     // is never seen, as the input latches of the macro stay closed.
     initial begin : access
         logic [3:0] address;
         logic [15:0] data;
-        logic write, valid;
+        logic write, valid, unknown;
+        integer index;
         real row_offset, substrate_offset, top, trip;
 
         forever begin
@@ -292,6 +350,19 @@ module sram16x16 #(
             data = D;
             write = WE;
             valid = EN === 1'b1 && !$isunknown(A) && !$isunknown(WE);
+
+            // Open the hold window
+            latched_address = A;
+            latched_data = D;
+            latched_write = WE;
+            latched_enable = EN;
+            address_moved = '0;
+            data_moved = '0;
+            write_moved = 1'b0;
+            enable_moved = 1'b0;
+            could_read = WE !== 1'b1;
+            could_write = WE !== 1'b0;
+            hold_end = $realtime + picoseconds(t_hold);
 
             // Wordline rises, the row's offsets are taken here
             #(picoseconds(t_wl));
@@ -320,24 +391,35 @@ module sram16x16 #(
             split_trip = bitline_fall(cell_current, replica_time - t_cell_lag);
             split_sense = bitline_fall(cell_current, replica_time - t_cell_lag + detector_time);
 
+            // A, WE or EN moving inside the window leaves the access unknown
+            unknown = address_moved != 4'b0 || write_moved || enable_moved;
+
             if (write === 1'b0) begin
                 // Sense, latch and drive Q
                 #(picoseconds(replica_time + detector_time + t_out));
                 access_time = t_wl + replica_time + detector_time + t_out;
-                if (!valid)
+                if (!valid || unknown)
                     Q = 'x;
                 else if (split_sense < split_min)
                     Q = 'x;
                 else
                     Q = memory[address];
+                if (unknown && could_write)
+                    lose_words(address, address_moved);
                 #(picoseconds(t_ready - detector_time - t_out));
             end else begin
                 // T_WRITE counts from the replica's trip; a negative one ends the write before the trip
                 #(picoseconds(replica_time + t_write));
-                if (!valid || write !== 1'b1)
-                    memory[address] = 'x;
-                else
+                if (!valid || unknown || write !== 1'b1)
+                    lose_words(address, address_moved);
+                else begin
+                    for (index = 0; index < 16; index++)
+                        if (data_moved[index])
+                            data[index] = 1'bx;
                     memory[address] = data;
+                end
+                if (could_read)
+                    Q = 'x;
                 #(picoseconds(t_ready - t_write));
             end
             busy = 1'b0;
@@ -359,6 +441,7 @@ module cuatracksram #(
     parameter real T_OUT = 0.7e-9,
     parameter real T_WRITE = 0.4e-9,
     parameter real T_READY = 2.0e-9,
+    parameter real T_HOLD = 150e-12,
     parameter real SPLIT_MIN = 0.045,
     parameter real T_CELL_LAG = 0.0,
     parameter real CELL_DROOP = 0.0,
@@ -383,7 +466,8 @@ module cuatracksram #(
     sram16x16 #(
         .I_CELL(I_CELL), .C_BL(C_BL), .C_RBL(C_RBL), .RBL_DROP(RBL_DROP), .TRIP_RATIO(TRIP_RATIO),
         .T_WL(T_WL), .T_DET(T_DET), .DET_VOLTS(DET_VOLTS), .T_OUT(T_OUT), .T_WRITE(T_WRITE), .T_READY(T_READY),
-        .SPLIT_MIN(SPLIT_MIN), .T_CELL_LAG(T_CELL_LAG), .CELL_DROOP(CELL_DROOP), .K00(K00), .K01(K01), .K10(K10), .K11(K11)
+        .T_HOLD(T_HOLD), .SPLIT_MIN(SPLIT_MIN), .T_CELL_LAG(T_CELL_LAG), .CELL_DROOP(CELL_DROOP),
+        .K00(K00), .K01(K01), .K10(K10), .K11(K11)
     ) core (
         .CLK(CLK), .EN(EN), .WE(WE), .A(A), .D(D), .Q(Q), .KSEL(KSEL),
         .VDD(VDD), .VSS(VSS), .VSUB(VSUB),

@@ -71,9 +71,36 @@ module model_bench;
         end
     endtask
 
+    // Start an access, then move its inputs a given time after the edge
+    // The new values go in by nonblocking assignment, so a move with no delay lands as the
+    // output of a register clocked by the same edge would.
+    task automatic moved(input logic enable, input logic write, input logic [3:0] word, input logic [15:0] value,
+                         input real delay, input logic next_enable, input logic next_write,
+                         input logic [3:0] next_word, input logic [15:0] next_value, input string label);
+        string kind;
+        kind = write ? "write" : "read";
+        $display("%s: %s word %0d, inputs moved %.1f ps after the edge", label, kind, word, delay);
+        #(period * 0.25e12);
+        en = enable;
+        we = write;
+        address = word;
+        data = value;
+        #(period * 0.25e12);
+        clk = 1'b1;
+        #(delay);
+        en <= next_enable;
+        we <= next_write;
+        address <= next_word;
+        data <= next_value;
+        #(period * 0.5e12 - delay);
+        clk = 1'b0;
+        #(period * 0.5e12);
+    endtask
+
     initial begin : stimulus
         real nominal_split, nominal_trip, stepped_split, k_low, k_high, resolved;
         real low_trip, low_split, high_trip, high_split;
+        real hold, last_inside, first_after;
         logic [15:0] held;
         integer row;
 
@@ -156,6 +183,69 @@ module model_bench;
         dut.split_min = 10.0;
         read(4'd0, 16'hxxxx, "short split");
         dut.split_min = resolved;
+
+        // Take the hold window from the model, and move inputs at its edges
+        hold = dut.t_hold * 1e12;
+        last_inside = hold > 1.0 ? hold - 1.0 : 0.0;
+        first_after = hold + 1.0;
+        $display("hold window %.1f ps", hold);
+        for (row = 1; row < 14; row = row + 1)
+            if (row != 3)
+                cycle(1'b1, 1'b1, row, {4{row[3:0]}});
+
+        // Lose Q in a read whose address moves, and keep every word
+        read(4'd4, 16'h4444, "before hold");
+        moved(1'b1, 1'b0, 4'd5, 16'h0000, 0.0, 1'b1, 1'b0, 4'd6, 16'h0000, "address at the edge");
+        check(q === 16'hxxxx, "a read whose address moved at the edge gave a known Q");
+        moved(1'b1, 1'b0, 4'd5, 16'h0000, last_inside, 1'b1, 1'b0, 4'd6, 16'h0000, "address inside");
+        check(q === 16'hxxxx, "a read whose address moved inside the hold window gave a known Q");
+        read(4'd5, 16'h5555, "kept after read");
+        read(4'd6, 16'h6666, "kept after read");
+        moved(1'b1, 1'b0, 4'd5, 16'h0000, first_after, 1'b1, 1'b0, 4'd6, 16'h0000, "address after");
+        check(q === 16'h5555, "a read whose address moved after the hold window missed its word");
+
+        // Ignore D in a read, and lose Q when EN moves
+        moved(1'b1, 1'b0, 4'd9, 16'hffff, last_inside, 1'b1, 1'b0, 4'd9, 16'h0000, "data in a read");
+        check(q === 16'h9999, "a data change inside the hold window of a read changed Q");
+        moved(1'b1, 1'b0, 4'd9, 16'h0000, last_inside, 1'b0, 1'b0, 4'd9, 16'h0000, "enable in a read");
+        check(q === 16'hxxxx, "a read whose EN moved inside the hold window gave a known Q");
+        read(4'd9, 16'h9999, "kept after read");
+
+        // Lose Q and the word in a read that WE turns into a possible write
+        moved(1'b1, 1'b0, 4'd10, 16'h0000, last_inside, 1'b1, 1'b1, 4'd10, 16'h0000, "write enable in a read");
+        check(q === 16'hxxxx, "a read whose WE rose inside the hold window gave a known Q");
+        read(4'd10, 16'hxxxx, "possible write");
+        read(4'd11, 16'hbbbb, "beside possible write");
+
+        // Lose every word that a moving address reaches in a write
+        moved(1'b1, 1'b1, 4'd5, 16'h0f0f, last_inside, 1'b1, 1'b1, 4'd6, 16'h0f0f, "address in a write");
+        read(4'd4, 16'hxxxx, "reached");
+        read(4'd5, 16'hxxxx, "reached");
+        read(4'd6, 16'hxxxx, "reached");
+        read(4'd7, 16'hxxxx, "reached");
+        read(4'd13, 16'hdddd, "not reached");
+        read(4'd1, 16'h1111, "not reached");
+
+        // Write the latched word alone when the address moves after the window
+        cycle(1'b1, 1'b1, 4'd5, 16'h5555);
+        moved(1'b1, 1'b1, 4'd4, 16'h0404, first_after, 1'b1, 1'b1, 4'd5, 16'h0404, "address after, write");
+        read(4'd4, 16'h0404, "written after");
+        read(4'd5, 16'h5555, "kept after write");
+
+        // Lose the written bits that D moves inside the window, and none after it
+        moved(1'b1, 1'b1, 4'd9, 16'h00ff, last_inside, 1'b1, 1'b1, 4'd9, 16'h0f0f, "data in a write");
+        read(4'd9, 16'b0000_xxxx_xxxx_1111, "data inside");
+        moved(1'b1, 1'b1, 4'd12, 16'h00ff, first_after, 1'b1, 1'b1, 4'd12, 16'h0f0f, "data after, write");
+        read(4'd12, 16'h00ff, "data after");
+
+        // Lose the word when EN falls in a write, and Q too when WE falls
+        moved(1'b1, 1'b1, 4'd13, 16'h0000, last_inside, 1'b0, 1'b1, 4'd13, 16'h0000, "enable in a write");
+        read(4'd13, 16'hxxxx, "possible write");
+        read(4'd1, 16'h1111, "before write enable");
+        moved(1'b1, 1'b1, 4'd8, 16'h0000, 0.0, 1'b1, 1'b0, 4'd8, 16'h0000, "write enable at the edge");
+        check(q === 16'hxxxx, "a write whose WE fell at the edge gave a known Q");
+        read(4'd8, 16'hxxxx, "possible write");
+        read(4'd2, 16'h2222, "beside possible write");
 
         $display("model_split_trip_mv = %.6g", nominal_trip * 1e3);
         $display("model_split_sae_mv = %.6g", nominal_split * 1e3);
