@@ -21,6 +21,10 @@ module bist_tb;
   logic [15:0] mem_data;
   logic [15:0] mem_q;
   logic [15:0] macro_data;
+  logic        pin_en;
+  logic        pin_we;
+  logic [3:0]  pin_address;
+  logic [15:0] pin_data;
 
   logic        busy;
   logic        done;
@@ -43,9 +47,22 @@ module bist_tb;
   );
 
   cuatracksram macro (
-      .CLK(clk), .EN(mem_en), .WE(mem_we), .A(mem_address), .D(macro_data), .Q(mem_q),
+      .CLK(clk), .EN(pin_en), .WE(pin_we), .A(pin_address), .D(pin_data), .Q(mem_q),
       .KSEL(2'b00), .VDD(1.2), .VSS(0.0), .VSUB(0.0)
   );
+
+  // Delay the engine's outputs to the macro
+  // In RTL the engine's registers move at the clock edge itself, inside the macro's hold window.
+  // The silicon's registers move a clock-to-output delay later, and the bench takes the shortest one
+  // the kit gives: sg13g2_stdcell_fast_1p32V_m40C.lib, cell sg13g2_dfrbpq_1, arc CLK to Q
+  // (rising_edge), cell_rise at the smallest input transition (18.6 ps) and load (1 fF) of the table.
+  // Its cell_fall there is 0.105995 ns. The macro keeps its own T_HOLD.
+  localparam real FLOP_FAST_CLOCK_TO_Q_NS = 0.105849;
+
+  always @(mem_en) pin_en <= #(FLOP_FAST_CLOCK_TO_Q_NS) mem_en;
+  always @(mem_we) pin_we <= #(FLOP_FAST_CLOCK_TO_Q_NS) mem_we;
+  always @(mem_address) pin_address <= #(FLOP_FAST_CLOCK_TO_Q_NS) mem_address;
+  always @(macro_data) pin_data <= #(FLOP_FAST_CLOCK_TO_Q_NS) macro_data;
 
   // Bench fault on the stored word
   // A stuck bit forces one bit of every word written to one address. A flip inverts one bit of
@@ -134,6 +151,20 @@ module bist_tb;
     end
   end
 
+  // Read data monitor
+  // The engine compares Q with !=, which an unknown word passes, so the bench counts the reads whose
+  // data are unknown at the edge where the engine compares them.
+  logic        read_pending = 1'b0;
+  int          unknown_reads = 0;
+
+  always @(posedge clk) begin
+    if (read_pending && $isunknown(mem_q)) begin
+      if (unknown_reads < 5) $display("  unknown read data %h at %0t", mem_q, $time);
+      unknown_reads++;
+    end
+    read_pending <= rst_n === 1'b1 && mem_en === 1'b1 && mem_we === 1'b0;
+  end
+
   // Checks
   task automatic check(input logic condition, input string what);
     checks++;
@@ -174,6 +205,7 @@ module bist_tb;
     build_reference(pattern);
     operation = 0;
     sequence_errors = 0;
+    unknown_reads = 0;
     fault_kind = kind;
     fault_address = address;
     fault_bit = bit_index;
@@ -196,6 +228,7 @@ module bist_tb;
                                           sequence_errors));
     check(operation == OPERATIONS, $sformatf("%s: %0d accesses, expected %0d", name, operation,
                                              OPERATIONS));
+    check(unknown_reads == 0, $sformatf("%s: %0d reads with unknown data", name, unknown_reads));
     if (kind == NO_FAULT) begin
       check(pass === 1'b1 && fail === 1'b0, $sformatf("%s: pass", name));
     end else begin
@@ -248,6 +281,7 @@ module bist_tb;
     end
 
     sequence_errors = 0;
+    unknown_reads = 0;
     @(negedge clk);
     start = 1'b1;
     @(negedge clk);
@@ -258,6 +292,7 @@ module bist_tb;
     end
     check(pass === 1'b1, "run after a reset during a run passes");
     check(sequence_errors == 0 && operation == OPERATIONS, "run after a reset follows March C-");
+    check(unknown_reads == 0, "run after a reset reads known data");
   endtask
 
   // March runs
@@ -287,6 +322,8 @@ module bist_tb;
     writes_to_fault = 0;
     operation = 0;
     sequence_errors = 0;
+    $display("engine clock to Q %.1f ps, macro hold %.1f ps", FLOP_FAST_CLOCK_TO_Q_NS * 1e3,
+             macro.core.t_hold * 1e12);
 
     if (test == "reset") begin
       reset_test();
