@@ -343,13 +343,6 @@ module sram16x16 #(
 
         forever begin
             @(posedge CLK);
-            if (EN === 1'b0)
-                continue;
-            busy = 1'b1;
-            address = A;
-            data = D;
-            write = WE;
-            valid = EN === 1'b1 && !$isunknown(A) && !$isunknown(WE);
 
             // Open the hold window
             latched_address = A;
@@ -363,6 +356,24 @@ module sram16x16 #(
             could_read = WE !== 1'b1;
             could_write = WE !== 1'b0;
             hold_end = $realtime + picoseconds(t_hold);
+
+            // Start an unknown access where EN rises inside the window of an idle edge
+            // The enable latch still passes EN then, and the start gate sees it with CLK high.
+            if (EN === 1'b0) begin
+                #(picoseconds(t_hold));
+                if (enable_moved) begin
+                    if (could_read)
+                        Q = 'x;
+                    if (could_write)
+                        lose_words(latched_address, address_moved);
+                end
+                continue;
+            end
+            busy = 1'b1;
+            address = A;
+            data = D;
+            write = WE;
+            valid = EN === 1'b1 && !$isunknown(A) && !$isunknown(WE);
 
             // Wordline rises, the row's offsets are taken here
             #(picoseconds(t_wl));

@@ -247,6 +247,12 @@ module model_bench;
         read(4'd8, 16'hxxxx, "possible write");
         read(4'd2, 16'h2222, "beside possible write");
 
+        // Start an unknown write where EN rises inside the window of an idle edge, and none after it
+        moved(1'b0, 1'b1, 4'd11, 16'h0000, first_after, 1'b1, 1'b1, 4'd11, 16'h0000, "enable after an idle edge");
+        read(4'd11, 16'hbbbb, "idle edge kept");
+        moved(1'b0, 1'b1, 4'd11, 16'h0000, last_inside, 1'b1, 1'b1, 4'd11, 16'h0000, "enable inside an idle edge");
+        read(4'd11, 16'hxxxx, "possible write from an idle edge");
+
         $display("model_split_trip_mv = %.6g", nominal_trip * 1e3);
         $display("model_split_sae_mv = %.6g", nominal_split * 1e3);
         $display("model_split_trip_k2_mv = %.6g", low_trip * 1e3);
