@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 # redraw the core) can take each other's file. Each run gets its own temporary directory.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$(mktemp -d) klayout
 
-.PHONY: all generated test pattern sim crossings energy-split signoff clean layout layout-png bist flow plots
+.PHONY: all generated test pattern sim crossings timing energy-split signoff clean layout layout-png bist flow plots
 
 all: generated test
 
@@ -18,6 +18,7 @@ generated:
 	$(PYTHON) scripts/make_variant.py
 	$(PYTHON) tests/cases/measure/make_cases.py
 	$(PYTHON) tests/cases/model/make_cases.py
+	$(PYTHON) tests/cases/timing/make_cases.py
 
 # Draw the array core (build/gds/array.gds, bitcell.gds, trackcell.gds)
 layout:
@@ -58,6 +59,12 @@ CROSSINGS := slow,fast_low,slow_bcs,fast_wcs
 crossings: layout
 	signoff sim bench/crossings.toml offset snm --corner $(CROSSINGS) --samples 50 --out build/crossings/blocks
 	signoff sim bench/crossings.toml track standby --corner $(CROSSINGS) --samples 0 --out build/crossings/macro
+
+# Search the set-up and hold of the input latches at slow and fast, one corner after the other on two cores
+TIMING_CORNERS := slow,fast
+timing: layout
+	signoff sim bench/timing.toml timing --corner $(TIMING_CORNERS) -j 1 --out build/timing/signoff
+	$(PYTHON) scripts/timing.py table build/timing/signoff --corners $(TIMING_CORNERS) --out build/timing/timing.csv
 
 # Split the energy bench's read and write energy by block, at tt
 # The sim exits 1 while the energy row is missed, so the split goes on once the run has written its waves.
