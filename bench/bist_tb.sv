@@ -53,16 +53,16 @@ module bist_tb;
 
   // Delay the engine's outputs to the macro
   // In RTL the engine's registers move at the clock edge itself, inside the macro's hold window.
-  // The silicon's registers move a clock-to-output delay later, and the bench takes the shortest one
-  // the kit gives: sg13g2_stdcell_fast_1p32V_m40C.lib, cell sg13g2_dfrbpq_1, arc CLK to Q
-  // (rising_edge), cell_rise at the smallest input transition (18.6 ps) and load (1 fF) of the table.
-  // Its cell_fall there is 0.105995 ns. The macro keeps its own T_HOLD.
-  localparam real FLOP_FAST_CLOCK_TO_Q_NS = 0.105849;
+  // The silicon's registers move a clock-to-output delay later. The model runs on its defaults, the
+  // typical corner's figures, so the bench takes the shortest delay of the kit's typical Liberty:
+  // sg13g2_stdcell_typ_1p20V_25C.lib, cell sg13g2_dfrbpq_1, arc CLK to Q (rising_edge), cell_fall
+  // at the smallest input transition (18.6 ps) and load (1 fF) of the table (cell_rise 0.156308 ns).
+  localparam real FLOP_TYPICAL_CLOCK_TO_Q_NS = 0.154252;
 
-  always @(mem_en) pin_en <= #(FLOP_FAST_CLOCK_TO_Q_NS) mem_en;
-  always @(mem_we) pin_we <= #(FLOP_FAST_CLOCK_TO_Q_NS) mem_we;
-  always @(mem_address) pin_address <= #(FLOP_FAST_CLOCK_TO_Q_NS) mem_address;
-  always @(macro_data) pin_data <= #(FLOP_FAST_CLOCK_TO_Q_NS) macro_data;
+  always @(mem_en) pin_en <= #(FLOP_TYPICAL_CLOCK_TO_Q_NS) mem_en;
+  always @(mem_we) pin_we <= #(FLOP_TYPICAL_CLOCK_TO_Q_NS) mem_we;
+  always @(mem_address) pin_address <= #(FLOP_TYPICAL_CLOCK_TO_Q_NS) mem_address;
+  always @(macro_data) pin_data <= #(FLOP_TYPICAL_CLOCK_TO_Q_NS) macro_data;
 
   // Bench fault on the stored word
   // A stuck bit forces one bit of every word written to one address. A flip inverts one bit of
@@ -322,7 +322,7 @@ module bist_tb;
     writes_to_fault = 0;
     operation = 0;
     sequence_errors = 0;
-    $display("engine clock to Q %.1f ps, macro hold %.1f ps", FLOP_FAST_CLOCK_TO_Q_NS * 1e3,
+    $display("engine clock to Q %.1f ps, macro hold %.1f ps", FLOP_TYPICAL_CLOCK_TO_Q_NS * 1e3,
              macro.core.t_hold * 1e12);
 
     if (test == "reset") begin
