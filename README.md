@@ -132,6 +132,8 @@ Search the set-up and hold times of the input latches at the slow and fast corne
 
 Each trial runs the whole macro for seven clock cycles (two writes, two reads, a write, an idle cycle and a read, between words 5 and 10 with data 5555 and aaaa) with A, D, WE and EN all moving at one offset from the clock: the offset after the edge before for hold, the offset before the operation's own edge for set-up. The offsets are taken between the 50 % points of the clock and input sources, each behind 100 ohm. A trial fails on any wrong bit of Q after an operation or of the sixteen words at the end. The set-up and hold searches run side by side and bisect a grid of 128 steps of 10 ps from -0.32 ns, so each takes seven trials. A search whose grid does not hold the boundary stops with an error, and `python3 scripts/timing.py search --help` gives the options that move it. The table goes to build/timing/timing.csv, with a worst row over the corners, and each trial's deck and wrong bits stay under build/timing/signoff/spec/timing/CORNER.
 
+At commit 4c2ed93 the search found a set-up of 0.02 ns at both corners and a hold of 0.48 ns at slow and 0.22 ns at fast. That run took 55 minutes on a machine shared with other simulations, with 14 trials and 51.5 core-minutes at slow and 57.1 at fast.
+
 `make sim BENCH=read CORNER=slow` runs any testbench at one corner. `make signoff` runs the whole sign-off. The whole CI run, tests included, took 52 minutes in the run of commit 334a7dc on 8 cores.
 
 ## Sign-off
