@@ -60,8 +60,8 @@ crossings: layout
 	signoff sim bench/crossings.toml offset snm --corner $(CROSSINGS) --samples 50 --out build/crossings/blocks
 	signoff sim bench/crossings.toml track standby --corner $(CROSSINGS) --samples 0 --out build/crossings/macro
 
-# Search the set-up and hold of the input latches at slow and fast, one corner after the other on two cores
-TIMING_CORNERS := slow,fast
+# Search the set-up and hold of the input latches at slow, tt and fast, one corner after the other on two cores
+TIMING_CORNERS := slow,tt,fast
 timing: layout
 	signoff sim bench/timing.toml timing --corner $(TIMING_CORNERS) -j 1 --out build/timing/signoff
 	$(PYTHON) scripts/timing.py table build/timing/signoff --corners $(TIMING_CORNERS) --out build/timing/timing.csv

@@ -59,11 +59,34 @@ Timing
 ------
 
 A, D, WE and EN are latched while CLK is low and the macro is ready, and are
-captured at the rising edge of CLK. The testbenches change them a quarter
-period after each rising edge (1.5 ns into a 6 ns cycle), while CLK is still
-high, so they are stable for the whole low phase and 1.5 ns past the next
-rising edge. Set-up and hold times were not characterised beyond that, and
-you should keep to that window.
+captured at the rising edge of CLK. They must be stable from the set-up time
+before that edge to the hold time after it. The hold time is not above zero,
+so registers clocked by CLK, such as the March C- engine's, can drive the pins
+directly: the ``registered`` testbench drives every input from a kit
+sg13g2_dfrbpq_1 on the macro's own clock and reads every bit right at tt, slow
+and fast. The other testbenches, with 10 fF on each Q pin, change the inputs a
+quarter period after each rising edge (1.5 ns into a 6 ns cycle).
+
+Set-up and hold were found by ``make timing`` (``signoff sim`` at commit
+5e1248e), with every input moving at once, in steps of 10 ps. The offsets are
+taken between the 50 % points of CLK and of the inputs. A negative hold means
+that the inputs may change that long before the edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Set-up
+     - Hold
+   * - slow
+     - 0.11 ns
+     - -0.03 ns
+   * - tt
+     - 0.09 ns
+     - 0 ns
+   * - fast
+     - 0.08 ns
+     - 0 ns
 
 .. list-table::
    :header-rows: 1

@@ -206,6 +206,30 @@ A zero-volt source in a logic supply stalled the power-up
    through 1 mohm and takes its current from the drop. Its read and write
    totals match the energy bench to the last printed digit.
 
+Inputs from registers on CLK leaked into the access
+   The input latches closed through five gates after CLK: the control's NOR
+   made LEI, two inverters made LEB and LOPEN, and the datapath's own LEB and
+   LEI drivers, with about 20 fF on each line, followed. At tt they passed a
+   rising input until about 0.3 ns and a falling one until about 0.45 ns
+   after the edge. A kit flip-flop (sg13g2_dfrbpq_1) clocked by the macro's
+   CLK moves its output 166 to 175 ps after the edge, so a self-test engine
+   that registers the inputs on that edge wrote each word to the next
+   operation's word or to a third one. The registered bench read 40, 40 and
+   72 of its 96 bits wrong at tt, slow and fast (``signoff sim`` at commit
+   739d6e8). No bench had seen it, because every other bench moves its
+   inputs 1.5 ns after the edge and the model took its inputs with no hold.
+   The datapath now takes CLK and closes its latches straight from it: LEI
+   is a NOR of CLK and LEB, one gate after the edge, and LEB a NAND of CLK's
+   inverse and LOPEN, two gates after it. LOPEN only reopens the latches.
+   A first cut with LEB's pull-up at 2 um and L = 0.2 um still crossed half
+   supply 169 ps after CLK at tt, behind the flip-flops, and the pull-up is
+   now 4 um at L = 0.13 um. LEB crosses half supply 84, 132 and 58 ps after
+   CLK at tt, slow and fast, against the flip-flops' 168, 279 and 116 ps
+   (runs by hand on the schematic array, kit buffers on CLK). The
+   registered bench then read every bit right at the three corners, energy
+   rose from 1.898 to 1.927 pJ, standby from 0.840 to 0.862 uA, and the
+   minimum cycle at slow kept 0 errors (``signoff sim`` at commit 41d3bc2).
+
 Replica design point
 --------------------
 
@@ -1247,6 +1271,17 @@ worst setup slack (slow) and 0.108 ns of worst hold slack (fast) at a 10 ns
 clock, in 82 s of wall time on 2 threads. The fault march_slip drops the
 read of the fourth element, and the testbench around the model then counts
 28 failures.
+
+The engine's flow holds the macro pins to the macro's set-up and hold, the
+largest of the slow and fast figures of ``make timing`` (0.11 ns and 0 ns at
+commit 5e1248e). The set-up fits inside the 2 ns output budget that the
+constraints already gave, and the hold equals the zero minimum delay that they
+gave, so the routed engine kept its slacks (``make flow`` by hand at commit
+aa9fb40 with the new constraints: 2.958 ns of setup slack at slow and
+0.108 ns of hold slack at fast). The March C- testbench passes the engine's
+outputs to the model 154 ps after each edge, the kit flip-flop's shortest
+typical clock-to-output, because the model's hold window would turn a
+zero-delay RTL register into unknown accesses wherever its hold is positive.
 
 Failures met while building the engine:
 

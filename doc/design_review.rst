@@ -7,8 +7,8 @@ finding below names the failing case, its severity, the fix as built, and the
 testbench or run that covers it. Findings R1 to R11 come from the first review,
 C1 to C4 from the second, L1 to L6 from the review of the first working macro,
 V1 to V5 from the review of the revised plan, M1 to M6 from the review of the
-macro as built and P1 to P5 from the review of the plan beyond the
-specification. A status of *open* means that the covering run exists
+macro as built, P1 to P5 from the review of the plan beyond the
+specification and I1 from the registered interface. A status of *open* means that the covering run exists
 but does not yet show the fix, and the reason is given.
 
 First review
@@ -437,3 +437,23 @@ later work, and their rows say so.
      - For the drawn column periphery, which is not built yet.
      - the offset bench on the extracted periphery, not built yet
      - open: later work, in the pending list
+
+Registered interface
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 16 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+     - Status
+   * - I1
+     - Inputs from flip-flops on CLK moved before the input latches closed.
+     - high
+     - The latches close from CLK in two gates.
+     - registered bench, make timing
+     - met

@@ -63,12 +63,16 @@ a read with an unknown address, WE or KSEL. A write with an unknown address,
 WE, EN or KSEL leaves unknown every word that its address could reach, and an
 unknown WE leaves Q unknown as well.
 
-The input latches close ``T_HOLD`` after the clock edge, so you must hold A, D,
-WE and EN until then. If A, WE or EN changes inside that window, a read gives
-an all-X Q and a possible write leaves unknown every word that the address
-could have reached, while a change of D in a write leaves only the changed
-bits unknown. An access is a possible write where WE is 1 or unknown at the
-edge or at any time inside the window.
+You must hold A, D, WE and EN for ``T_HOLD`` after an accepted clock edge.
+If A, WE or EN changes inside that window, a read gives an all-X Q and a
+possible write leaves unknown every word that the address could have reached,
+while a change of D in a write leaves only the changed bits unknown. An access
+is a possible write where WE is 1 or unknown at the edge or at any time inside
+the window. EN rising inside the window of an edge that found it low starts
+such an unknown access too. The macro's hold is 0 ns at tt and fast and
+-0.03 ns at slow (datasheet, Timing), so at the default the window is empty
+and inputs may move at the edge itself. Pass a positive ``T_HOLD`` to check
+your own margin.
 
 I_cell and I_t are scaled by the offsets of the accessed row's ground and of
 the substrate from VSS, taken when the wordline rises. Each current is
@@ -100,8 +104,7 @@ T_WL, T_DET, T_OUT          Clock to wordline, trip to SAE on a step input, SAE 
 DET_VOLTS                   Trip-to-SAE delay added per unit of RBL fall time, in volts
 T_REP_LAG00, ...            Start of the replica's discharge behind the wordline, per code
 T_WRITE, T_READY            Trip to the end of a write, trip to the next accepted edge
-T_HOLD                      Clock edge to the close of the input latches, 150 ps as a
-                            placeholder until set-up and hold are characterised
+T_HOLD                      Hold time of A, D, WE and EN after the clock edge
 SPLIT_MIN                   Smallest split at SAE that the sense amplifiers resolve
 T_CELL_LAG                  Start of the bitline discharge behind the wordline at half supply
 CELL_DROOP                  Relative loss of cell current per volt of bitline fall

@@ -35,7 +35,18 @@ set system_inputs [get_ports {rst_n start checkerboard}]
 set_input_delay {*}$outside -max 2.0 $system_inputs
 set_input_delay {*}$outside -min 0.1 $system_inputs
 
-# Macro pins and results
-# The macro latches A, D, WE and EN while CLK is low and closes them at the rising edge.
-set_output_delay {*}$outside -max 2.0 $outputs
-set_output_delay {*}$outside -min 0.0 $outputs
+# Macro pins
+# The macro latches A, D, WE and EN while CLK is low and closes them at the rising edge. Its
+# set-up is 0.11 ns and its hold 0 ns at worst over the slow and fast corners (datasheet,
+# Timing). The 2 ns budget covers the set-up. A hold below zero is taken as zero, since a
+# register cannot move its output before the edge that clocks it.
+set macro_setup 0.11
+set macro_hold 0.0
+set macro_pins [get_ports {mem_en mem_we mem_address[*] mem_data[*]}]
+set_output_delay {*}$outside -max [expr {max(2.0, $macro_setup)}] $macro_pins
+set_output_delay {*}$outside -min [expr {-max(0.0, $macro_hold)}] $macro_pins
+
+# Results
+set results [get_ports {busy done pass fail fail_address[*] fail_element[*]}]
+set_output_delay {*}$outside -max 2.0 $results
+set_output_delay {*}$outside -min 0.0 $results

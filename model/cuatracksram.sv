@@ -14,7 +14,7 @@ module sram16x16 #(
     parameter real T_OUT = 0.7e-9,         // SAE to Q (s)
     parameter real T_WRITE = 0.4e-9,       // replica trip to the end of the write (s)
     parameter real T_READY = 2.0e-9,       // replica trip to the next accepted edge (s)
-    parameter real T_HOLD = 150e-12,       // clock edge to the close of the input latches, placeholder (s)
+    parameter real T_HOLD = 0.0,           // hold time after the clock edge, none where not positive (s)
     parameter real SPLIT_MIN = 0.045,      // smallest split at SAE that the sense amplifier resolves (V)
     parameter real T_CELL_LAG = 0.0,       // cell discharge start behind the wordline at half supply (s)
     parameter real CELL_DROOP = 0.0,       // relative loss of cell current per volt of bitline fall (1/V)
@@ -452,7 +452,7 @@ module cuatracksram #(
     parameter real T_OUT = 0.7e-9,
     parameter real T_WRITE = 0.4e-9,
     parameter real T_READY = 2.0e-9,
-    parameter real T_HOLD = 150e-12,
+    parameter real T_HOLD = 0.0,
     parameter real SPLIT_MIN = 0.045,
     parameter real T_CELL_LAG = 0.0,
     parameter real CELL_DROOP = 0.0,

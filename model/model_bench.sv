@@ -184,9 +184,16 @@ module model_bench;
         read(4'd0, 16'hxxxx, "short split");
         dut.split_min = resolved;
 
-        // Take the hold window from the model, and move inputs at its edges
+        // Keep a change at the edge harmless where the hold is not positive
+        cycle(1'b1, 1'b1, 4'd14, 16'he0e0);
+        dut.t_hold = -10e-12;
+        moved(1'b1, 1'b1, 4'd14, 16'h0e0e, 0.0, 1'b1, 1'b0, 4'd3, 16'h0000, "inputs at the edge, negative hold");
+        read(4'd14, 16'h0e0e, "written with a negative hold");
+
+        // Open a 150 ps window, longer than the macro's own hold, and move inputs at its edges
+        dut.t_hold = 150e-12;
         hold = dut.t_hold * 1e12;
-        last_inside = hold > 1.0 ? hold - 1.0 : 0.0;
+        last_inside = hold - 1.0;
         first_after = hold + 1.0;
         $display("hold window %.1f ps", hold);
         for (row = 1; row < 14; row = row + 1)

@@ -39,7 +39,7 @@ Every block is a hand-written SPICE subcircuit in `spice/`, and the whole macro 
 
 The level `sram16x16` has the same pins and the row grounds VSSR[15:0]. The level `cuatracksram` joins the row grounds to VSS.
 
-A, D, WE and EN are latched while CLK is low and the macro is ready, and captured at the rising edge of CLK. The minimum clock period is 6 ns with a 50 % duty cycle from 1.08 V up, checked at the slow corner by the `cycle` testbench. At 0.96 V the macro is run with a 10 ns clock. A rising clock edge that arrives before the previous access has finished its precharge is ignored.
+A, D, WE and EN are latched while CLK is low and the macro is ready, and captured at the rising edge of CLK. Their set-up time is at most 0.11 ns and their hold time at most 0 ns over the corners (datasheet, Timing), so registers clocked by CLK can drive them. The minimum clock period is 6 ns with a 50 % duty cycle from 1.08 V up, checked at the slow corner by the `cycle` testbench. At 0.96 V the macro is run with a 10 ns clock. A rising clock edge that arrives before the previous access has finished its precharge is ignored.
 
 The [datasheet](doc/datasheet.rst) gives the pins, timing, every row with its source, energy, the step impedances and the tester procedure for k = 2 and k = 8. The 64-column variant `sram16x64` is simulated as its critical row (below).
 
@@ -126,13 +126,13 @@ The testbench runs the engine around the real-number model (`model/cuatracksram.
 
 In the CI run of commit 334a7dc it read both data values under all four steps with no error, with 1.462 ns from the wordline driver's input to data, 428 mV at sense enable, 216 mV at the replica's trip and a tracking ratio of 96.3 % at the trip and 89.2 % at sense enable (design notes, 64-column variant).
 
-Search the set-up and hold times of the input latches at the slow and fast corners on the extracted array, one corner after the other on two cores:
+Search the set-up and hold times of the input latches at the slow, typical and fast corners on the extracted array, one corner after the other on two cores:
 
     make timing
 
 Each trial runs the whole macro for seven clock cycles (two writes, two reads, a write, an idle cycle and a read, between words 5 and 10 with data 5555 and aaaa) with A, D, WE and EN all moving at one offset from the clock: the offset after the edge before for hold, the offset before the operation's own edge for set-up. The offsets are taken between the 50 % points of the clock and input sources, each behind 100 ohm. A trial fails on any wrong bit of Q after an operation or of the sixteen words at the end. The set-up and hold searches run side by side and bisect a grid of 128 steps of 10 ps from -0.32 ns, so each takes seven trials. A search whose grid does not hold the boundary stops with an error, and `python3 scripts/timing.py search --help` gives the options that move it. The table goes to build/timing/timing.csv, with a worst row over the corners, and each trial's deck and wrong bits stay under build/timing/signoff/spec/timing/CORNER.
 
-At commit 4c2ed93 the search found a set-up of 0.02 ns at both corners and a hold of 0.48 ns at slow and 0.22 ns at fast. That run took 55 minutes on a machine shared with other simulations, with 14 trials and 51.5 core-minutes at slow and 57.1 at fast.
+At commit 5e1248e (`signoff sim` of the three corners side by side) the search found a set-up of 0.11 ns at slow, 0.09 ns at tt and 0.08 ns at fast, and a hold of -0.03 ns at slow and 0 ns at tt and fast, which the datasheet gives. It took 14 trials and 52.5, 56.8 and 60.3 core-minutes at the three corners.
 
 `make sim BENCH=read CORNER=slow` runs any testbench at one corner. `make signoff` runs the whole sign-off. The whole CI run, tests included, took 52 minutes in the run of commit 334a7dc on 8 cores.
 
