@@ -87,30 +87,52 @@ name (``+I_CELL=5.4e-5``), in SI units. A plusarg applies to every instance.
 The tables are comma-separated numbers without spaces. A table with a wrong
 count, a value that is not a number, or a tracking current that does not rise
 with the strap stops the simulation with a fatal error. The defaults are the
-figures of the typical corner.
+figures of the typical corner (tt, 1.2 V, 27 C) that the model testbench
+derived from the blocks and the extracted array through ``signoff sim`` at
+commit fc992ab, so the model at its defaults gives the results below at tt. At
+another corner you pass that corner's figures as plusargs. The tables are
+given in the model's source.
 
-==========================  =================================================================
-Parameter                   Meaning
-==========================  =================================================================
-I_CELL                      Bitcell read current at its row ground, bitlines high
-TRACK_TABLE                 I_t at TS = 0 to 0.6 V in 50 mV steps, 13 values
-SELECT_TABLE                I_sel at the same TS levels for RBL = 0.4 to 1.4 V in 200 mV
-                            steps, 78 values, TS stepping fastest
-C_BL, C_RBL                 Bitline and replica line capacitance with their loads, the
-                            strap left out of C_RBL
-RBL_DROP                    Fall of RBL below VDD when the wordline rises
-TRIP_RATIO                  Detector trip over VDD
-T_WL, T_DET, T_OUT          Clock to wordline, trip to SAE on a step input, SAE to Q
-DET_VOLTS                   Trip-to-SAE delay added per unit of RBL fall time, in volts
-T_REP_LAG00, ...            Start of the replica's discharge behind the wordline, per code
-T_WRITE, T_READY            Trip to the end of a write, trip to the next accepted edge
-T_HOLD                      Hold time of A, D, WE and EN after the clock edge
-SPLIT_MIN                   Smallest split at SAE that the sense amplifiers resolve
-T_CELL_LAG                  Start of the bitline discharge behind the wordline at half supply
-CELL_DROOP                  Relative loss of cell current per volt of bitline fall
-K00, K01, K10, K11          Tracking strength of each KSEL code (4, 2, 8 and 8)
-CELL_ROW_SLOPE, ...         Offset slope and curve of each current (row ground, substrate)
-==========================  =================================================================
+===============  ==================  ============================================================
+Parameter        Default             Meaning
+===============  ==================  ============================================================
+I_CELL           53.77 uA            Bitcell read current at its row ground, bitlines high
+TRACK_TABLE      13 values           I_t at TS = 0 to 0.6 V in 50 mV steps
+SELECT_TABLE     78 values           I_sel at the same TS levels for RBL = 0.4 to 1.4 V in
+                                     200 mV steps, TS stepping fastest
+C_BL             26.05 fF            Bitline capacitance with its loads
+C_RBL            24.71 fF            Replica line capacitance with its loads, the strap left out
+RBL_DROP         15.15 mV            Fall of RBL below VDD when the wordline rises
+TRIP_RATIO       0.5065              Detector trip over VDD
+T_WL             832.7 ps            Clock to wordline
+T_DET            150.5 ps            Trip to SAE on a step input
+DET_VOLTS        148.3 mV            Trip-to-SAE delay added per unit of RBL fall time
+T_OUT            499.9 ps            SAE to Q, with 10 fF on each Q
+T_REP_LAG00      64.71 ps            Start of the replica's discharge behind the wordline at
+                                     KSEL = 00
+T_REP_LAG01      63.14 ps            The same at KSEL = 01
+T_REP_LAG10      65.54 ps            The same at KSEL = 10
+T_REP_LAG11      65.46 ps            The same at KSEL = 11
+T_WRITE          2.0 ps              Trip to the end of a write
+T_READY          2.232 ns            Trip to the next accepted edge
+T_HOLD           0 ps                Hold time of A, D, WE and EN after the clock edge
+SPLIT_MIN        4 mV                Smallest split at SAE that the sense amplifiers resolve
+T_CELL_LAG       52.26 ps            Start of the bitline discharge behind the wordline at half
+                                     supply
+CELL_DROOP       0.1674 /V           Relative loss of cell current per volt of bitline fall
+K00              3.996               Tracking strength at KSEL = 00
+K01              2.002               Tracking strength at KSEL = 01
+K10              7.999               Tracking strength at KSEL = 10
+K11              8.005               Tracking strength at KSEL = 11
+CELL_ROW_SLOPE   -2.683 /V           Relative change of I_cell per volt of row-ground offset
+CELL_ROW_CURVE   0.7394 /V2          The same, per volt squared
+CELL_SUB_SLOPE   0.3620 /V           Relative change of I_cell per volt of substrate offset
+CELL_SUB_CURVE   0.1190 /V2          The same, per volt squared
+TRACK_ROW_SLOPE  -2.683 /V           Relative change of I_t per volt of row-ground offset
+TRACK_ROW_CURVE  0.7329 /V2          The same, per volt squared
+TRACK_SUB_SLOPE  0.3620 /V           Relative change of I_t per volt of substrate offset
+TRACK_SUB_CURVE  0.1192 /V2          The same, per volt squared
+===============  ==================  ============================================================
 
 Characterisation
 ----------------

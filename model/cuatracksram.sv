@@ -3,45 +3,45 @@
 
 module sram16x16 #(
     // Characterised figures, overridden at run time by plusargs of the same name
-    parameter real I_CELL = 54e-6,         // bitcell read current at its row ground (A)
-    parameter real C_BL = 25e-15,          // main bitline with its column periphery (F)
-    parameter real C_RBL = 25e-15,         // replica bitline, the strap left out (F)
-    parameter real RBL_DROP = 0.035,       // RBL below VDD when the wordline rises (V)
-    parameter real TRIP_RATIO = 0.5,       // detector trip over VDD
-    parameter real T_WL = 0.83e-9,         // CLK to the wordline at half supply (s)
-    parameter real T_DET = 0.155e-9,       // replica trip to SAE on a step (s)
-    parameter real DET_VOLTS = 0.15,       // trip-to-SAE delay added per unit of 1/(RBL fall rate) (V)
-    parameter real T_OUT = 0.7e-9,         // SAE to Q (s)
-    parameter real T_WRITE = 0.4e-9,       // replica trip to the end of the write (s)
-    parameter real T_READY = 2.0e-9,       // replica trip to the next accepted edge (s)
-    parameter real T_HOLD = 0.0,           // hold time after the clock edge, none where not positive (s)
-    parameter real SPLIT_MIN = 0.045,      // smallest split at SAE that the sense amplifier resolves (V)
-    parameter real T_CELL_LAG = 0.0,       // cell discharge start behind the wordline at half supply (s)
-    parameter real CELL_DROOP = 0.0,       // relative loss of cell current per volt of bitline fall (1/V)
-    parameter real K00 = 4.0,              // tracking strength of each KSEL code
-    parameter real K01 = 2.0,
-    parameter real K10 = 8.0,
-    parameter real K11 = 8.0,
-    parameter real T_REP_LAG00 = 48e-12,   // replica discharge start behind the wordline at half supply,
-    parameter real T_REP_LAG01 = 46e-12,   // one for each KSEL code (s)
-    parameter real T_REP_LAG10 = 48e-12,
-    parameter real T_REP_LAG11 = 48e-12,
+    parameter real I_CELL = 5.377461e-5,       // bitcell read current at its row ground (A)
+    parameter real C_BL = 2.605357e-14,        // main bitline with its column periphery (F)
+    parameter real C_RBL = 2.470842e-14,       // replica bitline, the strap left out (F)
+    parameter real RBL_DROP = 0.01515068,      // RBL below VDD when the wordline rises (V)
+    parameter real TRIP_RATIO = 0.5064934,     // detector trip over VDD
+    parameter real T_WL = 8.327122e-10,        // CLK to the wordline at half supply (s)
+    parameter real T_DET = 1.50543e-10,        // replica trip to SAE on a step (s)
+    parameter real DET_VOLTS = 0.1483279,      // trip-to-SAE delay added per unit of 1/(RBL fall rate) (V)
+    parameter real T_OUT = 4.999062e-10,       // SAE to Q (s)
+    parameter real T_WRITE = 2.009709e-12,     // replica trip to the end of the write (s)
+    parameter real T_READY = 2.231592e-9,      // replica trip to the next accepted edge (s)
+    parameter real T_HOLD = 0.0,               // hold time after the clock edge, none where not positive (s)
+    parameter real SPLIT_MIN = 0.004,          // smallest split at SAE that the sense amplifier resolves (V)
+    parameter real T_CELL_LAG = 5.225979e-11,  // cell discharge start behind the wordline at half supply (s)
+    parameter real CELL_DROOP = 0.1673647,     // relative loss of cell current per volt of bitline fall (1/V)
+    parameter real K00 = 3.995834,             // tracking strength of each KSEL code
+    parameter real K01 = 2.001967,
+    parameter real K10 = 7.999414,
+    parameter real K11 = 8.00501,
+    parameter real T_REP_LAG00 = 6.471177e-11, // replica discharge start behind the wordline at half supply,
+    parameter real T_REP_LAG01 = 6.313899e-11, // one for each KSEL code (s)
+    parameter real T_REP_LAG10 = 6.553955e-11,
+    parameter real T_REP_LAG11 = 6.545949e-11,
 
     // Tracking cell current against its strap, 0 to 0.6 V in 50 mV steps (A)
-    parameter string TRACK_TABLE = "0,9.003e-06,1.709e-05,2.409e-05,2.989e-05,3.453e-05,3.813e-05,4.086e-05,4.294e-05,4.455e-05,4.583e-05,4.689e-05,4.78e-05",
+    parameter string TRACK_TABLE = "-7.08339e-09,9.00288e-06,1.70929e-05,2.40857e-05,2.98934e-05,3.45337e-05,3.81256e-05,4.08571e-05,4.29359e-05,4.45467e-05,4.58322e-05,4.68924e-05,4.77960e-05",
     // Select current against its source on the strap, as above, for RBL at 0.4 to 1.4 V in
     // 200 mV steps; the strap steps fastest (A)
-    parameter string SELECT_TABLE = "0.0002277,0.0001911,0.0001563,0.0001235,9.302e-05,6.524e-05,4.033e-05,1.848e-05,7.886e-10,-1.427e-05,-2.398e-05,-3.01e-05,-3.396e-05,0.0002566,0.0002202,0.0001855,0.0001529,0.0001227,9.544e-05,7.138e-05,5.084e-05,3.396e-05,2.074e-05,1.096e-05,4.238e-06,3.199e-10,0.000273,0.0002358,0.0002003,0.0001667,0.0001354,0.0001069,8.152e-05,5.961e-05,4.14e-05,2.693e-05,1.609e-05,8.552e-06,3.842e-06,0.0002845,0.0002468,0.0002105,0.0001761,0.0001439,0.0001144,8.801e-05,6.507e-05,4.584e-05,3.042e-05,1.871e-05,1.043e-05,5.075e-06,0.0002937,0.0002555,0.0002187,0.0001836,0.0001507,0.0001205,9.331e-05,6.956e-05,4.953e-05,3.336e-05,2.097e-05,1.209e-05,6.223e-06,0.0003015,0.0002629,0.0002256,0.00019,0.0001566,0.0001257,9.791e-05,7.349e-05,5.279e-05,3.597e-05,2.299e-05,1.36e-05,7.292e-06",
+    parameter string SELECT_TABLE = "2.27684e-04,1.91121e-04,1.56270e-04,1.23462e-04,9.30239e-05,6.52403e-05,4.03331e-05,1.84804e-05,7.88629e-10,-1.42713e-05,-2.39772e-05,-3.00970e-05,-3.39569e-05,2.56592e-04,2.20187e-04,1.85486e-04,1.52864e-04,1.22716e-04,9.54355e-05,7.13824e-05,5.08376e-05,3.39581e-05,2.07350e-05,1.09650e-05,4.23804e-06,3.19913e-10,2.72952e-04,2.35840e-04,2.00296e-04,1.66688e-04,1.35417e-04,1.06896e-04,8.15179e-05,5.96129e-05,4.13977e-05,2.69317e-05,1.60885e-05,8.55250e-06,3.84208e-06,2.84527e-04,2.46782e-04,2.10512e-04,1.76085e-04,1.43910e-04,1.14414e-04,8.80137e-05,6.50715e-05,4.58413e-05,3.04203e-05,1.87142e-05,1.04275e-05,5.07536e-06,2.93744e-04,2.55499e-04,2.18664e-04,1.83607e-04,1.50738e-04,1.20494e-04,9.33069e-05,6.95593e-05,4.95335e-05,3.33583e-05,2.09693e-05,1.20883e-05,6.22347e-06,3.01541e-04,2.62891e-04,2.25601e-04,1.90035e-04,1.56604e-04,1.25748e-04,9.79086e-05,7.34861e-05,5.27867e-05,3.59683e-05,2.29940e-05,1.36018e-05,7.29240e-06",
 
     // Relative current change per volt and per volt squared of row-ground and substrate offset
-    parameter real CELL_ROW_SLOPE = -2.5,
-    parameter real CELL_ROW_CURVE = 0.0,
-    parameter real CELL_SUB_SLOPE = 0.4,
-    parameter real CELL_SUB_CURVE = 0.0,
-    parameter real TRACK_ROW_SLOPE = -2.5,
-    parameter real TRACK_ROW_CURVE = 0.0,
-    parameter real TRACK_SUB_SLOPE = 0.4,
-    parameter real TRACK_SUB_CURVE = 0.0
+    parameter real CELL_ROW_SLOPE = -2.683378,
+    parameter real CELL_ROW_CURVE = 0.7393626,
+    parameter real CELL_SUB_SLOPE = 0.3620008,
+    parameter real CELL_SUB_CURVE = 0.1190313,
+    parameter real TRACK_ROW_SLOPE = -2.682538,
+    parameter real TRACK_ROW_CURVE = 0.7328538,
+    parameter real TRACK_SUB_SLOPE = 0.362015,
+    parameter real TRACK_SUB_CURVE = 0.1191743
 ) (
     input logic CLK,
     input logic EN,
@@ -441,25 +441,25 @@ endmodule
 
 
 module cuatracksram #(
-    parameter real I_CELL = 54e-6,
-    parameter real C_BL = 25e-15,
-    parameter real C_RBL = 25e-15,
-    parameter real RBL_DROP = 0.035,
-    parameter real TRIP_RATIO = 0.5,
-    parameter real T_WL = 0.83e-9,
-    parameter real T_DET = 0.155e-9,
-    parameter real DET_VOLTS = 0.15,
-    parameter real T_OUT = 0.7e-9,
-    parameter real T_WRITE = 0.4e-9,
-    parameter real T_READY = 2.0e-9,
+    parameter real I_CELL = 5.377461e-5,
+    parameter real C_BL = 2.605357e-14,
+    parameter real C_RBL = 2.470842e-14,
+    parameter real RBL_DROP = 0.01515068,
+    parameter real TRIP_RATIO = 0.5064934,
+    parameter real T_WL = 8.327122e-10,
+    parameter real T_DET = 1.50543e-10,
+    parameter real DET_VOLTS = 0.1483279,
+    parameter real T_OUT = 4.999062e-10,
+    parameter real T_WRITE = 2.009709e-12,
+    parameter real T_READY = 2.231592e-9,
     parameter real T_HOLD = 0.0,
-    parameter real SPLIT_MIN = 0.045,
-    parameter real T_CELL_LAG = 0.0,
-    parameter real CELL_DROOP = 0.0,
-    parameter real K00 = 4.0,
-    parameter real K01 = 2.0,
-    parameter real K10 = 8.0,
-    parameter real K11 = 8.0
+    parameter real SPLIT_MIN = 0.004,
+    parameter real T_CELL_LAG = 5.225979e-11,
+    parameter real CELL_DROOP = 0.1673647,
+    parameter real K00 = 3.995834,
+    parameter real K01 = 2.001967,
+    parameter real K10 = 7.999414,
+    parameter real K11 = 8.00501
 ) (
     input logic CLK,
     input logic EN,

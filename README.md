@@ -45,7 +45,7 @@ The [datasheet](doc/datasheet.rst) gives the pins, timing, every row with its so
 
 ## Results
 
-The table gives each figure of the specification and of the project's own rows. Every value comes from the clean-clone CI run (`bash .ci/run`) of commit 334a7dc on 24 Dec 2026, whose verdicts were SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn array, unless a row names another run. The column *Netlist* says where a figure comes from: *extracted* figures simulate the drawn array core extracted with its wire capacitance and the periphery as schematics, and *schematic* figures come from the transistor netlists of blocks that hold no array.
+The table gives each figure of the specification and of the project's own rows, with 10 fF on each Q pin. Every value comes from the clean-clone CI run (`bash .ci/run`) of commit 334a7dc on 24 Dec 2026, whose verdicts were SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn array, unless a row names another run. The column *Netlist* says where a figure comes from: *extracted* figures simulate the drawn array core extracted with its wire capacitance and the periphery as schematics, and *schematic* figures come from the transistor netlists of blocks that hold no array.
 
 | Figure | Limit | Value | Netlist | Status |
 |---|---|---|---|---|
