@@ -320,10 +320,12 @@ class Model(unittest.TestCase):
     # Tables with a known replica: 100 uA/V in the tracking cell, and a select passing 120 uA less
     # 200 uA/V of strap whatever RBL is. The strap settles at 120 / (100 k + 200) V, so k = 2, 4
     # and 8 sink 60, 80 and 96 uA, and 24 fF fall from 1.2 V to 0.6 V in 240, 180 and 150 ps.
+    # The cell and the delays are given too, since the model's defaults are characterised figures.
     TRACK = ",".join(f"{100e-6 * 0.05 * index:.6e}" for index in range(13))
     SELECT = ",".join(f"{120e-6 - 200e-6 * 0.05 * index:.6e}" for _ in range(6) for index in range(13))
     KNOWN = [f"+TRACK_TABLE={TRACK}", f"+SELECT_TABLE={SELECT}", "+C_RBL=24e-15", "+RBL_DROP=0", "+TRIP_RATIO=0.5",
-             "+K00=4", "+K01=2", "+K10=8", "+K11=8", "+T_DET=0.2e-9", "+DET_VOLTS=0"]
+             "+K00=4", "+K01=2", "+K10=8", "+K11=8", "+T_DET=0.2e-9", "+DET_VOLTS=0",
+             "+I_CELL=54e-6", "+C_BL=25e-15", "+T_WL=0.83e-9", "+T_OUT=0.7e-9", "+T_CELL_LAG=0", "+CELL_DROOP=0"]
     KNOWN += [f"+T_REP_LAG{code}=0" for code in ("00", "01", "10", "11")]
 
     def known(self, *plusargs):
