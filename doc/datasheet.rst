@@ -11,7 +11,7 @@ together, so the bitline split at sense enable holds without fixed delay
 padding.
 
 Unless a row says otherwise, every figure below comes from the clean-clone CI
-run of commit 334a7dc (``bash .ci/run``), with the drawn array core extracted
+run of commit 54cd8d5 (``bash .ci/run``), with the drawn array core extracted
 with its wire capacitance and the periphery as schematics.
 
 Pins
@@ -117,13 +117,13 @@ precharge is ignored.
    Access time and the smallest split at sense enable of the read bench at
    each corner, under the steps (drawn by ``scripts/plot_datasheet.py``, as
    ``make plots`` does, from the run folders of the clean-clone CI run of
-   commit 334a7dc).
+   commit 54cd8d5).
 
 Specification and project rows
 -------------------------------
 
 Every row that the sign-off holds, in the order of its configuration, from the
-clean-clone CI run of commit 334a7dc. *Extracted* rows simulate the drawn
+clean-clone CI run of commit 54cd8d5. *Extracted* rows simulate the drawn
 array core extracted with its wire capacitance and the periphery as
 schematics. *Schematic* rows come from the transistor netlists of blocks that
 hold no array. The split at the trip of the array alone comes from the array's
@@ -154,12 +154,12 @@ own configuration in the same run.
      - extracted
    * - Clock to Q under the steps
      - at most 5 ns
-     - 2.940 ns (2.878 ns at 85 C)
+     - 2.938 ns (2.877 ns at 85 C)
      - slow, -40 C
      - extracted
    * - Bitline split at sense enable under the steps
      - at least 90 mV
-     - 422 mV (tt 516, slow 459, fast 546, fs 506)
+     - 422 mV (tt 518, slow 458, fast 542, fs 506)
      - sf
      - extracted
    * - Sense-amplifier offset sigma, 50 samples
@@ -174,17 +174,17 @@ own configuration in the same run.
      - schematic
    * - Standby current, clock stopped
      - at most 1 uA
-     - 0.840 uA
+     - 0.862 uA
      - fast, 1.32 V, 85 C
      - extracted
    * - Energy, mean of one read and one write
      - at most 2 pJ
-     - 1.898 pJ
+     - 1.927 pJ
      - tt
      - extracted
    * - Model access time against the transistors
      - within 15 %
-     - 1.11 %
+     - 1.03 %
      - tt
      - model against extracted
    * - March C- bench failures
@@ -219,7 +219,7 @@ own configuration in the same run.
      - extracted
    * - Stretch: clock to Q
      - at most 3.5 ns
-     - 2.940 ns
+     - 2.938 ns
      - slow, -40 C
      - extracted
    * - **Project rows**
@@ -229,12 +229,12 @@ own configuration in the same run.
      -
    * - Tracking ratio at the replica's trip, +-100 mV row step
      - at least 90 %
-     - 96.0 % (up to 99.0 % over the corners)
+     - 95.9 % (up to 98.9 % over the corners)
      - slow
      - extracted
    * - Split at sense enable, 16 mismatch samples
      - at least 90 mV
-     - 285 mV (sample 10)
+     - 294 mV (sample 10)
      - sf
      - extracted
    * - Bit errors at the 6 ns minimum cycle
@@ -247,9 +247,14 @@ own configuration in the same run.
      - 0
      - slow, sf
      - extracted
+   * - Bit errors with every input from a kit flip-flop on CLK
+     - 0
+     - 0 at every corner
+     - tt, slow, fast
+     - extracted
    * - Least fall of the split from k = 2 to 4 and from 4 to 8
      - at least 0 mV
-     - 89 mV
+     - 88 mV
      - slow
      - extracted
    * - Tracking strength k at KSEL = 00
@@ -264,22 +269,22 @@ own configuration in the same run.
      - model
    * - Model split at sense enable against the transistors
      - at most 15 %
-     - 0.41 %
+     - 0.40 %
      - tt
      - model against extracted
    * - Model split at the replica's trip, k = 2, 4 and 8
      - at most 15 % each
-     - 0.18, 3.27 and 1.53 %
+     - 0.21, 3.21 and 1.48 %
      - tt
      - model against extracted
    * - Model split at sense enable, k = 2, 4 and 8
      - at most 15 % each
-     - 0.18, 0.41 and 3.57 %
+     - 0.23, 0.40 and 3.54 %
      - tt
      - model against extracted
    * - Spread of the replica's time at k = 2 after a write, a read and idle
      - at most 5 ps
-     - 0.38 ps (0.30 ps at sf)
+     - 1.84 ps (0.76 ps at sf)
      - slow, sf
      - extracted
    * - Split at the replica's trip, array alone, +100 mV row step
@@ -299,7 +304,7 @@ own configuration in the same run.
      - extracted
    * - Tracking ratio at sense enable, +-100 mV row step
      - at least 90 %
-     - 87.8 %, not met (81.5 to 91.5 % over the corners)
+     - 87.8 %, not met (81.5 to 91.2 % over the corners)
      - tt
      - extracted
    * - **Project figures, no limit**
@@ -319,17 +324,17 @@ own configuration in the same run.
      - extracted
    * - Time from the replica's trip to sense enable
      - none
-     - 202 ps (133 to 388 ps)
+     - 202 ps (133 to 389 ps)
      - tt
      - extracted
    * - Lowest bitline voltage in a read
      - none
-     - 1.1 mV
+     - 2.3 mV
      - tt
      - extracted
    * - RBL below VDD as the accessed wordline crosses half supply
      - none
-     - 23.3 mV (2.1 to 25.3 mV)
+     - 23.0 mV (2.2 to 28.7 mV)
      - tt
      - extracted
    * - Split at sense enable, k = 2 and k = 8
@@ -344,7 +349,7 @@ own configuration in the same run.
      - extracted
    * - Split at sense enable, k = 2, 4 and 8
      - none
-     - 728, 556 and 467 mV
+     - 728, 556 and 466 mV
      - slow
      - extracted
    * - 64-column row: wordline driver input to data
@@ -381,12 +386,12 @@ own configuration in the same run.
 Energy and standby
 ------------------
 
-A read takes 2.072 pJ and a write 1.725 pJ at tt, 1.2 V and 27 C, a mean of
-1.898 pJ against the specification's 2 pJ. The largest item of both is the
+A read takes 2.098 pJ and a write 1.755 pJ at tt, 1.2 V and 27 C, a mean of
+1.927 pJ against the specification's 2 pJ. The largest item of both is the
 bitline restore, 0.62 pJ of a read and 0.53 pJ of a write, because the read
 wordline is ended through the control's delayed DET and the low bitline of a
-read reaches 1.1 mV. The output path takes 0.26 pJ of a read. Standby current
-with the clock stopped is 0.840 uA at the fast corner, 1.32 V and 85 C. The
+read reaches 2.3 mV. The output path takes 0.26 pJ of a read. Standby current
+with the clock stopped is 0.862 uA at the fast corner, 1.32 V and 85 C. The
 design notes give the energy by block and by line (``make energy-split``).
 
 Ground and substrate steps
@@ -399,11 +404,11 @@ with 2 pF of substrate capacitance. Every other row ground returns to ground
 through its own 20 ohm.
 
 The replica slows with the accessed row. Under a +-100 mV row step the
-split at the replica's trip keeps 96.0 % to 99.0 % of its unstepped value
-over the corners, and the split at sense enable keeps 81.5 % to 91.5 %. With
+split at the replica's trip keeps 95.9 % to 98.9 % of its unstepped value
+over the corners, and the split at sense enable keeps 81.5 % to 91.2 %. With
 the tracking cells' sources moved to VSS, which makes the replica an edge
 replica that the row's ground never reaches, the ratio at the trip falls to
-75.7 % at tt and 62.0 % at slow (62.0 % to 81.4 % over the corners), and the
+74.3 % at tt and 62.0 % at slow (62.0 % to 81.6 % over the corners), and the
 ratio at sense enable to 60.5 % to 81.6 % (fault tracking_on_vss, run by
 the sign-off in the same CI run).
 
@@ -415,11 +420,11 @@ the sign-off in the same CI run).
      - Ratio at the trip, slow
      - Ratio at sense enable, over the corners
    * - Tracking cells on the row's ground
-     - 97.9 %
-     - 96.0 %
-     - 81.5 % to 91.5 %
+     - 97.7 %
+     - 95.9 %
+     - 81.5 % to 91.2 %
    * - Edge replica (tracking cells on VSS)
-     - 75.7 %
+     - 74.3 %
      - 62.0 %
      - 60.5 % to 81.6 %
 
@@ -430,7 +435,7 @@ the sign-off in the same CI run).
    +100 mV at the wordline's rise. BLB0 is the falling bitline of column 0.
    The step slows the cells and the replica together, so the trip and SAE
    come later (track bench, ``make plots`` in the
-   clean-clone CI run of commit 334a7dc).
+   clean-clone CI run of commit 54cd8d5).
 
 Start-up
 --------
@@ -479,16 +484,16 @@ model (model bench, the smallest of the far word's columns):
      - 221 mV
      - 556 mV
      - 261 / 252 mV
-     - 597 / 599 mV
+     - 596 / 599 mV
    * - 10
      - 8
      - 167 mV
-     - 467 mV
+     - 466 mV
      - 192 / 189 mV
      - 506 / 524 mV
 
-Going from k = 4 to k = 8 removes 89 mV, 16 % of the split at sense enable.
-The detector's fixed delay from the trip to sense enable (388 ps at the slow
+Going from k = 4 to k = 8 removes 88 mV, 16 % of the split at sense enable.
+The detector's fixed delay from the trip to sense enable (389 ps at the slow
 corner) keeps most of the split at any k, so k = 8 is a mild screen: it finds
 parts whose margin is short by tens of millivolts, not by hundreds. The model
 follows the transistors within 3.6 % at every code, so a tester program can
@@ -501,7 +506,7 @@ take the split at each k from it.
    each k; the table above gives the smallest over the bench's reads. Every
    k sees the same bitline slope, and k only moves the trip and, with it,
    sense enable (ksel bench, ``make plots`` in the clean-clone CI run of
-   commit 334a7dc).
+   commit 54cd8d5).
 
 Layout
 ------

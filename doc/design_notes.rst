@@ -1581,3 +1581,14 @@ read from the process table every 10 s as above) the ksel bench took
 whole run took 52 minutes, 45 of them in the macro's benches and 6 in its
 faults, with 316 ngspice core-minutes in all. Another job shared the
 machine's cores during that run.
+
+The registered bench added three whole-macro runs of 13 cycles each, with
+23 kit cells on the inputs and the clock. Through ``signoff sim`` on a
+shared machine they took 468 to 549 s of one core each (about 25
+core-minutes at three corners), which was counted before the bench entered
+CI. The clean-clone CI run of commit 54cd8d5 then took 82 minutes: 70 in the
+macro's benches, 10 in its three faults and under two in the array's
+configuration. Core-minutes were not summed for that run, so the rise of
+30 minutes over the run of commit 334a7dc is not split by bench here. The
+sign-off started the registered runs late, beside the mismatch samples of
+the track bench, and the faults ran only after them.

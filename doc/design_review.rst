@@ -325,8 +325,8 @@ code. Findings M1 to M6 come from that review.
        was built and dropped (design notes, energy on the extracted array).
      - energy with its lowest read bitline; the account before and after in
        the design notes
-     - met: 1.898 pJ at tt (read 2.072, write 1.725), lowest read
-       bitline 1.1 mV (clean-clone CI run of commit 334a7dc)
+     - met: 1.927 pJ at tt (read 2.098, write 1.755), lowest read
+       bitline 2.3 mV (clean-clone CI run of commit 54cd8d5)
    * - M2
      - The model's replica followed 1/k and the transistors did not, so its
        k = 2 and k = 8 splits were 50 % off.
@@ -407,8 +407,8 @@ later work, and their rows say so.
        included, and the lowest read bitline is printed. The wordline ended
        at SAE saved 6 fJ of the mean and was dropped.
      - energy and its split; bitline_low
-     - met: 1.898 pJ, with 0.05 pJ kept for the column periphery's
-       wiring
+     - met: 1.927 pJ (clean-clone CI run of commit 54cd8d5), with
+       0.05 pJ of the budget kept for the column periphery's wiring
    * - P2
      - Isolating the sense amplifiers in writes saves nothing, because the
        precharge pays the same charge afterwards.

@@ -88,8 +88,8 @@ The tables are comma-separated numbers without spaces. A table with a wrong
 count, a value that is not a number, or a tracking current that does not rise
 with the strap stops the simulation with a fatal error. The defaults are the
 figures of the typical corner (tt, 1.2 V, 27 C) that the model testbench
-derived from the blocks and the extracted array through ``signoff sim`` at
-commit fc992ab, so the model at its defaults gives the results below at tt. At
+derived from the blocks and the extracted array in the clean-clone CI run of
+commit 54cd8d5, so the model at its defaults gives the results below at tt. At
 another corner you pass that corner's figures as plusargs. The tables are
 given in the model's source.
 
@@ -223,8 +223,9 @@ Results
 -------
 
 The tt figures below come from the model bench in the clean-clone CI run of
-commit 334a7dc, and the slow figures from ``signoff sim`` of the bench on
-commit 7d2f425, whose circuit and model are the same, not in CI::
+commit 54cd8d5, and the slow figures from ``signoff sim`` of the bench on
+commit 7d2f425, not in CI and not run again since the input latches changed
+at commit 41d3bc2::
 
     signoff sim signoff/cuatracksram.toml model --corner slow
 
@@ -237,16 +238,16 @@ trip and at SAE's half-supply crossing.
 Corner  KSEL (k)  Trip, trans.      Trip, model       SAE, trans.       SAE, model
 ======  ========  ================  ================  ================  ================
 tt      01 (2)    387 mV            388 mV (0.2 %)    761 mV            760 mV (0.2 %)
-tt      00 (4)    261 mV            252 mV (3.3 %)    597 mV            599 mV (0.4 %)
-tt      10 (8)    192 mV            189 mV (1.5 %)    506 mV            524 mV (3.6 %)
+tt      00 (4)    261 mV            252 mV (3.2 %)    596 mV            599 mV (0.4 %)
+tt      10 (8)    192 mV            189 mV (1.5 %)    506 mV            524 mV (3.5 %)
 slow    01 (2)    393 mV            381 mV (3.0 %)    769 mV            740 mV (3.8 %)
 slow    00 (4)    250 mV            241 mV (3.5 %)    570 mV            557 mV (2.3 %)
 slow    10 (8)    179 mV            177 mV (1.2 %)    466 mV            471 mV (1.2 %)
 ======  ========  ================  ================  ================  ================
 
 The project rows model_split_trip_k2 to model_split_sae_k8 hold each error to
-15 % at tt. The access time at KSEL = 00 is 1.711 ns in the transistors and
-1.692 ns in the model at tt (1.1 %), and 2.782 ns against 2.754 ns at slow
+15 % at tt. The access time at KSEL = 00 is 1.708 ns in the transistors and
+1.691 ns in the model at tt (1.0 %), and 2.782 ns against 2.754 ns at slow
 (1.0 %).
 
 =============  ==========  ==========
@@ -261,10 +262,10 @@ T_REP_LAG01    63.1 ps     105.6 ps
 T_REP_LAG10    65.5 ps     107.4 ps
 T_DET          151 ps      215 ps
 DET_VOLTS      148 mV      231 mV
-T_WRITE        4 ps        -23 ps
-T_READY        2.249 ns    3.219 ns
+T_WRITE        2 ps        -23 ps
+T_READY        2.232 ns    3.219 ns
 SPLIT_MIN      4 mV        2 mV
-T_CELL_LAG     52.2 ps     90.9 ps
+T_CELL_LAG     52.3 ps     90.9 ps
 CELL_DROOP     0.167 /V    0.190 /V
 =============  ==========  ==========
 

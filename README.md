@@ -45,42 +45,43 @@ The [datasheet](doc/datasheet.rst) gives the pins, timing, every row with its so
 
 ## Results
 
-The table gives each figure of the specification and of the project's own rows, with 10 fF on each Q pin. Every value comes from the clean-clone CI run (`bash .ci/run`) of commit 334a7dc on 24 Dec 2026, whose verdicts were SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn array, unless a row names another run. The column *Netlist* says where a figure comes from: *extracted* figures simulate the drawn array core extracted with its wire capacitance and the periphery as schematics, and *schematic* figures come from the transistor netlists of blocks that hold no array.
+The table gives each figure of the specification and of the project's own rows, with 10 fF on each Q pin. Every value comes from the clean-clone CI run (`bash .ci/run`) of commit 54cd8d5 on 25 Dec 2026, whose verdicts were SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn array, unless a row names another run. The column *Netlist* says where a figure comes from: *extracted* figures simulate the drawn array core extracted with its wire capacitance and the periphery as schematics, and *schematic* figures come from the transistor netlists of blocks that hold no array.
 
 | Figure | Limit | Value | Netlist | Status |
 |---|---|---|---|---|
 | Pattern bit errors, 96 accesses under the steps, tt, slow, fast, sf and fs | 0 | 0 at every corner | extracted | met |
 | Pattern bit errors, tt | 0 | 0 | extracted | met |
-| Access time, slow corner at -40 and 85 C | at most 5 ns | 2.940 ns (-40 C), 2.878 ns (85 C) | extracted | met |
-| Bitline split at sense enable | at least 90 mV | 422 mV at sf (tt 516, slow 459, fast 546, fs 506) | extracted | met |
+| Access time, slow corner at -40 and 85 C | at most 5 ns | 2.938 ns (-40 C), 2.877 ns (85 C) | extracted | met |
+| Bitline split at sense enable | at least 90 mV | 422 mV at sf (tt 518, slow 458, fast 542, fs 506) | extracted | met |
 | Sense-amplifier offset sigma, 50 samples, tt | at most 15 mV | 7.84 mV | schematic | met |
 | Read SNM, mean minus 3 sigma at 1.08 V, 50 samples a corner | at least 60 mV | 110 mV at fs | schematic | met |
-| Standby current, fast, 1.32 V, 85 C | at most 1 uA | 0.840 uA | extracted | met |
-| Energy, mean of one read and one write, tt | at most 2 pJ | 1.898 pJ (read 2.072, write 1.725) | extracted | met |
-| Model access time against the extracted transistors, tt | within 15 % | 1.11 % | model against extracted | met |
-| Project: model split at sense enable against the extracted transistors, tt | at most 15 % | 0.41 % (model 599 mV, transistors 597 mV) | model against extracted | met |
-| Project: model split at the replica's trip and at sense enable against the extracted transistors at k = 2, 4 and 8, tt | at most 15 % each | 3.57 % at worst (trip 0.18, 3.27 and 1.53 %, sense enable 0.18, 0.41 and 3.57 %) | model against extracted | met |
+| Standby current, fast, 1.32 V, 85 C | at most 1 uA | 0.862 uA | extracted | met |
+| Energy, mean of one read and one write, tt | at most 2 pJ | 1.927 pJ (read 2.098, write 1.755) | extracted | met |
+| Model access time against the extracted transistors, tt | within 15 % | 1.03 % | model against extracted | met |
+| Project: model split at sense enable against the extracted transistors, tt | at most 15 % | 0.40 % (model 599 mV, transistors 596 mV) | model against extracted | met |
+| Project: model split at the replica's trip and at sense enable against the extracted transistors at k = 2, 4 and 8, tt | at most 15 % each | 3.54 % at worst (trip 0.21, 3.21 and 1.48 %, sense enable 0.23, 0.40 and 3.54 %) | model against extracted | met |
 | Project: failed checks of the model's own testbench, tt | 0 | 0 | model | met |
 | Project: tracking strength k at KSEL = 00, from block simulations | 3.5 to 4.5 | 4.00 | schematic | met |
 | March C- bench failures, reset unknowns, flow violations and slack | 0, 0, 0, no negative slack | 0, 0, 0, 2.958 ns setup and 0.108 ns hold | RTL around the model, and flow | met |
 | Stretch: pattern bit errors at 0.96 V, slow and cold, 10 ns clock | 0 | 0 | extracted | met |
-| Stretch: access time, slow corner | at most 3.5 ns | 2.940 ns | extracted | met |
-| Project: tracking ratio at the replica's trip, smallest over both row-ground steps | at least 90 % | 96.0 % at slow (tt 97.9, fast 99.0, sf 97.1, fs 97.4) | extracted | met |
-| Project: smallest split at sense enable, 16 mismatch samples, sf | at least 90 mV | 285 mV (sample 10) | extracted | met |
+| Stretch: access time, slow corner | at most 3.5 ns | 2.938 ns | extracted | met |
+| Project: tracking ratio at the replica's trip, smallest over both row-ground steps | at least 90 % | 95.9 % at slow (tt 97.7, fast 98.9, sf 96.8, fs 97.6) | extracted | met |
+| Project: smallest split at sense enable, 16 mismatch samples, sf | at least 90 mV | 294 mV (sample 10) | extracted | met |
 | Project: split at the replica's trip under a +100 mV row-ground step, array alone | at least 150 mV | 211 mV at slow (tt 244, fast 274, sf 219, fs 229) | extracted | met |
 | Project figures: 64-column critical row, slow | none | 1.462 ns wordline to data, 428 mV at sense enable, 216 mV at the trip, 96.3 % ratio at the trip and 89.2 % at sense enable, 0 errors | schematic | measured |
 | Project: bit errors at the 6 ns minimum cycle, slow | 0 | 0 | extracted | met |
+| Project: bit errors with every input from a kit flip-flop on CLK, tt, slow and fast | 0 | 0 at every corner | extracted | met |
 | Project: bit errors at KSEL 01, 10 and 11, slow and sf | 0 | 0 | extracted | met |
-| Project: least fall of the split from k = 2 to 4 and from 4 to 8, slow | above 0 mV | 89 mV | extracted | met |
-| Project: spread of the replica's time at k = 2 over reads after a write, a read and idle, slow and sf | at most 5 ps | 0.38 ps at slow (sf 0.30) | extracted | met |
+| Project: least fall of the split from k = 2 to 4 and from 4 to 8, slow | above 0 mV | 88 mV | extracted | met |
+| Project: spread of the replica's time at k = 2 over reads after a write, a read and idle, slow and sf | at most 5 ps | 1.84 ps at slow (sf 0.76) | extracted | met |
 | Project goal: split at the replica's trip, k = 4, tt | 100 to 200 mV | 254 mV (223 to 284 mV over the corners) | extracted | not met |
-| Project goal: tracking ratio at sense enable | at least 90 % | 87.8 % at tt, 81.5 to 91.5 % over the corners | extracted | not met |
-| Project figure: time from the replica's trip to sense enable | none | 202 ps at tt, 133 to 388 ps over the corners | extracted | measured |
-| Project figure: RBL below VDD when the accessed wordline crosses half supply | none | 23.3 mV at tt, 2.1 to 25.3 mV over the corners | extracted | measured |
-| Project figure: lowest bitline voltage in a read, tt | none | 1.1 mV | extracted | measured |
-| Project figure: split at the trip and at sense enable for k = 2, 4 and 8, slow | none | 325, 221, 167 mV at the trip; 728, 556, 467 mV at sense enable | extracted | measured |
+| Project goal: tracking ratio at sense enable | at least 90 % | 87.8 % at tt, 81.5 to 91.2 % over the corners | extracted | not met |
+| Project figure: time from the replica's trip to sense enable | none | 202 ps at tt, 133 to 389 ps over the corners | extracted | measured |
+| Project figure: RBL below VDD when the accessed wordline crosses half supply | none | 23.0 mV at tt, 2.2 to 28.7 mV over the corners | extracted | measured |
+| Project figure: lowest bitline voltage in a read, tt | none | 2.3 mV | extracted | measured |
+| Project figure: split at the trip and at sense enable for k = 2, 4 and 8, slow | none | 325, 221, 167 mV at the trip; 728, 556, 466 mV at sense enable | extracted | measured |
 
-The array's own configuration (`signoff/cuatracksram_array.toml`) passed whole in that run: the kit's DRC with zero errors on the array, the bitcell and the tracking cell, LVS, extraction, its row and the fault layout_slip. Everything that failed stands in `signoff/pending`. The CI run took 52 minutes on 8 cores (45 of them in the macro's benches and 6 in its three faults), over the 30 minutes that CI aims at (see the simulation cost in the design notes). The design notes give the attempts on the split and the energy, the account of the energy by line before and after its cuts, the crossings and the mismatch run.
+The array's own configuration (`signoff/cuatracksram_array.toml`) passed whole in that run: the kit's DRC with zero errors on the array, the bitcell and the tracking cell, LVS, extraction, its row and the fault layout_slip. Everything that failed stands in `signoff/pending`. The CI run took 82 minutes on 8 cores (70 of them in the macro's benches and 10 in its three faults), over the 30 minutes that CI aims at (see the simulation cost in the design notes). The design notes give the attempts on the split and the energy, the account of the energy by line before and after its cuts, the crossings and the mismatch run.
 
 ## Commands
 
@@ -122,9 +123,9 @@ Run the March C- self-test engine (`rtl/cuatracksram_bist.sv`) in its self-check
     make bist
     make flow
 
-The testbench runs the engine around the real-number model (`model/cuatracksram.sv`, see [the model's guide](doc/model.rst)). In the CI run of commit 334a7dc it gave 0 failures and 0 unknown outputs after reset, and the flow routed the engine with no violation, 2.958 ns of worst setup slack and 0.108 ns of worst hold slack at a 10 ns clock with a 5 % derate (240 cells and 3453 um2 through `signoff sim` at branch commit 3d299b6).
+The testbench runs the engine around the real-number model (`model/cuatracksram.sv`, see [the model's guide](doc/model.rst)). In the CI run of commit 54cd8d5 it gave 0 failures and 0 unknown outputs after reset, and the flow routed the engine with no violation, 2.958 ns of worst setup slack and 0.108 ns of worst hold slack at a 10 ns clock with a 5 % derate (240 cells and 3453 um2 through `signoff sim` at branch commit 3d299b6).
 
-In the CI run of commit 334a7dc it read both data values under all four steps with no error, with 1.462 ns from the wordline driver's input to data, 428 mV at sense enable, 216 mV at the replica's trip and a tracking ratio of 96.3 % at the trip and 89.2 % at sense enable (design notes, 64-column variant).
+In the CI run of commit 54cd8d5 it read both data values under all four steps with no error, with 1.462 ns from the wordline driver's input to data, 428 mV at sense enable, 216 mV at the replica's trip and a tracking ratio of 96.3 % at the trip and 89.2 % at sense enable (design notes, 64-column variant).
 
 Search the set-up and hold times of the input latches at the slow, typical and fast corners on the extracted array, one corner after the other on two cores:
 
@@ -134,7 +135,7 @@ Each trial runs the whole macro for seven clock cycles (two writes, two reads, a
 
 At commit 5e1248e (`signoff sim` of the three corners side by side) the search found a set-up of 0.11 ns at slow, 0.09 ns at tt and 0.08 ns at fast, and a hold of -0.03 ns at slow and 0 ns at tt and fast, which the datasheet gives. It took 14 trials and 52.5, 56.8 and 60.3 core-minutes at the three corners.
 
-`make sim BENCH=read CORNER=slow` runs any testbench at one corner. `make signoff` runs the whole sign-off. The whole CI run, tests included, took 52 minutes in the run of commit 334a7dc on 8 cores.
+`make sim BENCH=read CORNER=slow` runs any testbench at one corner. `make signoff` runs the whole sign-off. The whole CI run, tests included, took 82 minutes in the run of commit 54cd8d5 on 8 cores.
 
 ## Sign-off
 
